@@ -1,0 +1,34 @@
+# euclna build and checks
+PYTHON ?= python3
+XSCHEM_RC := xschem/xschemrc
+NETLIST_DIR := build/netlist
+CELLS := lna_stage1 lna_stage2 lna_outmatch
+NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
+CORNER ?= tt
+
+export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all netlists results check test signoff zopt clean
+
+all: results
+
+netlists: $(NETLISTS)
+
+# One xschem run a cell, each with the cell as the top subcircuit
+$(NETLIST_DIR)/%.spice: xschem/%.sch xschem/*.sym $(wildcard xschem/*.sch)
+	@mkdir -p $(NETLIST_DIR) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(NETLIST_DIR)) $<
+	@test -s $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/euclna.toml
+
+check: test signoff
+
+clean:
+	rm -rf build
