@@ -6,7 +6,7 @@ CELLS := lna_stage1 lna_stage2 lna_outmatch
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 CORNER ?= tt
 
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all netlists results check test signoff zopt clean
