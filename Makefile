@@ -25,6 +25,10 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/*.sym $(wildcard xschem/*.sch)
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Stage-1 noise parameters and fT over current density and cell count (tt, 27 C)
+zopt:
+	PYTHONPATH=. $(PYTHON) scripts/zopt_sweep.py --out build/zopt
+
 signoff: netlists
 	signoff run signoff/euclna.toml
 
