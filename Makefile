@@ -21,6 +21,7 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/*.sym $(wildcard xschem/*.sch)
 	xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(NETLIST_DIR)) $<
 	@test -s $@
+	@! grep -n 'IS MISSING' $@
 
 test:
 	$(PYTHON) -m pytest -q tests
