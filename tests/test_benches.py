@@ -93,3 +93,30 @@ def test_unequal_ports_take_the_worst_in_band(bench, reversed_ports):
         assert in_band[2] - in_band[1] > 0.5
         assert decibels(outside[name]).max() - in_band[2] > 0.5
     assert abs(decibels(expected["s11"]).max() - decibels(expected["s22"]).max()) > 0.5
+
+
+def amplifier_lines(gm, feedback_ohms=None):
+    # 100 ohm across each port and a transconductance from port 1 to port 2
+    lines = ["Rin rfin 0 100", "Rout rfout 0 100", f"Gamp rfout 0 rfin 0 {gm}"]
+    return lines + [f"Rfeedback rfin rfout {feedback_ohms}"] * bool(feedback_ohms)
+
+
+def test_unilateral_amplifier(bench):
+    # S11 = S22 = 1/3 and S21 = -gm (100 || 50) (4/3) = -4 at gm = 90 mS; with S12 = 0, mu = (8/9) / (8/27) = 3
+    figures = bench("sparam", amplifier_lines(0.09))
+    assert figures["s21_db"] == pytest.approx(decibels(4), abs=0.01)
+    assert figures["s11_db"] == pytest.approx(decibels(1 / 3), abs=0.01)
+    assert figures["s22_db"] == pytest.approx(decibels(1 / 3), abs=0.01)
+    assert figures["mu_min"] == pytest.approx(3, abs=1e-4)
+
+
+def test_amplifier_with_feedback(bench):
+    gm, feedback = 0.09, 1000.0
+    y = np.array([[1 / 100 + 1 / feedback, -1 / feedback], [gm - 1 / feedback, 1 / 100 + 1 / feedback]])
+    s = (np.eye(2) - Z0 * y) @ np.linalg.inv(np.eye(2) + Z0 * y)
+    assert abs(s[1, 0]) > 10 * abs(s[0, 1])
+
+    figures = bench("sparam", amplifier_lines(gm, feedback))
+    assert figures["s21_db"] == pytest.approx(decibels(s[1, 0]), abs=0.01)
+    assert figures["s11_db"] == pytest.approx(decibels(s[0, 0]), abs=0.01)
+    assert figures["s22_db"] == pytest.approx(decibels(s[1, 1]), abs=0.01)

@@ -16,15 +16,16 @@ def test_mu_hand_values():
     assert rf.mu(l_pad(forward=False)) == pytest.approx(5 / 3)
 
 
-def test_mu_of_an_active_device():
-    # |S21| = 4 and feedback through S12: mu below 1
-    s = np.array([[0.5 * np.exp(-1j), 0.2 * np.exp(0.5j)], [4 * np.exp(2j), 0.6 * np.exp(-0.4j)]])
-    s11, s12, s21, s22 = s[0, 0], s[0, 1], s[1, 0], s[1, 1]
-    delta = s11 * s22 - s12 * s21
-    # term by term, with |conj(x) y| = |x| |y| unpacked
-    expected = (1 - 0.25) / (abs(s22 - np.conj(s11) * delta) + 0.8)
-    assert rf.mu(s) == pytest.approx(expected)
-    assert rf.mu(s) < 1
+def test_mu_agrees_with_rollett():
+    # mu > 1 exactly when K > 1 and |delta| < 1, over random two-ports, many of them with gain
+    rng = np.random.default_rng(7)
+    s = rng.uniform(0, 1, (2000, 2, 2)) * np.exp(2j * np.pi * rng.uniform(0, 1, (2000, 2, 2)))
+    s[:, 1, 0] *= rng.uniform(0.5, 8, 2000)
+    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    k = (1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + np.abs(delta) ** 2) / (2 * np.abs(s[:, 0, 1] * s[:, 1, 0]))
+    stable = (k > 1) & (np.abs(delta) < 1)
+    assert 100 < stable.sum() < 1900
+    assert list(rf.mu(s) > 1) == list(stable)
 
 
 def waves(s, drive_levels=(2.0, 2.0)):

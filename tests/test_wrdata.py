@@ -104,3 +104,12 @@ def test_noise_post_reads_a_good_file(tmp_path):
     code, figures, output = post("noise", tmp_path)
     assert code == 0, output
     assert figures == {"nf_db": pytest.approx(10 * np.log10(2), abs=1e-4)}
+
+
+def test_post_prints_nothing_when_a_figure_is_not_finite(tmp_path, capsys, monkeypatch):
+    from euclna import post as script
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        script.main("euclna.test", lambda folder: {"good": 1.0, "bad": float("nan")})
+    assert stop.value.code != 0 and "bad came out as nan" in str(stop.value.code)
+    assert capsys.readouterr().out == ""
