@@ -1,4 +1,4 @@
-euclna noise at 24.125 GHz
+euclna noise figure from 22 to 26 GHz, 24.125 GHz a grid point
 .include fixture.spice
 .include ports.spice
 
@@ -8,7 +8,10 @@ euclna noise at 24.125 GHz
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(rfout) vport1 lin 1 24.125g 24.125g
+noise v(rfout) vport1 lin 33 22g 26g
+
+* noise1 holds the spectra, noise2 the integrated noise
+setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc
 .end
