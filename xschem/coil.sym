@@ -1,6 +1,7 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {type=subcircuit
+spice_primitive=true
 format="@spiceprefix@name @pinlist coil l=@l"
 template="name=L1
 spiceprefix=X

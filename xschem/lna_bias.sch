@@ -10,7 +10,9 @@ T {Two cells, so the reference sits at the RF density
 T {Rr = (N / 2) x Rb, so both base-current drops
 are equal and the ratio does not follow beta} 260 -200 0 0 0.2 0.2 {}
 T {Ballast per cell = N x the DC resistance of Le,
-the drop that the coil model puts under the RF emitters} 60 120 0 0 0.2 0.2 {}
+the drop that the coil model puts under the RF emitters.
+Width re_w (2 um unless set), because the 0.5 um
+minimum length limits how low a narrow one goes} 60 120 0 0 0.2 0.2 {}
 T {Rb: its noise current sees the whole source
 impedance at the RF base, so it stays at 6 kohm or more} 460 -200 0 0 0.2 0.2 {}
 T {Filters the reference node} 660 -120 0 0 0.2 0.2 {}
@@ -22,7 +24,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=nb}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=ne[1:0]}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=gnd}
-C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=RE[1:0] w=2e-6 l='re_l' model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=RE[1:0] w='re_w' l='re_l' model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 120 0 0 {name=l5 lab=ne[1:0]}
 C {lab_pin.sym} 100 180 0 0 {name=l6 lab=gnd}
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=RR w=0.5e-6 l='rr_l' model=rppd body=gnd spiceprefix=X b=0 m=1}

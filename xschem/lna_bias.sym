@@ -1,8 +1,8 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname rb_l=@rb_l rr_l=@rr_l re_l=@re_l"
-template="name=x1 rb_l=12u rr_l=120u re_l=0.5u"
+format="@name @pinlist @symname rb_l=@rb_l rr_l=@rr_l re_l=@re_l re_w=@re_w"
+template="name=x1 rb_l=12u rr_l=120u re_l=0.5u re_w=2u"
 }
 V {}
 S {}
