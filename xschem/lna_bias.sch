@@ -23,7 +23,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=nb}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=ne[1:0]}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=gnd}
-C {sg13g2_pr/rsil.sym} 100 150 0 0 {name=RE[1:0] w=2e-6 l='re_l' model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 100 150 0 0 {name=RE[1:0] w='re_w' l='re_l' model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 120 0 0 {name=l5 lab=ne[1:0]}
 C {lab_pin.sym} 100 180 0 0 {name=l6 lab=gnd}
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=RR w=0.5e-6 l='rr_l' model=rppd body=gnd spiceprefix=X b=0 m=1}
