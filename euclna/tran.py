@@ -10,7 +10,7 @@ PORT_OHMS = 50.0
 # what tb/tran.sp writes
 DATA = "tran.txt"
 WINDOWS = "windows.txt"
-VECTORS = ["v(rfout)", "v(vdd_pad)", "i(vsupply)", "vce_q1", "vce_q2", "vce_q3", "vce_q4"]
+VECTORS = ["v(rfout)", "v(vdd_pad)", "i(vsupply)", "vce_q1", "vce_q2", "vce_q3", "vce_q4", "vce_ref1", "vce_ref2"]
 WINDOW_NAMES = {"idle": 2, "small": 3, "large": 3}
 
 

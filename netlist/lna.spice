@@ -2,17 +2,17 @@
 .subckt lna rfin rfout vcc gnd ib1 ib2
 
 * input DC block
-XCin rfin in1 cap_cmim w=20e-6 l=20e-6 m=1
+XCin rfin in1 cap_cmim w=16e-6 l=16e-6 m=1
 
 * stage 1 coils
-XLb1 in1 b1 coil l=400p
-XLe1 e1 gnd coil l=50p
-XLc1 vcc c1 coil l=300p
+XLb1 in1 b1 coil l=420p
+XLe1 e1 gnd coil l=80p
+XLc1 vcc c1 coil l=290p
 x1 b1 e1 c1 vcc gnd ib1 lna_stage1
 
 * stage 2 starts at c1
-XLe2 e2 gnd coil l=150p
-XLc2 vcc c2 coil l=300p
+XLe2 e2 gnd coil l=300p
+XLc2 vcc c2 coil l=225p
 x2 c1 e2 c2 vcc gnd ib2 lna_stage2
 
 x3 c2 rfout gnd lna_outmatch

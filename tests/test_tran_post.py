@@ -6,11 +6,11 @@ import pytest
 from conftest import post
 
 FREQUENCY = 24.125e9
-NAMES = ["v(rfout)", "v(vdd_pad)", "i(vsupply)", "vce_q1", "vce_q2", "vce_q3", "vce_q4"]
+NAMES = ["v(rfout)", "v(vdd_pad)", "i(vsupply)", "vce_q1", "vce_q2", "vce_q3", "vce_q4", "vce_ref1", "vce_ref2"]
 WINDOWS = "idle 9e-9 11e-9\nsmall 15e-9 18e-9 6.3246e-3\nlarge 19.5e-9 22e-9 35.566e-3\n"
 
 
-def write_record(folder, small_amplitude, large_amplitude, supply_amps=-0.012, peaks=(1.0, 1.1, 1.2, 1.3)):
+def write_record(folder, small_amplitude, large_amplitude, supply_amps=-0.012, peaks=(1.0, 1.1, 1.2, 1.3, 0.9, 0.95)):
     time = np.linspace(0, 23e-9, 23001)
     tone = np.sin(2 * np.pi * FREQUENCY * time)
     rfout = np.where(time < 12e-9, 0.0, np.where(time < 18.0104e-9, small_amplitude, large_amplitude)) * tone
@@ -29,7 +29,7 @@ def write_record(folder, small_amplitude, large_amplitude, supply_amps=-0.012, p
 
 def test_power_gain_and_highest_vce(tmp_path):
     # -40 dBm available and 20 dB of gain: -20 dBm into 50 ohm is 31.6 mV peak
-    write_record(tmp_path, 0.031623, 0.5, peaks=(1.0, 1.25, 1.1, 0.9))
+    write_record(tmp_path, 0.031623, 0.5, peaks=(1.0, 1.25, 1.1, 0.9, 0.9, 0.9))
     code, figures, output = post("tran", tmp_path)
     assert code == 0, output
     assert figures["power_mw"] == pytest.approx(18.0, rel=1e-3)
@@ -37,8 +37,11 @@ def test_power_gain_and_highest_vce(tmp_path):
     assert figures["vce_max_v"] == pytest.approx(1.25, abs=1e-6)
 
 
-def test_the_highest_vce_is_taken_from_every_device(tmp_path):
-    write_record(tmp_path, 0.1, 0.5, peaks=(0.9, 1.0, 1.1, 1.4))
+@pytest.mark.parametrize("device", range(6))
+def test_the_highest_vce_is_taken_from_every_device(tmp_path, device):
+    peaks = [0.9, 1.0, 1.1, 1.05, 0.95, 0.85]
+    peaks[device] = 1.4
+    write_record(tmp_path, 0.031623, 0.5, peaks=peaks)
     code, figures, output = post("tran", tmp_path)
     assert code == 0, output
     assert figures["vce_max_v"] == pytest.approx(1.4, abs=1e-6)
