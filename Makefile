@@ -13,6 +13,11 @@ export PDK_ROOT ?= /opt/pdk
 
 all: results
 
+# Every bench at one corner, the results table and the datasheet curves in doc/
+results: netlists
+	for bench in sparam noise tran; do signoff sim signoff/euclna.toml $$bench --corner $(CORNER) || exit 1; done
+	$(PYTHON) scripts/results.py --corner $(CORNER)
+
 netlists: $(NETLISTS)
 
 # One xschem run a cell, each with the cell as the top subcircuit

@@ -14,8 +14,8 @@ Vsrc src 0 dc 0 ac 1
 Rsrc src rfin 50 noisy=0
 
 * input match and stage 1
-XCin rfin in1 cap_cmim w=30e-6 l=30e-6 m=1
-XLb1 in1 b1 coil l=325p
+XCin rfin in1 cap_cmim w=16e-6 l=16e-6 m=1
+XLb1 in1 b1 coil l=420p
 XLe1 e1 e1_sense coil l=80p
 Vle1 e1_sense 0 0
 XLc1 vcc c1 coil l=280p

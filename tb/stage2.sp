@@ -2,8 +2,8 @@
 * Stage 1's cascode output is stood in for by a current source with 2 kohm in parallel
 * and the stand-in Lc1 to vcc at in2. rfout is loaded by the 50 ohm port.
 
-.param lc1 = 300p
-.param le2 = 150p
+.param lc1 = 290p
+.param le2 = 300p
 .param lc2 = 225p
 .param ftone = 24.125e9
 .param itone = 0

@@ -25,8 +25,8 @@ Only a fifth of the c2 loss, so gain does
 not follow the rppd corner} 980 -460 0 0 0.2 0.2 {}
 T {Supply decoupling, 1.95 pF} 1180 -460 0 0 0.2 0.2 {}
 T {Rb2 3.2 kohm, Rr = 19 x Rb2 = 60.6 kohm.
-Ballast 57 ohm = 38 x the 1.52 ohm of Le2,
-rsil 2 x 15.1 um} 160 300 0 0 0.2 0.2 {}
+Ballast 115 ohm = 38 x the 3.03 ohm of Le2 (300 pH),
+rsil 2 x 31.7 um} 160 300 0 0 0.2 0.2 {}
 T {Wire estimates: collector bus, base bus,
 cascode node} 760 60 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -520 0 0 {name=p1 lab=in2}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 1000 -350 0 0 {name=l18 lab=c2}
 C {sg13g2_pr/cap_cmim.sym} 1200 -380 0 0 {name=CD model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -410 0 0 {name=l19 lab=vcc}
 C {lab_pin.sym} 1200 -350 0 0 {name=l20 lab=gnd}
-C {lna_bias.sym} 300 250 0 0 {name=xbias rb_l=6u rr_l=119u re_l=15.1u re_w=2u}
+C {lna_bias.sym} 300 250 0 0 {name=xbias rb_l=6u rr_l=119u re_l=31.7u re_w=2u}
 C {lab_pin.sym} 240 250 0 0 {name=l21 lab=ib2}
 C {lab_pin.sym} 360 250 0 1 {name=l22 lab=b3}
 C {lab_pin.sym} 300 300 0 1 {name=l23 lab=gnd}
