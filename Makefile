@@ -35,8 +35,10 @@ test:
 zopt:
 	PYTHONPATH=. $(PYTHON) scripts/zopt_sweep.py --out build/zopt
 
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists
-	signoff run signoff/euclna.toml
+	for configuration in $(CONFIGURATIONS); do signoff run $$configuration || exit 1; done
 
 check: test signoff
 

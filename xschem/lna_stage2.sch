@@ -8,9 +8,9 @@ T {Second stage, degenerated cascode with an LC load (coils at the top level)} 0
 T {Cc 0.49 pF (18 x 18 um): -13 ohm at 24 GHz,
 small beside the input reactance, so it only blocks DC} -120 60 0 0 0.2 0.2 {}
 T {38 cells at 0.2 mA, 7.5 mA from the 0.40 mA reference.
-With Le2 150 pH the transconductance is about
-1 / (omega Le2) = 43 mS, and a 0.15 V tone keeps
-the current peak under the 7.5 mA bias} 340 40 0 0 0.2 0.2 {}
+Le2 is 300 pH, because the transit-time phase keeps the
+stage from the 1 / (omega Le2) limit and the larger coil
+halves how far its gain follows fT over the corners} 340 40 0 0 0.2 0.2 {}
 T {Cascode of 19 cells, half of Q3. Its output
 loss at 24 GHz scales with the cell count
 (5.3 mS for 38 cells, 3.0 mS for 19), and it

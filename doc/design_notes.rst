@@ -1,0 +1,173 @@
+Design notes
+============
+
+euclna is two npn13G2 cascode stages between 50 ohm ports. Stage 1 is matched
+for noise and power at once by inductive emitter degeneration. Stage 2 is
+degenerated too, so its gain is set by a coil and not by a resistor, and an
+L-section brings its collector to 50 ohm. Every figure below is from the
+schematic netlists that ``make netlists`` writes, and names the command that
+made it.
+
+Stage 1
+-------
+
+``make zopt`` sweeps the current per one-emitter cell (0.10 to 0.50 mA) and the
+cell count N1 (8 to 32) at tt, 27 C and 1.5 V. Each point is a common-emitter
+array under a cascode array of the same size, so the Miller effect on Cbc is as
+in the cell. The noise parameters come from ``.noise`` at 24.125 GHz with seven
+noiseless source terminations, so the VBIC base shot noise is included, fitted
+to F(Ys) = Fmin + Rn / Gs abs(Ys - Yopt)^2 by linear least squares. fT is
+abs(h21) x 15 GHz. The table lands in ``build/zopt/zopt.txt``.
+
+Fmin is nearly flat above 0.25 mA a cell (0.95 to 0.98 dB) and only 0.06 dB
+worse at 0.2 mA, so the current budget decides. The chosen point:
+
+============================  ==================
+Current per cell              0.20 mA
+N1                            20
+Ic1                           4.0 mA
+Zopt                          49.6 + j51.9 ohm
+NFmin                         1.02 dB
+Rn                            12.4 ohm
+fT (cascode loaded)           114 GHz
+Le1 = 50 ohm / omega_T        70 pH
+============================  ==================
+
+Le1 ends up at 80 pH rather than 70 pH. The Miller capacitance of Cbc sits
+across the whole base-emitter branch, so the resistance that Le1 reflects into
+the base is lower than omega_T Le1 (36 ohm at 70 pH). We take 80 pH, which
+gives 41 ohm, and trade the rest for noise and gain. Lb1 (420 pH) and Cin
+(0.39 pF) cancel the reactance.
+
+The cascode has the same 20 cells as Q1, so both run at the same density. Its
+base sits at 0.95 vcc on an rppd divider (750 ohm over 14.3 kohm, 0.1 mA), and
+its bypass is five 0.25 pF cmims, one beside each group of four cascode cells.
+The mirror is ``lna_bias`` with Rb1 = 6.2 kohm and Rr = 10 Rb1. Its per-cell
+emitter ballast is 20 x 0.81 ohm = 16.2 ohm, the DC resistance of the 80 pH
+coil times N1.
+
+Stage 2
+-------
+
+Q3 is 38 cells at 0.2 mA each (7.5 mA from the 0.40 mA reference through the
+two-cell mirror) and Q4 is 19 cells. The cascode output loss at 24 GHz grows
+with its cell count (5.3 mS for 38 cells, 3.0 mS for 19), and with 38 cells it
+held the stage gain near 1.66 with S22 matched. Le2 is 300 pH. With the
+transit-time phase of the model (about 60 degrees at 24 GHz) the input of Q3
+looks like 30 - j78 ohm in series form through Cc, not omega_T Le2, and the
+larger coil halves how far the whole chain's gain follows fT over the corners.
+The de-Q rppd across Lc2 (0.8 kohm) is a trim only. Moving it by 10% moves S21
+by 0.05 dB at tt (``signoff sim signoff/euclna.toml sparam --corner tt`` with
+the netlist edited by hand, not kept).
+
+lna_outmatch is a series cmim of 92 fF from c2 to rfout and a 500 pH shunt coil
+at rfout. With Lc2 (225 pH) at c2 as the shunt arm, 50 ohm is lifted to about
+120 ohm, and Q4 sees about 87 ohm with the loss of Lc2. The shunt coil also
+gives rfout a DC path to ground.
+
+Stage benches
+-------------
+
+``tb/stage1.sp`` drives stage 1 through Cin and its coils and loads c1 with a
+noiseless 150 ohm in parallel with 100 fF in place of stage 2, so its nf_db is
+that of stage 1 alone. ``tb/stage2.sp`` drives in2 from a current source with
+2 kohm and Lc1 in place of stage 1, and puts a 0.15 V peak tone at in2 for the
+swing. The figures come from ``signoff sim signoff/euclna.toml stage1 --corner
+CORNER`` and the same for stage2.
+
+==========  ========  ========  =========  ========  ========  =========  ==========
+Corner      Ic1 (mA)  S11 (dB)  NF1 (dB)   Ic2 (mA)  c1 (ohm)  swing (V)  Vce max (V)
+==========  ========  ========  =========  ========  ========  =========  ==========
+tt          3.99      -21.4     1.55       7.48      174       0.28       1.32
+slow_hot    5.21      -14.5     2.56       10.06     139       0.28       1.27
+slow_cold   3.07      -17.0     1.44       5.66      154       0.28       1.37
+fast_cold   3.06      -19.6     1.01       5.26      200       0.27       1.33
+==========  ========  ========  =========  ========  ========  =========  ==========
+
+The c1 column is in2 in parallel with the loss of Lc1. With the whole chain in
+place, a current probe at c1 reads 94 ohm at slow_hot and 115 to 263 ohm at the
+other corners (parallel form at 24.125 GHz, a side deck not kept), so c1 stays
+above 64 ohm.
+
+Whole chain
+-----------
+
+``signoff run signoff/euclna.toml`` on the schematic gives:
+
+==========  ========  =======  ========  ========  =====  ==========  ===========
+Corner      S21 (dB)  NF (dB)  S11 (dB)  S22 (dB)  mu     tone (dB)   Vce max (V)
+==========  ========  =======  ========  ========  =====  ==========  ===========
+tt          22.63     1.64     -20.9     -16.2     1.15   22.65       1.20
+slow_hot    20.26     2.75     -14.5     -12.3     1.16   20.25       1.07
+slow_cold   21.77     1.54     -16.7     -13.7     1.15   21.78       1.19
+fast_cold   23.49     1.05     -18.9     -14.6     1.14   23.52       1.30
+==========  ========  =======  ========  ========  =====  ==========  ===========
+
+The S21 spread is 3.23 dB and the supply power at tt is 18.7 mW. Over ten
+mismatch samples at tt S21 lies from 22.43 to 22.78 dB.
+
+The amplifier is close to unilateral (S12 near -56 dB in band), so mu is about
+1 / abs(S22). Below 15 GHz the 5 ohm series resistance of the 500 pH output
+coil sets abs(S22) and mu sits near 1.22. Near 60 GHz the output is almost
+reactive and mu falls to 1.14. A stronger de-Q across Lc2 (about 400 ohm)
+raises the lowest mu to 1.21 at a cost of 0.6 dB of S21 (same kind of hand-edited
+run, not kept). It is left for the stability work, because it also makes gain
+follow rppd more closely.
+
+Design failures
+---------------
+
+Input match at first
+  With Le1 = 50 ohm / omega_T = 70 pH and Lb1 = 200 pH, S11 was -10.4 dB and
+  Zin 36 - j23 ohm. Lb1 was too small, and the Miller capacitance across the
+  input lowers the real part below omega_T Le1. Le1 went to 80 pH and Lb1 up.
+
+Ballast out of reach in rppd
+  The per-cell ballast (16 ohm in stage 1) is below the two contact heads of a
+  2 um rppd (about 35 ohm), and a narrow rppd can't go below about 100 ohm at
+  the minimum length, so the mirrors would have run about 1.9 times high. The
+  ballast resistors of ``lna_bias`` are rsil (7 ohm per square, 4.5 ohm of heads
+  at 2 um), with their length and width as parameters.
+
+Empty coil in the netlist
+  xschem wrote an empty ``.subckt coil`` into lna_outmatch's netlist because the
+  coil symbol has no schematic. The symbol is marked ``spice_primitive``.
+
+No coil for lna_outmatch in sign-off
+  signoff refused the schematic of lna_outmatch with "has no .subckt coil"
+  while the coil model came only through ``[spice] include``. The coil model is
+  listed as a cell of the configuration, which serves both the cell and the
+  top level.
+
+Netlist with a missing subcircuit
+  The machine sets PDK to another kit, and ``export PDK ?=`` did not override
+  it, so xschem wrote ``lna_bias IS MISSING`` into the stage netlists and the
+  rule still passed. The Makefile sets PDK outright, and the rule fails on any
+  missing symbol.
+
+Idle power read before stage 1 had settled
+  The first transient read 12.9 mW and a gain of -11 dB. Rb1 (6.2 kohm) charges
+  Q1's base through Cin (1.36 pF then) with a time constant near 10 ns, so Q1
+  was still off in the idle window at 9 to 11 ns. Cin went down to 0.39 pF with
+  Lb1 up to 420 pH (0.08 dB of NF at tt), and the idle window moved to 20 to
+  24 ns, where the supply current at tt stays within 0.1%.
+
+Tone gain with a loose time step
+  With a 10 ps step limit the transient read the tone gain 0.75 dB under S21.
+  With 1 ps it agrees with S21 within 0.05 dB at tt, and the bench keeps 1 ps.
+
+S21 spread of 4.4 dB
+  With Le2 = 150 pH, S21 went from 20.7 dB (slow_hot) to 25.1 dB (fast_cold),
+  over the 4 dB of the specification's spread goal. The input resistance of
+  stage 2 (108 to 183 ohm in parallel form) moves stage 1's gain with fT. Le2
+  of 300 pH brought it to 3.2 dB. The ballast of stage 2 had to follow, because
+  doubling the coil's DC resistance without it dropped Ic2 from 7.5 to 6.5 mA.
+
+Noise spectrum lost in a swept run
+  With more than one frequency, ngspice leaves the integrated noise as the
+  current plot and ``wrdata`` found no ``inoise_spectrum``. The deck selects
+  ``noise1`` before writing.
+
+Le2 of 120 pH
+  It gave more gain, but the current peak for a 0.15 V tone at in2 (about
+  9 mA) went over the 7.5 mA bias.
