@@ -43,38 +43,43 @@ def print_table(rows, corner):
         print(f"{row['row']:16s} {float(row['value']):10.3f}  {row['unit']:4s}  {row['netlist']}")
 
 
+def mark_band(axes):
+    axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85")
+    axes.grid(alpha=0.3)
+
+
+def save(figure, output):
+    figure.tight_layout()
+    figure.savefig(output, metadata={"Software": None})
+    plt.close(figure)
+
+
 def plot_sparameters(run, corner, output):
     network = skrf.Network(str(run / "euclna.s2p"))
     frequency = network.f / 1e9
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     for (row, column), name in {(1, 0): "S21", (0, 0): "S11", (1, 1): "S22"}.items():
         left.plot(frequency, rf.decibels(network.s[:, row, column]), label=name)
-    left.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85")
+    mark_band(left)
     left.set(xlabel="frequency (GHz)", ylabel="dB", ylim=(-40, 30))
     left.legend(loc="lower right")
-    left.grid(alpha=0.3)
 
     right.plot(frequency, rf.mu(network.s), color="C3")
     right.axhline(1.0, color="k", lw=0.8)
     right.set(xlabel="frequency (GHz)", ylabel="mu", ylim=(0, 5))
     right.grid(alpha=0.3)
     figure.suptitle(f"euclna S-parameters and stability ({PLOT_NOTE.format(corner=corner)})", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(output, metadata={"Software": None})
-    plt.close(figure)
+    save(figure, output)
 
 
 def plot_noise(run, corner, output):
     frequency, vectors = wrdata.read(run / "noise.txt", ["inoise_spectrum"], complex_values=False)
     figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=100)
     axes.plot(frequency / 1e9, rf.noise_figure_db(vectors["inoise_spectrum"]))
-    axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85")
+    mark_band(axes)
     axes.set(xlabel="frequency (GHz)", ylabel="NF (dB)", ylim=(0, 4))
-    axes.grid(alpha=0.3)
     axes.set_title(f"euclna noise figure ({PLOT_NOTE.format(corner=corner)})", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output, metadata={"Software": None})
-    plt.close(figure)
+    save(figure, output)
 
 
 def main():
