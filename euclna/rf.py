@@ -74,8 +74,8 @@ def lowest(frequency, values, low, high):
     return np.min(np.asarray(values)[band(frequency, low, high)])
 
 
-def noise_figure_db(input_noise, source_ohms=Z0):
-    """Noise figure from the input-referred noise density (V per root Hz at the source EMF).
+def noise_factor(input_noise, source_ohms=Z0):
+    """Noise factor from the input-referred noise density (V per root Hz at the source EMF).
 
     The source's own noise is taken at T0 = 290 K whatever the simulation temperature, as the definition
     of noise figure asks, so the terminations in the deck must be noiseless.
@@ -83,4 +83,8 @@ def noise_figure_db(input_noise, source_ohms=Z0):
     input_noise = np.asarray(input_noise, float)
     if np.any(~np.isfinite(input_noise)) or np.any(input_noise < 0):
         raise ValueError(f"the input-referred noise {input_noise} is not a real noise density")
-    return 10 * np.log10(1 + input_noise ** 2 / (4 * BOLTZMANN * T0 * source_ohms))
+    return 1 + input_noise ** 2 / (4 * BOLTZMANN * T0 * np.asarray(source_ohms, float))
+
+
+def noise_figure_db(input_noise, source_ohms=Z0):
+    return 10 * np.log10(noise_factor(input_noise, source_ohms))

@@ -13,13 +13,12 @@ from pathlib import Path
 import numpy as np
 
 from euclna.noise_parameters import FitError, fit
+from euclna.rf import noise_factor
 
 F0 = 24.125e9
 F_H21 = 15e9
 VCC = 1.5
 TEMP = 27
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
 R_TARGET = 50.0
 IC_BUDGET = 4.0e-3
 
@@ -157,8 +156,7 @@ def analyse(density_ma, cells, figures):
         raise RuntimeError(f"{density_ma} mA x {cells}: bias loop left Ic1 = {figures['ic1']:.4g} A")
 
     sources = np.array([realised(complex(z)) for z in TERMINATIONS])
-    factor = 1 + np.array([figures[f"inoise{k}"] ** 2 for k in range(len(TERMINATIONS))]) \
-        / (4 * BOLTZMANN * T0 * sources.real)
+    factor = noise_factor([figures[f"inoise{k}"] for k in range(len(TERMINATIONS))], sources.real)
     noise = fit(1 / sources, factor)
 
     omega_t = 2 * math.pi * F_H21 * figures["h21"]

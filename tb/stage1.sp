@@ -55,9 +55,11 @@ echo "gain_db = $&gain_db"
 echo "zin_re_ohm = $&zin_re"
 echo "zin_im_ohm = $&zin_im"
 
-* noise figure with the 290 K source of the definition
+* noise for the post script, which prints nf_db with the 290 K source of the definition
 noise v(c1) vsrc lin 1 24.125g 24.125g
-let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
-echo "nf_db = $&nf_db"
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
 .endc
 .end
