@@ -1,13 +1,8 @@
 euclna stage 1 bench: coils, input match and a stand-in load for stage 2
 
-* supply through about a bond wire
-Vsupply vdd_pad 0 dc {vdd}
-Lbond vdd_pad vdd_bond 0.5n
-Rbond vdd_bond vcc 0.2
-
-* PTAT reference, 0.40 mA at 300.15 K, 100 kohm in parallel
-Bref1 vcc ib1 I = 0.4m * (temper + 273.15) / 300.15
-Rref1 vcc ib1 100k
+* supply and PTAT reference as in the whole-chain benches
+.include supply.spice
+xref1 vcc ib1 ramp ptat_reference
 
 * 50 ohm source, noiseless so that inoise is the stage's own
 Vsrc src 0 dc 0 ac 1

@@ -8,13 +8,9 @@
 .param ftone = 24.125e9
 .param itone = 0
 
-* supply through about a bond wire, PTAT reference, as in the shared fixture
-Vsupply vdd_pad 0 dc {vdd} pwl(0 0 2n {vdd})
-Vramp ramp 0 dc 1 pwl(0 0 2n 1)
-Lbond vdd_pad vdd_bond 0.5n
-Rbond vdd_bond vcc 0.2
-Bref2 vcc ib2 I = 0.4m * (temper + 273.15) / 300.15 * v(ramp)
-Rref2 vcc ib2 100k
+* supply and PTAT reference as in the whole-chain benches
+.include supply.spice
+xref2 vcc ib2 ramp ptat_reference
 
 * stage 1 stand-in at in2
 XLc1 vcc lc1m coil l={lc1}
