@@ -1,19 +1,19 @@
 * euclna top level: both stage cells, every coil, input and output match
-.subckt lna rfin rfout vcc gnd ib1 ib2
+.subckt lna rfin rfout vcc1 vcc2 vss ib1 ib2
 
 * input DC block
 XCin rfin in1 cap_cmim w=16e-6 l=16e-6 m=1
 
-* stage 1 coils
+* stage 1 and its coils
 XLb1 in1 b1 coil l=420p
-XLe1 e1 gnd coil l=80p
-XLc1 vcc c1 coil l=290p
-x1 b1 e1 c1 vcc gnd ib1 lna_stage1
+XLe1 e1 vss coil l=80p
+XLc1 vcc1 c1 coil l=290p
+x1 b1 e1 c1 vcc1 vss ib1 lna_stage1
 
-* stage 2 starts at c1
-XLe2 e2 gnd coil l=300p
-XLc2 vcc c2 coil l=225p
-x2 c1 e2 c2 vcc gnd ib2 lna_stage2
+* stage 2 starts at c1, on its own supply pin
+XLe2 e2 vss coil l=300p
+XLc2 vcc2 c2 coil l=225p
+x2 c1 e2 c2 vcc2 vss ib2 lna_stage2
 
-x3 c2 rfout gnd lna_outmatch
+x3 c2 rfout vss lna_outmatch
 .ends lna

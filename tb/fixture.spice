@@ -2,7 +2,7 @@
 .include ../netlist/lna.spice
 .include supply.spice
 
-xref1 vcc ib1 ramp ptat_reference
-xref2 vcc ib2 ramp ptat_reference
+xref1 vdd_pad ib1 ramp ptat_reference
+xref2 vdd_pad ib2 ramp ptat_reference
 
-xdut rfin rfout vcc 0 ib1 ib2 lna
+xdut rfin rfout vcc1 vcc2 0 ib1 ib2 lna

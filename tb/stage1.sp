@@ -2,7 +2,7 @@ euclna stage 1 bench: coils, input match and a stand-in load for stage 2
 
 * supply and PTAT reference as in the whole-chain benches
 .include supply.spice
-xref1 vcc ib1 ramp ptat_reference
+xref1 vdd_pad ib1 ramp ptat_reference
 
 * 50 ohm source, noiseless so that inoise is the stage's own
 Vsrc src 0 dc 0 ac 1
@@ -13,8 +13,8 @@ XCin rfin in1 cap_cmim w=16e-6 l=16e-6 m=1
 XLb1 in1 b1 coil l=420p
 XLe1 e1 e1_sense coil l=80p
 Vle1 e1_sense 0 0
-XLc1 vcc c1 coil l=280p
-xdut b1 e1 c1 vcc 0 ib1 lna_stage1
+XLc1 vcc1 c1 coil l=280p
+xdut b1 e1 c1 vcc1 0 ib1 lna_stage1
 
 * Stand-in for the input of stage 2 (150 ohm in parallel with 100 fF) until the real
 * stage 2 replaces it. It is noiseless, so nf_db is that of stage 1 alone.

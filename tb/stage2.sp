@@ -10,22 +10,22 @@
 
 * supply and PTAT reference as in the whole-chain benches
 .include supply.spice
-xref2 vcc ib2 ramp ptat_reference
+xref2 vdd_pad ib2 ramp ptat_reference
 
 * stage 1 stand-in at in2
-XLc1 vcc lc1m coil l={lc1}
+XLc1 vcc2 lc1m coil l={lc1}
 Vlc1 in2 lc1m dc 0
-Rsrc in2 vcc 2k
-Iin vcc in2 dc 0 ac 1 sin(0 {itone} {ftone} 2.5n)
+Rsrc in2 vcc2 2k
+Iin vcc2 in2 dc 0 ac 1 sin(0 {itone} {ftone} 2.5n)
 Vin2 in2 in2s dc 0
 
 * stage 2 with its coils and the output match
-x2 in2s e2 c2s vcc 0 ib2 lna_stage2
+x2 in2s e2 c2s vcc2 0 ib2 lna_stage2
 Vc2 c2s c2 dc 0
 XLe2 e2 e2m coil l={le2}
 Vle2 e2m 0 dc 0
 
-XLc2 vcc c2 coil l={lc2}
+XLc2 vcc2 c2 coil l={lc2}
 x3 c2 rfout 0 lna_outmatch
 
 * output port, 50 ohm
@@ -63,7 +63,7 @@ meas ac gain2_db find gain2_db_band at=24.125e9
 let znode = v(in2)
 let znode_mag = mag(znode)
 meas ac znode_ohm find znode_mag at=24.125e9
-let yc1 = 1 / zin2 + i(vlc1) / (v(in2) - v(vcc))
+let yc1 = 1 / zin2 + i(vlc1) / (v(in2) - v(vcc2))
 let rc1_band = 1 / real(yc1)
 meas ac rc1_ohm find rc1_band at=24.125e9
 let rin2_par_band = 1 / real(1 / zin2)

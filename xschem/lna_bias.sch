@@ -7,31 +7,34 @@ E {}
 T {Reference of a stage mirror, Ic = (N / 2) x Iref} 0 -300 0 0 0.3 0.3 {}
 T {Two cells, so the reference sits at the RF density
 (0.2 mA per emitter from a 0.40 mA reference)} 60 -200 0 0 0.2 0.2 {}
+T {Emitters return to the stage's own emitter pin, so the
+drop of the emitter coil is common to both sides of the
+mirror and its DC resistance does not set the current} 60 120 0 0 0.2 0.2 {}
 T {Rr = (N / 2) x Rb, so both base-current drops
 are equal and the ratio does not follow beta} 260 -200 0 0 0.2 0.2 {}
-T {Ballast per cell = N x the DC resistance of Le,
-the drop that the coil model puts under the RF emitters.
-rsil, because that is 10 to 60 ohm, below the heads of rppd} 60 120 0 0 0.2 0.2 {}
 T {Rb: its noise current sees the whole source
 impedance at the RF base, so it stays at 6 kohm or more} 460 -200 0 0 0.2 0.2 {}
 T {Filters the reference node} 660 -120 0 0 0.2 0.2 {}
+T {Holds the reference Vbe still at RF,
+so the cells inject no signal into re} 860 -120 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -250 0 0 {name=p1 lab=iref}
 C {opin.sym} 100 -250 0 0 {name=p2 lab=rfb}
-C {iopin.sym} 200 -250 0 0 {name=p3 lab=gnd}
+C {iopin.sym} 200 -250 0 0 {name=p3 lab=re}
+C {iopin.sym} 300 -250 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=QR[1:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=nb}
-C {lab_pin.sym} 120 30 0 1 {name=l3 lab=ne[1:0]}
-C {lab_pin.sym} 120 0 0 1 {name=l4 lab=gnd}
-C {sg13g2_pr/rsil.sym} 100 150 0 0 {name=RE[1:0] w='re_w' l='re_l' model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 120 0 0 {name=l5 lab=ne[1:0]}
-C {lab_pin.sym} 100 180 0 0 {name=l6 lab=gnd}
-C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=RR w=0.5e-6 l='rr_l' model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 30 0 1 {name=l3 lab=re}
+C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=RR w=0.5e-6 l='rr_l' model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -130 0 0 {name=l7 lab=iref}
 C {lab_pin.sym} 300 -70 0 0 {name=l8 lab=nb}
-C {sg13g2_pr/rppd.sym} 500 -100 0 0 {name=RB w=0.5e-6 l='rb_l' model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -100 0 0 {name=RB w=0.5e-6 l='rb_l' model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -130 0 0 {name=l9 lab=iref}
 C {lab_pin.sym} 500 -70 0 0 {name=l10 lab=rfb}
 C {sg13g2_pr/cap_cmim.sym} 700 -100 0 0 {name=CF model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 0 {name=l11 lab=iref}
-C {lab_pin.sym} 700 -70 0 0 {name=l12 lab=gnd}
+C {lab_pin.sym} 700 -70 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=CN model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -130 0 0 {name=l13 lab=nb}
+C {lab_pin.sym} 900 -70 0 0 {name=l14 lab=re}

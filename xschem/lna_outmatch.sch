@@ -10,12 +10,21 @@ with Lc2 (225 pH) at c2, lifts 50 ohm to about 120 ohm,
 86 ohm with the loss of Lc2} -60 60 0 0 0.2 0.2 {}
 T {Shunt coil 500 pH: DC path from rfout to ground,
 and part of the match} 220 60 0 0 0.2 0.2 {}
+T {Return damped by 20 ohm of rppd with 3 pF across it.
+The coil alone has almost no loss below 15 GHz, which
+would hold mu near 1 there} 520 60 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=in}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=out}
-C {iopin.sym} -200 -140 0 0 {name=p3 lab=gnd}
+C {iopin.sym} -200 -140 0 0 {name=p3 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CO model=cap_cmim w=7.8e-6 l=7.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=out}
 C {coil.sym} 300 0 0 0 {name=LO spiceprefix=X l=500p}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=out}
-C {lab_pin.sym} 300 30 0 0 {name=l4 lab=gnd}
+C {lab_pin.sym} 300 30 0 0 {name=l4 lab=ret}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RDAMP w=10e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -30 0 0 {name=l5 lab=ret}
+C {lab_pin.sym} 600 30 0 0 {name=l6 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CDAMP model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l7 lab=ret}
+C {lab_pin.sym} 800 30 0 0 {name=l8 lab=vss}

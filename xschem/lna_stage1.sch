@@ -16,48 +16,47 @@ cells. Each loop stays under 10 pH, so no bypass
 loop resonates below 100 GHz} 60 -400 0 0 0.2 0.2 {}
 T {Decoupling at the cell, 2 x 0.94 pF} 760 -400 0 0 0.2 0.2 {}
 T {Rb1 = 6.2 kohm (rb_l 12 um), so its noise stays 0.1 dB.
-Rr = 10 Rb1 = 62.3 kohm (rr_l 122.5 um) for N1 / 2 = 10.
-Ballast 16.2 ohm (rsil, re_l 3.36 um) = 20 x 0.81 ohm,
-the DC resistance of the 80 pH Le1 coil} -120 330 0 0 0.2 0.2 {}
+Rr = 10 Rb1 = 62.3 kohm (rr_l 122.5 um) for N1 / 2 = 10} -120 330 0 0 0.2 0.2 {}
 T {Wire estimates, not devices} 760 120 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -500 0 0 {name=p1 lab=b1}
 C {iopin.sym} 0 -470 0 0 {name=p2 lab=e1}
 C {iopin.sym} 0 -440 0 0 {name=p3 lab=c1}
 C {iopin.sym} 120 -500 0 0 {name=p4 lab=vcc}
-C {iopin.sym} 120 -470 0 0 {name=p5 lab=gnd}
+C {iopin.sym} 120 -470 0 0 {name=p5 lab=vss}
 C {iopin.sym} 120 -440 0 0 {name=p6 lab=ib1}
 C {sg13g2_pr/npn13G2.sym} 400 200 0 0 {name=Q1[19:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 170 0 1 {name=l1 lab=mid}
 C {lab_pin.sym} 380 200 0 0 {name=l2 lab=b1}
 C {lab_pin.sym} 420 230 0 1 {name=l3 lab=e1}
-C {lab_pin.sym} 420 200 0 1 {name=l4 lab=gnd}
+C {lab_pin.sym} 420 200 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2[19:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=c1}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=b2}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=mid}
-C {lab_pin.sym} 420 0 0 1 {name=l8 lab=gnd}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RT w=0.5e-6 l=1.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RT w=0.5e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l9 lab=vcc}
 C {lab_pin.sym} 0 -170 0 0 {name=l10 lab=b2}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RB2 w=0.5e-6 l=27.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RB2 w=0.5e-6 l=27.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l11 lab=b2}
-C {lab_pin.sym} 0 -70 0 0 {name=l12 lab=gnd}
+C {lab_pin.sym} 0 -70 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=CB2[4:0] model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 0 {name=l13 lab=b2}
-C {lab_pin.sym} 200 -170 0 0 {name=l14 lab=gnd}
+C {lab_pin.sym} 200 -170 0 0 {name=l14 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=CV[1:0] model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 0 {name=l15 lab=vcc}
-C {lab_pin.sym} 800 -270 0 0 {name=l16 lab=gnd}
-C {lna_bias.sym} 100 250 0 0 {name=xbias rb_l=12u rr_l=122.5u re_l=3.36u}
+C {lab_pin.sym} 800 -270 0 0 {name=l16 lab=vss}
+C {lna_bias.sym} 100 250 0 0 {name=xbias rb_l=12u rr_l=122.5u}
 C {lab_pin.sym} 40 250 0 0 {name=l17 lab=ib1}
 C {lab_pin.sym} 160 250 0 1 {name=l18 lab=b1}
-C {lab_pin.sym} 100 300 0 0 {name=l19 lab=gnd}
+C {lab_pin.sym} 80 300 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 120 300 0 1 {name=l26 lab=e1}
 C {capa.sym} 800 200 0 0 {name=CWB1 value=10f m=1}
 C {lab_pin.sym} 800 170 0 0 {name=l20 lab=b1}
-C {lab_pin.sym} 800 230 0 0 {name=l21 lab=gnd}
+C {lab_pin.sym} 800 230 0 0 {name=l21 lab=vss}
 C {capa.sym} 900 200 0 0 {name=CWE1 value=10f m=1}
 C {lab_pin.sym} 900 170 0 0 {name=l22 lab=e1}
-C {lab_pin.sym} 900 230 0 0 {name=l23 lab=gnd}
+C {lab_pin.sym} 900 230 0 0 {name=l23 lab=vss}
 C {capa.sym} 1000 200 0 0 {name=CWC1 value=10f m=1}
 C {lab_pin.sym} 1000 170 0 0 {name=l24 lab=c1}
-C {lab_pin.sym} 1000 230 0 0 {name=l25 lab=gnd}
+C {lab_pin.sym} 1000 230 0 0 {name=l25 lab=vss}

@@ -24,16 +24,14 @@ T {De-Q trim across Lc2, no DC, 0.8 kohm.
 Only a fifth of the c2 loss, so gain does
 not follow the rppd corner} 980 -460 0 0 0.2 0.2 {}
 T {Supply decoupling, 1.95 pF} 1180 -460 0 0 0.2 0.2 {}
-T {Rb2 3.2 kohm, Rr = 19 x Rb2 = 60.6 kohm.
-Ballast 115 ohm = 38 x the 3.03 ohm of Le2 (300 pH),
-rsil 2 x 31.7 um} 160 300 0 0 0.2 0.2 {}
+T {Rb2 3.2 kohm, Rr = 19 x Rb2 = 60.6 kohm} 160 300 0 0 0.2 0.2 {}
 T {Wire estimates: collector bus, base bus,
 cascode node} 760 60 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -520 0 0 {name=p1 lab=in2}
 C {iopin.sym} -200 -490 0 0 {name=p2 lab=e2}
 C {iopin.sym} -200 -460 0 0 {name=p3 lab=c2}
 C {iopin.sym} -200 -430 0 0 {name=p4 lab=vcc}
-C {iopin.sym} -200 -400 0 0 {name=p5 lab=gnd}
+C {iopin.sym} -200 -400 0 0 {name=p5 lab=vss}
 C {iopin.sym} -200 -370 0 0 {name=p6 lab=ib2}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in2}
@@ -41,38 +39,39 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=b3}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q3[37:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 0 0 0 {name=l3 lab=b3}
 C {lab_pin.sym} 320 -30 0 1 {name=l4 lab=e4}
-C {lab_pin.sym} 320 0 0 1 {name=l5 lab=gnd}
+C {lab_pin.sym} 320 0 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 320 30 0 1 {name=l6 lab=e2}
 C {sg13g2_pr/npn13G2.sym} 300 -250 0 0 {name=Q4[18:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 -250 0 0 {name=l7 lab=b4}
 C {lab_pin.sym} 320 -280 0 1 {name=l8 lab=c2}
-C {lab_pin.sym} 320 -250 0 1 {name=l9 lab=gnd}
+C {lab_pin.sym} 320 -250 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 320 -220 0 1 {name=l10 lab=e4}
-C {sg13g2_pr/rppd.sym} 600 -380 0 0 {name=RD1 w=0.5e-6 l=1.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -380 0 0 {name=RD1 w=0.5e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -410 0 0 {name=l11 lab=vcc}
 C {lab_pin.sym} 600 -350 0 0 {name=l12 lab=b4}
-C {sg13g2_pr/rppd.sym} 600 -220 0 0 {name=RD2 w=0.5e-6 l=27.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -220 0 0 {name=RD2 w=0.5e-6 l=27.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -250 0 0 {name=l13 lab=b4}
-C {lab_pin.sym} 600 -190 0 0 {name=l14 lab=gnd}
+C {lab_pin.sym} 600 -190 0 0 {name=l14 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 -220 0 0 {name=CB[3:0] model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -250 0 0 {name=l15 lab=b4}
-C {lab_pin.sym} 800 -190 0 0 {name=l16 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1000 -380 0 0 {name=RQ w=0.5e-6 l=1.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -190 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/rppd.sym} 1000 -380 0 0 {name=RQ w=0.5e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -410 0 0 {name=l17 lab=vcc}
 C {lab_pin.sym} 1000 -350 0 0 {name=l18 lab=c2}
 C {sg13g2_pr/cap_cmim.sym} 1200 -380 0 0 {name=CD model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -410 0 0 {name=l19 lab=vcc}
-C {lab_pin.sym} 1200 -350 0 0 {name=l20 lab=gnd}
-C {lna_bias.sym} 300 250 0 0 {name=xbias rb_l=6u rr_l=119u re_l=31.7u re_w=2u}
+C {lab_pin.sym} 1200 -350 0 0 {name=l20 lab=vss}
+C {lna_bias.sym} 300 250 0 0 {name=xbias rb_l=6u rr_l=119u}
 C {lab_pin.sym} 240 250 0 0 {name=l21 lab=ib2}
 C {lab_pin.sym} 360 250 0 1 {name=l22 lab=b3}
-C {lab_pin.sym} 300 300 0 1 {name=l23 lab=gnd}
+C {lab_pin.sym} 280 300 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 320 300 0 1 {name=l30 lab=e2}
 C {capa.sym} 800 0 0 0 {name=CW1 m=1 value=15f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 800 -30 0 0 {name=l24 lab=c2}
-C {lab_pin.sym} 800 30 0 0 {name=l25 lab=gnd}
+C {lab_pin.sym} 800 30 0 0 {name=l25 lab=vss}
 C {capa.sym} 900 0 0 0 {name=CW2 m=1 value=8f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 900 -30 0 0 {name=l26 lab=b3}
-C {lab_pin.sym} 900 30 0 0 {name=l27 lab=gnd}
+C {lab_pin.sym} 900 30 0 0 {name=l27 lab=vss}
 C {capa.sym} 1000 0 0 0 {name=CW3 m=1 value=8f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1000 -30 0 0 {name=l28 lab=e4}
-C {lab_pin.sym} 1000 30 0 0 {name=l29 lab=gnd}
+C {lab_pin.sym} 1000 30 0 0 {name=l29 lab=vss}
