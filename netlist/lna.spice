@@ -11,8 +11,8 @@ XLc1 vcc1 c1 coil l=290p
 x1 b1 e1 c1 vcc1 vss ib1 lna_stage1
 
 * stage 2 starts at c1, on its own supply pin
-XLe2 e2 vss coil l=300p
-XLc2 vcc2 c2 coil l=225p
+XLe2 e2 vss coil l=450p
+XLc2 vcc2 c2 coil l=310p
 x2 c1 e2 c2 vcc2 vss ib2 lna_stage2
 
 x3 c2 rfout vss lna_outmatch

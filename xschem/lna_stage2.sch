@@ -24,6 +24,8 @@ T {De-Q trim across Lc2, no DC, 0.8 kohm.
 Only a fifth of the c2 loss, so gain does
 not follow the rppd corner} 980 -460 0 0 0.2 0.2 {}
 T {Supply decoupling, 1.95 pF} 1180 -460 0 0 0.2 0.2 {}
+T {Snubber, 4 pF in series with 12 ohm
+of rsil, damps the bond resonance} 1380 -460 0 0 0.2 0.2 {}
 T {Rb2 3.2 kohm, Rr = 19 x Rb2 = 60.6 kohm} 160 300 0 0 0.2 0.2 {}
 T {Wire estimates: collector bus, base bus,
 cascode node} 760 60 0 0 0.2 0.2 {}
@@ -61,6 +63,12 @@ C {lab_pin.sym} 1000 -350 0 0 {name=l18 lab=c2}
 C {sg13g2_pr/cap_cmim.sym} 1200 -380 0 0 {name=CD model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -410 0 0 {name=l19 lab=vcc}
 C {lab_pin.sym} 1200 -350 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1400 -380 0 0 {name=CS model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -410 0 0 {name=l31 lab=vcc}
+C {lab_pin.sym} 1400 -350 0 0 {name=l32 lab=snub}
+C {sg13g2_pr/rsil.sym} 1400 -280 0 0 {name=RS w=2e-6 l=2.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -310 0 0 {name=l33 lab=snub}
+C {lab_pin.sym} 1400 -250 0 0 {name=l34 lab=vss}
 C {lna_bias.sym} 300 250 0 0 {name=xbias rb_l=6u rr_l=119u}
 C {lab_pin.sym} 240 250 0 0 {name=l21 lab=ib2}
 C {lab_pin.sym} 360 250 0 1 {name=l22 lab=b3}
