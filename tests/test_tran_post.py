@@ -30,7 +30,7 @@ def write_record(folder, small_amplitude, large_amplitude, supply_amps=-0.012, p
 def test_power_gain_and_highest_vce(tmp_path):
     # -40 dBm available and 20 dB of gain: -20 dBm into 50 ohm is 31.6 mV peak
     write_record(tmp_path, 0.031623, 0.5, peaks=(1.0, 1.25, 1.1, 0.9, 0.9, 0.9))
-    code, figures, output = post("tran", tmp_path)
+    code, figures, output = post("tran_bench", tmp_path)
     assert code == 0, output
     assert figures["power_mw"] == pytest.approx(18.0, rel=1e-3)
     assert figures["gain_db"] == pytest.approx(20.0, abs=0.02)
@@ -42,14 +42,14 @@ def test_the_highest_vce_is_taken_from_every_device(tmp_path, device):
     peaks = [0.9, 1.0, 1.1, 1.05, 0.95, 0.85]
     peaks[device] = 1.4
     write_record(tmp_path, 0.031623, 0.5, peaks=peaks)
-    code, figures, output = post("tran", tmp_path)
+    code, figures, output = post("tran_bench", tmp_path)
     assert code == 0, output
     assert figures["vce_max_v"] == pytest.approx(1.4, abs=1e-6)
 
 
 def test_gain_follows_the_small_tone_only(tmp_path):
     write_record(tmp_path, 0.015811, 0.5)
-    code, figures, output = post("tran", tmp_path)
+    code, figures, output = post("tran_bench", tmp_path)
     assert code == 0, output
     assert figures["gain_db"] == pytest.approx(20 + 20 * math.log10(0.5), abs=0.02)
 
@@ -62,13 +62,13 @@ def test_missing_or_garbled_windows_fail(tmp_path, windows):
         (tmp_path / "windows.txt").unlink()
     else:
         (tmp_path / "windows.txt").write_text(windows)
-    code, figures, output = post("tran", tmp_path)
+    code, figures, output = post("tran_bench", tmp_path)
     assert code != 0 and not figures, output
-    assert "euclna.tran failed" in output
+    assert "euclna.tran_bench failed" in output
 
 
 def test_missing_record_fails(tmp_path):
     write_record(tmp_path, 0.1, 0.5)
     (tmp_path / "tran.txt").unlink()
-    code, figures, output = post("tran", tmp_path)
+    code, figures, output = post("tran_bench", tmp_path)
     assert code != 0 and not figures, output

@@ -2,7 +2,7 @@
 
 import math
 
-from . import post, transient, wrdata
+from . import post, waveform, wrdata
 
 TONE = 24.125e9
 PORT_OHMS = 50.0
@@ -45,7 +45,7 @@ def available_dbm(emf_volts):
 
 def output_dbm(time, rfout, start, stop):
     periods = math.floor((stop - start) * TONE)
-    amplitude = transient.tone_amplitude(time, rfout, TONE, periods, stop=stop)
+    amplitude = waveform.tone_amplitude(time, rfout, TONE, periods, stop=stop)
     return 10 * math.log10(amplitude ** 2 / (2 * PORT_OHMS) / 1e-3)
 
 
@@ -54,7 +54,7 @@ def measure(folder):
     time, vectors = wrdata.read(folder / DATA, VECTORS, scale="time", complex_values=False)
 
     idle_start, idle_stop = windows["idle"]
-    power = transient.supply_power(time, vectors["i(vsupply)"], vectors["v(vdd_pad)"], idle_start, idle_stop)
+    power = waveform.supply_power(time, vectors["i(vsupply)"], vectors["v(vdd_pad)"], idle_start, idle_stop)
 
     small_start, small_stop, small_emf = windows["small"]
     gain = output_dbm(time, vectors["v(rfout)"], small_start, small_stop) - available_dbm(small_emf)
@@ -69,4 +69,4 @@ def measure(folder):
 
 
 if __name__ == "__main__":
-    post.main("euclna.tran", measure)
+    post.main("euclna.tran_bench", measure)

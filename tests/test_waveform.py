@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from euclna.transient import supply_power, tone_amplitude
+from euclna.waveform import supply_power, tone_amplitude
 
 FREQUENCY = 24.125e9
 PERIOD = 1 / FREQUENCY
