@@ -9,6 +9,11 @@ CORNER ?= tt
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
+# xschem keeps state in HOME, so an empty HOME gets a folder under build/
+ifeq ($(strip $(HOME)),)
+export HOME := $(abspath build/home)
+endif
+
 .PHONY: all netlists results check test signoff zopt clean
 
 all: results
