@@ -68,26 +68,71 @@ gives rfout a DC path to ground.
 Stage benches
 -------------
 
-``tb/stage1.sp`` drives stage 1 through Cin and its coils and loads c1 with a
-noiseless 150 ohm in parallel with 100 fF in place of stage 2, so its nf_db is
-that of stage 1 alone. ``tb/stage2.sp`` drives in2 from a current source with
-2 kohm and Lc1 in place of stage 1, and puts a 0.15 V peak tone at in2 for the
-swing. The figures come from ``signoff sim signoff/euclna.toml stage1 --corner
-CORNER`` and the same for stage2.
+``tb/stage1.sp`` and ``tb/stage2.sp`` run the whole chain of ``tb/chain.spice``
+(the top level with its coils from ``netlist/coils.spice``, both references, a
+noiseless 50 ohm source at rfin and 50 ohm at rfout), so each stage is driven
+by the real one before it and loaded by the real one after it. Each prints the
+figures of its own stage. The mirror's reference emitters return to the
+stage's emitter pin, so Le1 carries Ic1 plus the whole current into ib1. The
+benches read the coil's current and subtract the current of the pin, which
+gives Ic1 exactly (20 times the 0.199 mA of one Q1 cell at tt).
 
-==========  ========  ========  =========  ========  ========  =========  ==========
-Corner      Ic1 (mA)  S11 (dB)  NF1 (dB)   Ic2 (mA)  c1 (ohm)  swing (V)  Vce max (V)
-==========  ========  ========  =========  ========  ========  =========  ==========
-tt          3.99      -21.4     1.55       7.48      174       0.28       1.32
-slow_hot    5.21      -14.5     2.56       10.06     139       0.28       1.27
-slow_cold   3.07      -17.0     1.44       5.66      154       0.28       1.37
-fast_cold   3.06      -19.6     1.01       5.26      200       0.27       1.33
-==========  ========  ========  =========  ========  ========  =========  ==========
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60
 
-The c1 column is in2 in parallel with the loss of Lc1. With the whole chain in
-place, a current probe at c1 reads 94 ohm at slow_hot and 115 to 263 ohm at the
-other corners (parallel form at 24.125 GHz, a side deck not kept), so c1 stays
-above 64 ohm.
+   * - Figure
+     - Meaning
+   * - ic1_ma, ic2_ma
+     - Q1's and Q3's collector current, from Le1 (Le2) less the reference pin's current
+   * - vce1_v to vce4_v
+     - DC collector-emitter voltage of Q1 to Q4
+   * - stage1.s11_db
+     - highest S11 at rfin over 24.0 to 24.25 GHz
+   * - stage1.gain_db
+     - voltage gain from rfin to c1 at 24.125 GHz
+   * - zin_re_ohm, zin_im_ohm
+     - input impedance at rfin at 24.125 GHz
+   * - rc1_ohm
+     - parallel resistance of node c1 from a current probe: Lc1, stage 2's
+       input and Q2's own output together, so it reads lower than Lc1 and
+       stage 2 alone
+   * - re_zopt_ohm, im_zopt_ohm, nfmin_db
+     - noise parameters at rfin (through Cin and Lb1) with the output at c1,
+       fitted by ``euclna.source_pull`` from .noise at 50, 25, 100, 50 + j50
+       and 50 - j50 ohm
+   * - stage2.gain_db
+     - voltage gain from c1 to rfout at 24.125 GHz
+   * - rload_ohm
+     - parallel resistance of node c2 from a current probe: Q4's own output,
+       the de-Q resistor, Lc2 and lna_outmatch into the port
+
+The figures below come from ``signoff sim signoff/euclna.toml stage1 --corner
+CORNER`` and the same for stage2, on the schematic.
+
+======================  ========  ========  ========  ==========  =========  =============  ==========  ========  ========  ==========
+Corner                  Ic1 (mA)  Vce1 (V)  S11 (dB)  Gain1 (dB)  rc1 (ohm)  Re Zopt (ohm)  NFmin (dB)  Ic2 (mA)  Vce3 (V)  Gain2 (dB)
+======================  ========  ========  ========  ==========  =========  =============  ==========  ========  ========  ==========
+tt                      3.98      0.61      -21.1     18.82       89         63.8           1.81        7.48      0.57      1.20
+slow_hot                5.14      0.57      -14.8     17.22       84         56.3           2.96        9.48      0.51      1.68
+slow_cold               3.08      0.45      -17.2     18.57       89         60.8           1.69        5.79      0.42      1.57
+fast_cold               3.13      0.66      -17.2     19.11       91         71.2           1.15        5.91      0.63      0.06
+slow_hot_fast_passives  5.13      0.57      -15.9     16.29       75         55.8           3.03        9.43      0.52      0.97
+======================  ========  ========  ========  ==========  =========  =============  ==========  ========  ========  ==========
+
+The resistance at c1 stays at 75 ohm or more, above the 64 ohm that keeps
+stage 2's noise small. Re[Zopt] at rfin lies from 56 to 71 ohm, so the 50 ohm
+port is slightly off the noise optimum. At tt the 50 ohm termination of the
+source pull reads 1.85 dB with the output at c1, 0.04 dB over NFmin. The
+resistance at c2 reads 103 to 128 ohm (116 ohm at tt), and the lowest Vce4 is
+0.86 V at slow_hot_fast_passives.
+
+Both benches will also run in the layout configuration on the extracted cells,
+where only the two stage cells are listed. ``tb/chain.spice`` therefore
+includes the coil model and lna_outmatch itself, and signoff drops those copies
+where they are listed cells. The inner probes ``xdut.x1.mid`` and
+``xdut.x2.e4`` need those nets labelled in the layout. A missing label stops the
+bench with an ngspice error, so the bench fails rather than passing unseen.
 
 Whole chain
 -----------
@@ -144,6 +189,14 @@ Netlist with a missing subcircuit
   it, so xschem wrote ``lna_bias IS MISSING`` into the stage netlists and the
   rule still passed. The Makefile sets PDK outright, and the rule fails on any
   missing symbol.
+
+Netlists without lna_bias in an empty environment
+  ``env -i`` with only PATH, HOME and PDK_ROOT left xschem without PWD. The
+  kit's xschemrc reads it, so its ``source`` failed without a message, the
+  project's symbol path was never added, and the stage netlists came out with
+  ``lna_bias IS MISSING`` (the rule stopped there). ``xschem/xschemrc`` now
+  sets PWD where it is missing, and the Makefile gives an empty HOME a folder
+  under ``build/``.
 
 Idle power read before stage 1 had settled
   The first transient read 12.9 mW and a gain of -11 dB. Rb1 (6.2 kohm) charges
