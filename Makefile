@@ -5,11 +5,14 @@ NETLIST_DIR := build/netlist
 CELLS := lna_stage1 lna_stage2 lna_outmatch
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 CORNER ?= tt
+GDS_DIR := build/gds
+LAYOUT_GDS := $(GDS_DIR)/lna_stage1.gds $(GDS_DIR)/lna_stage2.gds $(GDS_DIR)/lna_core.gds
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists results check test signoff zopt clean
+.PHONY: all netlists layout layout-png results check test signoff zopt clean
 
 all: results
 
@@ -27,6 +30,21 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/*.sym $(wildcard xschem/*.sch)
 	  -o $(abspath $(NETLIST_DIR)) $<
 	@test -s $@
 	@! grep -n 'IS MISSING' $@
+
+# Both stage cells and the picture cell from the Magic script. Magic runs in a
+# folder of its own with a fresh HOME, and the GDS gets the EXTBlock layer.
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/lna_core.tcl scripts/gds_extblock.py
+	@mkdir -p $(GDS_DIR) build/magic/home
+	rm -f $(LAYOUT_GDS)
+	cd build/magic && HOME=$(abspath build/magic/home) LAYOUT_OUT=$(abspath $(GDS_DIR)) \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $(abspath layout/lna_core.tcl) < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) scripts/gds_extblock.py $(LAYOUT_GDS)
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $(GDS_DIR)/lna_core.gds doc/layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

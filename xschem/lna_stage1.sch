@@ -17,7 +17,6 @@ loop resonates below 100 GHz} 60 -400 0 0 0.2 0.2 {}
 T {Decoupling at the cell, 2 x 0.94 pF} 760 -400 0 0 0.2 0.2 {}
 T {Rb1 = 6.2 kohm (rb_l 12 um), so its noise stays 0.1 dB.
 Rr = 10 Rb1 = 62.3 kohm (rr_l 122.5 um) for N1 / 2 = 10} -120 330 0 0 0.2 0.2 {}
-T {Wire estimates, not devices} 760 120 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -500 0 0 {name=p1 lab=b1}
 C {iopin.sym} 0 -470 0 0 {name=p2 lab=e1}
 C {iopin.sym} 0 -440 0 0 {name=p3 lab=c1}
@@ -51,12 +50,3 @@ C {lab_pin.sym} 40 250 0 0 {name=l17 lab=ib1}
 C {lab_pin.sym} 160 250 0 1 {name=l18 lab=b1}
 C {lab_pin.sym} 80 300 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 120 300 0 1 {name=l26 lab=e1}
-C {capa.sym} 800 200 0 0 {name=CWB1 value=10f m=1}
-C {lab_pin.sym} 800 170 0 0 {name=l20 lab=b1}
-C {lab_pin.sym} 800 230 0 0 {name=l21 lab=vss}
-C {capa.sym} 900 200 0 0 {name=CWE1 value=10f m=1}
-C {lab_pin.sym} 900 170 0 0 {name=l22 lab=e1}
-C {lab_pin.sym} 900 230 0 0 {name=l23 lab=vss}
-C {capa.sym} 1000 200 0 0 {name=CWC1 value=10f m=1}
-C {lab_pin.sym} 1000 170 0 0 {name=l24 lab=c1}
-C {lab_pin.sym} 1000 230 0 0 {name=l25 lab=vss}

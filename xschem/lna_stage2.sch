@@ -25,8 +25,6 @@ Only a fifth of the c2 loss, so gain does
 not follow the rppd corner} 980 -460 0 0 0.2 0.2 {}
 T {Supply decoupling, 1.95 pF} 1180 -460 0 0 0.2 0.2 {}
 T {Rb2 3.2 kohm, Rr = 19 x Rb2 = 60.6 kohm} 160 300 0 0 0.2 0.2 {}
-T {Wire estimates: collector bus, base bus,
-cascode node} 760 60 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -520 0 0 {name=p1 lab=in2}
 C {iopin.sym} -200 -490 0 0 {name=p2 lab=e2}
 C {iopin.sym} -200 -460 0 0 {name=p3 lab=c2}
@@ -66,12 +64,3 @@ C {lab_pin.sym} 240 250 0 0 {name=l21 lab=ib2}
 C {lab_pin.sym} 360 250 0 1 {name=l22 lab=b3}
 C {lab_pin.sym} 280 300 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 320 300 0 1 {name=l30 lab=e2}
-C {capa.sym} 800 0 0 0 {name=CW1 m=1 value=15f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 800 -30 0 0 {name=l24 lab=c2}
-C {lab_pin.sym} 800 30 0 0 {name=l25 lab=vss}
-C {capa.sym} 900 0 0 0 {name=CW2 m=1 value=8f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 -30 0 0 {name=l26 lab=b3}
-C {lab_pin.sym} 900 30 0 0 {name=l27 lab=vss}
-C {capa.sym} 1000 0 0 0 {name=CW3 m=1 value=8f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1000 -30 0 0 {name=l28 lab=e4}
-C {lab_pin.sym} 1000 30 0 0 {name=l29 lab=vss}
