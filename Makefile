@@ -55,7 +55,7 @@ zopt:
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists
+signoff: netlists layout
 	for configuration in $(CONFIGURATIONS); do signoff run $$configuration || exit 1; done
 
 check: test signoff

@@ -114,6 +114,67 @@ raises the lowest mu to 1.21 at a cost of 0.6 dB of S21 (same kind of hand-edite
 run, not kept). It is left for the stability work, because it also makes gain
 follow rppd more closely.
 
+Layout
+------
+
+``layout/lna_core.tcl`` draws both stage cells in Magic, each with its own
+``lna_bias``, and ``make layout`` writes ``build/gds/lna_stage1.gds`` and
+``build/gds/lna_stage2.gds``. A third cell, ``lna_core``, only places the two
+side by side for the picture below (``make layout-png``). Every size in the
+script sits in a variable named after the schematic's device at its top, so a
+change in ``xschem/`` is followed by editing one line there.
+
+.. image:: layout.png
+
+Each HBT is the kit's one-emitter npn13G2 cell, and the cells abut, so their
+substrate rings merge into one salicided p+ grid. The grid is cut into tiles,
+one per cascode bypass cap. A tile holds the lower devices (one row in stage 1,
+two in stage 2) under a row of upper devices, and each lower device sits
+straight below its cascode device, so the cascode node (mid, e4) is a Metal2
+strap of about 5 um in each column. A thin Metal3 bus joins the columns of a
+tile, and a spine on the right joins the tiles. The two reference devices take
+the first lower row, left of column 0, the same way up as the RF devices.
+
+==================  =====================================================
+Net                 Drawn as
+==================  =====================================================
+b1, b3              Metal1 rail under each lower row, Metal2 and Metal3 spine on the left
+e1, e2              stacks from each emitter up to TopMetal2 fingers over the lower rows, joined by a spine over column 0 and a rail on the right
+mid, e4             Metal2 strap in each column, Metal3 bus and spine
+b2, b4              Metal1 rail under each upper row, Metal2 spine on the right, a link to each bypass cap
+c1, c2              stacks from each collector up to TopMetal1 fingers over the upper rows and a spine on the right
+vss                 substrate contact frame around the array, tied to a Metal5 plane under every cap
+==================  =====================================================
+
+Rr and Rb lie side by side along the bottom, with the same width and
+direction, and Rb ends under the lower base spine. The bypass caps stand in a
+column right of the array, one beside each tile, and the divider and the
+supply decoupling follow to the right.
+
+The figures below come from ``make layout`` and ``signoff run
+signoff/lna_core.toml`` (DRC, LVS and capacitance extraction pass on both
+cells). Sizes are the cells' bounding boxes, and the capacitances are the sums
+over each net in the extracted netlists under ``build/signoff/lna_core/``,
+coupling included.
+
+===========  ================  ===========  =========================================
+Cell         Size (um)         Wiring (fF)  Largest nets (fF)
+===========  ================  ===========  =========================================
+lna_stage1   140.1 x 81.9      244          mid 61, e1 62, c1 55, b2 51, b1 28
+lna_stage2   148.6 x 93.1      304          e2 84, e4 79, c2 55, b3 52, b4 50
+===========  ================  ===========  =========================================
+
+Magic extracts no inductance, so the stability bench has to add the emitter
+and bypass wiring. The emitter paths are not short. Measured along the
+TopMetal2 from each emitter to the middle of the emitter spine, where the port
+is labelled, they run from 5 to 53 um (mean 29 um) in stage 1 and from 5 to
+65 um (mean 34 um) in stage 2. Every emitter reaches the TopMetal2 straight up
+through its own stack, so the 20 or 38 paths are in parallel over a sheet a
+few um wide, and 1 pH per um of the mean path overstates the emitter
+inductance. From each cascode base along its rail, spine and link to the edge
+of its bypass cap's top plate, the paths run from 15 to 34 um (mean 24 um) in
+stage 1 and from 18 to 44 um (mean 32 um) in stage 2.
+
 Design failures
 ---------------
 
@@ -171,3 +232,19 @@ Noise spectrum lost in a swept run
 Le2 of 120 pH
   It gave more gain, but the current peak for a 0.15 V tone at in2 (about
   9 mA) went over the 7.5 mA bias.
+
+npn13G2 ring merged with the substrate frame
+  The vss frame first abutted the outer rings of the array, and the kit's deck
+  then asked for 0.2 um of pSD around the whole merged Activ (npnG2.c). The
+  frame now keeps 0.22 um clear of the rings, and their pSD still overlaps.
+
+A resistor cell shared by both stages
+  Both dividers have the same lengths, so Magic made one rppd cell for the
+  pair, and the second GDS that it wrote lost that cell's pSD. Stage 2's
+  divider then vanished from LVS. Each stage now gets cells of its own.
+
+Bypass caps too close
+  With the tiles abutting, the TopMetal1 plates of neighbouring bypass caps came
+  1.2 um apart (TM1.b asks 1.64 um). The tile pitch is now at least the cap's
+  side plus 1.3 um.
+

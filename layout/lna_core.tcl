@@ -167,7 +167,7 @@ proc post {x y {lo 2} {hi 6}} {
 
 # Cascode array
 #
-# One tile a bypass cap, stacked in y. A tile holds the lower devices in
+# One tile per bypass cap, stacked in y. A tile holds the lower devices in
 # `rows` rows and the upper devices in one row above them. The reference
 # devices take the first lower row, left of column 0. Returns the places that
 # the stage connects to.
@@ -175,12 +175,12 @@ proc cascode {nlow nup ntile nref bypass_w} {
     global dx dy tile_gap
     set ncol [expr {($nup + $ntile - 1) / $ntile}]
     set rows [expr {($nlow + $ncol * $ntile - 1) / ($ncol * $ntile)}]
-    # Tiles part far enough for the bypass caps' TopMetal1 plates to keep 1.64 um apart
+    # Tiles sit far enough apart for the bypass caps' TopMetal1 plates to keep 1.64 um (TM1.b)
     set pitch [expr {max(($rows + 1) * $dy + $tile_gap, $bypass_w + 1.3)}]
     set xr [expr {($ncol - 1) * $dx + 3.15}]
     set xl [expr {-$nref * $dx - 3.15}]
     set ytop [expr {($ntile - 1) * $pitch + $rows * $dy + 3.58}]
-    set spine_e [expr {$xl - 0.5}]
+    set spine_e -3.4
     set spine_c [expr {$xr + 5.5}]
     set lower_rails {}
     set upper_rails {}
@@ -212,7 +212,7 @@ proc cascode {nlow nup ntile nref bypass_w} {
                 # collector of a lower row out to the side, up to the cascode bus
                 rect metal1 [expr {$x - 0.975}] [expr {$y + 1.02}] [expr {$x + 2.45}] [expr {$y + 1.5}]
                 stack 1 3 [expr {$x + 1.95}] [expr {$y + 1.1}] [expr {$x + 2.35}] [expr {$y + 1.4}]
-                rect metal3 [expr {$x + 1.9}] [expr {$y + 1.05}] [expr {$x + 2.4}] [expr {$yl + 3.7}]
+                rect metal3 [expr {$x + 1.9}] [expr {$y + 1.05}] [expr {$x + 2.4}] [expr {$yl + 3.25}]
             }
         }
 
@@ -230,12 +230,12 @@ proc cascode {nlow nup ntile nref bypass_w} {
                 continue
             }
             set x [expr {$c * $dx}]
-            set ya [expr {[info exists low($c,[expr {$rows - 1}])] ? $yl + 1.05 : $yl + 2.3}]
-            set yb [expr {[info exists up($c)] ? $yu + 0.785 : $yl + 3.7}]
+            set ya [expr {[info exists low($c,[expr {$rows - 1}])] ? $yl + 1.05 : $yl + 2.75}]
+            set yb [expr {[info exists up($c)] ? $yu + 0.785 : $yl + 3.25}]
             rect metal2 [expr {$x - 0.925}] $ya [expr {$x + 0.925}] $yb
-            via 2 [expr {$x - 0.8}] [expr {$yl + 2.45}] [expr {$x + 0.8}] [expr {$yl + 3.55}]
+            via 2 [expr {$x - 0.8}] [expr {$yl + 2.8}] [expr {$x + 0.8}] [expr {$yl + 3.2}]
         }
-        rect metal3 -0.925 [expr {$yl + 2.3}] [expr {$xr + 2.2}] [expr {$yl + 3.7}]
+        rect metal3 -0.925 [expr {$yl + 2.75}] [expr {$xr + 2.0}] [expr {$yl + 3.25}]
 
         # lower base rails, out to the left
         for {set r 0} {$r < $rows} {incr r} {
@@ -257,7 +257,8 @@ proc cascode {nlow nup ntile nref bypass_w} {
         lappend upper_rails [expr {$yu - 1.38}]
 
         # emitter finger on TopMetal2 over the lower rows, collector finger on TopMetal1 over the upper row
-        rect metal7 $spine_e [expr {$y0 - 2.6}] [expr {$xr - 0.5}] [expr {$yl + 2.6}]
+        set x_finger [expr {$t == 0 ? -$nref * $dx - 1.2 : $spine_e}]
+        rect metal7 $x_finger [expr {$y0 - 2.6}] [expr {$xr + 1.5}] [expr {$yl + 2.6}]
         rect metal6 -1.5 [expr {$yu + 0.5}] $spine_c [expr {$yu + 2.9}]
     }
 
@@ -275,18 +276,21 @@ proc cascode {nlow nup ntile nref bypass_w} {
         via 1 [expr {$x0 - 0.9}] 1.1 [expr {$x0 - 0.5}] 1.4
     }
 
-    # spines: emitter (TopMetal2) and lower bases (Metal2) on the left;
-    # upper bases (Metal2), cascode node (Metal3) and collectors (TopMetal1) on the right
+    # spines: emitter (TopMetal2, over column 0 and along the right side) and
+    # lower bases (Metal2 and Metal3) on the left; upper bases (Metal2), cascode
+    # node (Metal3) and collectors (TopMetal1) on the right
     set ybottom [expr {-2.6}]
     set yend [expr {($ntile - 1) * $pitch + ($rows - 1) * $dy + 2.6}]
     rect metal7 $spine_e $ybottom [expr {$spine_e + 3.0}] $yend
+    rect metal7 [expr {$xr - 0.5}] $ybottom [expr {$xr + 1.5}] $yend
     foreach y $lower_rails {
-        rect metal2 -4.7 [expr {$y - 0.3}] -2.4 [expr {$y + 0.3}]
+        rect metal2 -5.1 [expr {$y - 0.3}] -2.4 [expr {$y + 0.3}]
     }
-    rect metal2 -4.7 [lindex $lower_rails 0] -3.9 [expr {[lindex $lower_rails end] + 0.3}]
+    rect metal2 -5.1 [lindex $lower_rails 0] -3.5 [expr {[lindex $lower_rails end] + 0.3}]
+    via 2 -5.0 [lindex $lower_rails 0] -3.6 [lindex $lower_rails end]
     rect metal2 [expr {$xr + 0.4}] [expr {[lindex $upper_rails 0] - 0.3}] [expr {$xr + 1.0}] [expr {[lindex $upper_rails end] + 0.3}]
-    set first [expr {($rows - 1) * $dy + 2.3}]
-    rect metal3 [expr {$xr + 1.4}] $first [expr {$xr + 2.2}] [expr {($ntile - 1) * $pitch + $first + 1.4}]
+    set first [expr {($rows - 1) * $dy + 2.75}]
+    rect metal3 [expr {$xr + 1.5}] $first [expr {$xr + 2.0}] [expr {($ntile - 1) * $pitch + $first + 0.5}]
     set ufirst [expr {$rows * $dy + 0.5}]
     rect metal6 [expr {$xr + 2.0}] $ufirst $spine_c [expr {$ytop + 4.5}]
 
@@ -296,7 +300,7 @@ proc cascode {nlow nup ntile nref bypass_w} {
     set ring [list [expr {$xl - 0.22}] -3.35 [expr {$xr + 0.22}] [expr {$ytop + 0.22}]]
     lassign $ring fx1 fy1 fx2 fy2
     ptap_ring $fx1 $fy1 $fx2 $fy2 0.8
-    foreach {a b} [list [expr {$fx1 - 0.65}] -5.2 -3.4 [expr {$fx2 + 0.65}]] {
+    foreach {a b} [list [expr {$fx1 - 0.65}] -5.6 -3.0 [expr {$fx2 + 0.65}]] {
         stack 1 5 $a [expr {$fy1 - 0.65}] $b [expr {$fy1 - 0.15}]
         stack 1 5 $a [expr {$fy2 + 0.15}] $b [expr {$fy2 + 0.65}]
     }
@@ -332,7 +336,7 @@ proc stage {cellname p} {
     lassign [rppd_bar $rr_l $x_res $y_rr] rr_nb rr_ref
     set yb [expr {$y_rb + 0.25}]
     set yr [expr {$y_rr + 0.25}]
-    rect metal2 -4.7 [expr {$yb - 0.3}] -3.9 [lindex $lower_rails 0]
+    rect metal2 -5.1 [expr {$yb - 0.3}] -3.5 [lindex $lower_rails 0]
 
     # nb: reference bases to Rr
     rect metal2 [expr {$xl - 1.9}] -1.68 [expr {$xl + 0.75}] -1.08
@@ -357,18 +361,24 @@ proc stage {cellname p} {
     set cf [expr {$bias(CF_w) + 1.2}]
     set cn [expr {$bias(CN_w) + 1.2}]
     set fy1 [lindex $frame 1]
-    cmim $bias(CF_w) [expr {$x_bc - $cf}] [expr {$fy1 - 0.8}]
-    cmim $bias(CN_w) [expr {$x_bc - $cn}] 10.0
-    rect metal2 $x_ref 1.05 [expr {$x_ref + 0.5}] 4.4
-    post [expr {$x_ref + 0.25}] 4.0
-    rect metal6 [expr {$x_bc - 2.0}] 3.15 [expr {$x_ref + 1.1}] 4.85
+    set y_cf [expr {$fy1 - 0.8}]
+    set y_cn [expr {$y_cf + $cf + 1.0}]
+    cmim $bias(CF_w) [expr {$x_bc - $cf}] $y_cf
+    cmim $bias(CN_w) [expr {$x_bc - $cn}] $y_cn
+    set y [expr {$y_cf + $cf / 2.0}]
+    rect metal2 $x_ref 1.05 [expr {$x_ref + 0.5}] [expr {$y + 0.36}]
+    post [expr {$x_ref + 0.25}] $y
+    rect metal6 [expr {$x_bc - 2.0}] [expr {$y - 0.85}] [expr {$x_ref + 1.1}] [expr {$y + 0.85}]
     rect metal5 [expr {$x_bc - 1.0}] [expr {$fy1 - 0.7}] [expr {[lindex $frame 0] - 0.6}] [expr {$fy1 - 0.1}]
-    rect metal3 [expr {$xl - 1.9}] -1.68 [expr {$xl - 1.4}] 12.3
-    post [expr {$xl - 1.65}] 12.0 3 6
-    rect metal6 [expr {$x_bc - 2.0}] 11.15 [expr {$xl - 0.8}] 12.85
-    rect metal5 [expr {$x_bc - 1.0}] 16.5 [expr {$xl + 1.36}] 17.5
-    via 5 [expr {$xl + 0.69}] 16.69 [expr {$xl + 1.31}] 17.31
-    via 6 [expr {$xl + 0.05}] 16.05 [expr {$xl + 1.95}] 17.95
+    set y [expr {$y_cn + 2.0}]
+    rect metal3 [expr {$xl - 1.9}] -1.68 [expr {$xl - 1.4}] [expr {$y + 0.36}]
+    post [expr {$xl - 1.65}] $y 3 6
+    rect metal6 [expr {$x_bc - 2.0}] [expr {$y - 0.85}] [expr {$xl - 0.8}] [expr {$y + 0.85}]
+    set y [expr {$y_cn + $cn - 2.2}]
+    rect metal5 [expr {$x_bc - 1.0}] [expr {$y - 0.5}] [expr {$xl + 1.36}] [expr {$y + 0.5}]
+    via 5 [expr {$xl + 0.69}] [expr {$y - 0.31}] [expr {$xl + 1.31}] [expr {$y + 0.31}]
+    via 6 [expr {$xl + 0.05}] [expr {$y - 0.95}] [expr {$xl + 1.95}] [expr {$y + 0.95}]
+    rect metal7 [expr {$xl + 0.05}] [expr {$y - 1.0}] $spine_e [expr {$y + 1.0}]
 
     # bypass caps, one beside each tile, each fed from the upper base spine
     set bw [dict get $p bypass_w]
@@ -431,9 +441,10 @@ proc stage {cellname p} {
     # stage 2: coupling cap from in2 to the lower bases, above CN
     if {[dict exists $p cc_w]} {
         set cc [expr {[dict get $p cc_w] + 1.2}]
-        cmim [dict get $p cc_w] [expr {$x_bc - $cc}] 20.0
-        set y [expr {20.0 + $cc / 2.0}]
-        rect metal2 [expr {$x_bc + 0.24}] [expr {$y - 0.3}] -3.9 [expr {$y + 0.3}]
+        set y_cc [expr {$y_cn + $cn + 1.0}]
+        cmim [dict get $p cc_w] [expr {$x_bc - $cc}] $y_cc
+        set y [expr {$y_cc + $cc / 2.0}]
+        rect metal2 [expr {$x_bc + 0.24}] [expr {$y - 0.3}] -3.5 [expr {$y + 0.3}]
         post [expr {$x_bc + 0.6}] $y 2 5
         rect metal5 [expr {$x_bc - 1.0}] [expr {$y - 0.36}] [expr {$x_bc + 0.96}] [expr {$y + 0.36}]
         label_on in2 metal6 [expr {$x_bc - $cc + 1.0}] [expr {$y - 1.5}] [expr {$x_bc - 1.0}] [expr {$y + 1.5}]
@@ -445,7 +456,7 @@ proc stage {cellname p} {
     label_on [dict get $p collector] metal6 [expr {$xr + 2.0}] [expr {$ytop + 1.5}] $spine_c [expr {$ytop + 4.5}]
     label_on vss metal5 [expr {[lindex $frame 2] + 0.6}] [expr {$fy1 - 0.7}] [expr {[lindex $frame 2] + 3.0}] [expr {$fy1 - 0.1}]
     if {[dict get $p base] ne ""} {
-        label_on [dict get $p base] metal2 -4.7 [lindex $lower_rails 0] -3.9 [expr {[lindex $lower_rails 0] + 2.0}]
+        label_on [dict get $p base] metal2 -5.1 [lindex $lower_rails 0] -3.5 [expr {[lindex $lower_rails 0] + 2.0}]
     }
     return [dict create xl $xl xr $xr x_bc $x_bc x_cv $x_cv frame $frame ytop $ytop spine_c $spine_c]
 }

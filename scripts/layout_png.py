@@ -29,7 +29,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--cell", default="lna_core")
-    parser.add_argument("--width", type=int, default=1200)
+    parser.add_argument("--width", type=int, default=1000)
     args = parser.parse_args()
 
     layout = db.Layout()

@@ -43,9 +43,10 @@ stage cells.
 
 ## Results
 
-From `signoff run signoff/euclna.toml` on the schematic netlists (no layout is
-drawn yet). S21, S11, S22 and mu come from the sparam bench, NF from the noise
-bench (290 K source), and power, tone gain and Vce from the tran bench.
+From `signoff run signoff/euclna.toml` on the schematic netlists, when they
+still held estimated wire loads in place of the drawn cells. S21, S11, S22 and
+mu come from the sparam bench, NF from the noise bench (290 K source), and
+power, tone gain and Vce from the tran bench.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|
@@ -61,8 +62,8 @@ bench (290 K source), and power, tone gain and Vce from the tran bench.
 The S21 spread over the corners is 3.2 dB (limit 4 dB), and S21 over ten
 mismatch samples at tt lies from 22.43 to 22.78 dB. The corners are tt (1.5 V,
 27 C), slow_hot (ss, 1.4 V, 125 C), slow_cold (ss, 1.4 V, -40 C) and fast_cold
-(ff, 1.6 V, -40 C). Input P1dB and the cascade model are not built yet, and
-neither is the layout. `signoff/pending` lists what is open.
+(ff, 1.6 V, -40 C). Input P1dB and the cascade model are not built yet.
+`signoff/pending` lists what is open.
 
 ![S-parameters and mu at tt](doc/sparam_tt.png)
 ![Noise figure at tt](doc/nf_tt.png)
@@ -86,14 +87,16 @@ make          # every bench at tt, the results table, doc/sparam_tt.png and doc/
 make check    # the tests of the measurement code, then signoff run on each configuration
 ```
 
-`make check` is the test command. `make zopt` repeats the noise-parameter sweep
-that sized stage 1, and `make netlists` writes the cells' SPICE from xschem
-into `build/netlist/`. `make CORNER=slow_hot` runs the benches at another
-corner.
+`make check` is the test command. `make layout` draws both stage cells into
+`build/gds/` with Magic, and `make layout-png` redraws `doc/layout.png` from
+them. `make zopt` repeats the noise-parameter sweep that sized stage 1, and
+`make netlists` writes the cells' SPICE from xschem into `build/netlist/`.
+`make CORNER=slow_hot` runs the benches at another corner.
 
 | Folder | Contents |
 |---|---|
 | xschem/ | the cells lna_bias, lna_stage1, lna_stage2, lna_outmatch, and the coil symbol |
+| layout/ | the Magic script that draws lna_stage1 and lna_stage2 |
 | netlist/ | the top level lna, hand-written SPICE |
 | models/ | the coil model |
 | tb/ | the ngspice benches and their shared fixture |
