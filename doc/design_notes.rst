@@ -120,9 +120,9 @@ Layout
 ``layout/lna_core.tcl`` draws both stage cells in Magic, each with its own
 ``lna_bias``, and ``make layout`` writes ``build/gds/lna_stage1.gds`` and
 ``build/gds/lna_stage2.gds``. A third cell, ``lna_core``, only places the two
-side by side for the picture below (``make layout-png``). Every size in the
-script sits in a variable named after the schematic's device at its top, so a
-change in ``xschem/`` is followed by editing one line there.
+side by side for the picture below (``make layout-png``). Every count and size
+sits in a variable at the top of the script, named after the schematic's
+device, so a change in ``xschem/`` needs one edited line there.
 
 .. image:: layout.png
 
@@ -160,18 +160,19 @@ coupling included.
 ===========  ================  ===========  =========================================
 Cell         Size (um)         Wiring (fF)  Largest nets (fF)
 ===========  ================  ===========  =========================================
-lna_stage1   140.1 x 81.9      244          mid 61, e1 62, c1 55, b2 51, b1 28
+lna_stage1   140.1 x 81.9      244          e1 62, mid 61, c1 55, b2 51, b1 28
 lna_stage2   148.6 x 93.1      304          e2 84, e4 79, c2 55, b3 52, b4 50
 ===========  ================  ===========  =========================================
 
 Magic extracts no inductance, so the stability bench has to add the emitter
-and bypass wiring. The emitter paths are not short. Measured along the
-TopMetal2 from each emitter to the middle of the emitter spine, where the port
-is labelled, they run from 5 to 53 um (mean 29 um) in stage 1 and from 5 to
-65 um (mean 34 um) in stage 2. Every emitter reaches the TopMetal2 straight up
-through its own stack, so the 20 or 38 paths are in parallel over a sheet a
-few um wide, and 1 pH per um of the mean path overstates the emitter
-inductance. From each cascode base along its rail, spine and link to the edge
+and bypass wiring. The emitter paths are longer than we wanted. Measured along
+the TopMetal2 from each emitter to the middle of the emitter spine, where the
+port is labelled, they run from 5 to 53 um (mean 29 um) in stage 1 and from 5
+to 65 um (mean 34 um) in stage 2. Every emitter reaches the TopMetal2 straight
+up through its own stack, and the paths share fingers 5.2 um wide and a spine
+3 um wide. They can't all stay under 10 um, because 20 one-emitter cells at
+6.3 by 6.71 um cover about 850 um2, and with the cascode cells interleaved about
+twice that. From each cascode base along its rail, spine and link to the edge
 of its bypass cap's top plate, the paths run from 15 to 34 um (mean 24 um) in
 stage 1 and from 18 to 44 um (mean 32 um) in stage 2.
 

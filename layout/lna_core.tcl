@@ -180,7 +180,7 @@ proc cascode {nlow nup ntile nref bypass_w} {
     set xr [expr {($ncol - 1) * $dx + 3.15}]
     set xl [expr {-$nref * $dx - 3.15}]
     set ytop [expr {($ntile - 1) * $pitch + $rows * $dy + 3.58}]
-    set spine_e -3.4
+    set spine_e -4.4
     set spine_c [expr {$xr + 5.5}]
     set lower_rails {}
     set upper_rails {}
@@ -258,8 +258,8 @@ proc cascode {nlow nup ntile nref bypass_w} {
 
         # emitter finger on TopMetal2 over the lower rows, collector finger on TopMetal1 over the upper row
         set x_finger [expr {$t == 0 ? -$nref * $dx - 1.2 : $spine_e}]
-        rect metal7 $x_finger [expr {$y0 - 2.6}] [expr {$xr + 1.5}] [expr {$yl + 2.6}]
-        rect metal6 -1.5 [expr {$yu + 0.5}] $spine_c [expr {$yu + 2.9}]
+        rect metal7 $x_finger [expr {$y0 - 1.6}] [expr {$xr - 1.0}] [expr {$yl + 1.6}]
+        rect metal6 -1.1 [expr {$yu + 0.7}] $spine_c [expr {$yu + 2.4}]
     }
 
     # reference devices beside the first lower row, the same way up
@@ -276,13 +276,14 @@ proc cascode {nlow nup ntile nref bypass_w} {
         via 1 [expr {$x0 - 0.9}] 1.1 [expr {$x0 - 0.5}] 1.4
     }
 
-    # spines: emitter (TopMetal2, over column 0 and along the right side) and
-    # lower bases (Metal2 and Metal3) on the left; upper bases (Metal2), cascode
-    # node (Metal3) and collectors (TopMetal1) on the right
-    set ybottom [expr {-2.6}]
-    set yend [expr {($ntile - 1) * $pitch + ($rows - 1) * $dy + 2.6}]
+    # spines: emitter (TopMetal2) and lower bases (Metal2 and Metal3) on the
+    # left; upper bases (Metal2), cascode node (Metal3) and collectors
+    # (TopMetal1) on the right. The emitter spine stays clear of the collector
+    # fingers, because collector to emitter coupling feeds the output back
+    # through the common-base device.
+    set ybottom [expr {-1.6}]
+    set yend [expr {($ntile - 1) * $pitch + ($rows - 1) * $dy + 1.6}]
     rect metal7 $spine_e $ybottom [expr {$spine_e + 3.0}] $yend
-    rect metal7 [expr {$xr - 0.5}] $ybottom [expr {$xr + 1.5}] $yend
     foreach y $lower_rails {
         rect metal2 -5.1 [expr {$y - 0.3}] -2.4 [expr {$y + 0.3}]
     }
@@ -291,7 +292,7 @@ proc cascode {nlow nup ntile nref bypass_w} {
     rect metal2 [expr {$xr + 0.4}] [expr {[lindex $upper_rails 0] - 0.3}] [expr {$xr + 1.0}] [expr {[lindex $upper_rails end] + 0.3}]
     set first [expr {($rows - 1) * $dy + 2.75}]
     rect metal3 [expr {$xr + 1.5}] $first [expr {$xr + 2.0}] [expr {($ntile - 1) * $pitch + $first + 0.5}]
-    set ufirst [expr {$rows * $dy + 0.5}]
+    set ufirst [expr {$rows * $dy + 0.7}]
     rect metal6 [expr {$xr + 2.0}] $ufirst $spine_c [expr {$ytop + 4.5}]
 
     # vss frame, tied down to Metal5 along its bottom and top
