@@ -132,14 +132,16 @@ one per cascode bypass cap. A tile holds the lower devices (one row in stage 1,
 two in stage 2) under a row of upper devices, and each lower device sits
 straight below its cascode device, so the cascode node (mid, e4) is a Metal2
 strap of about 5 um in each column. A thin Metal3 bus joins the columns of a
-tile, and a spine on the right joins the tiles. The two reference devices take
-the first lower row, left of column 0, the same way up as the RF devices.
+tile, and a spine on the right joins the tiles. Every second tile is drawn
+upside down, so that neighbouring tiles meet collector row to collector row and
+emitter row to emitter row. The two reference devices take the first lower row
+of the first tile, left of column 0, the same way up as the RF devices there.
 
 ==================  =====================================================
 Net                 Drawn as
 ==================  =====================================================
 b1, b3              Metal1 rail under each lower row, Metal2 and Metal3 spine on the left
-e1, e2              stacks from each emitter up to TopMetal2 fingers over the lower rows, joined by a spine over column 0 and a rail on the right
+e1, e2              stacks from each emitter up to TopMetal2 fingers over the lower rows, joined by a spine left of column 0
 mid, e4             Metal2 strap in each column, Metal3 bus and spine
 b2, b4              Metal1 rail under each upper row, Metal2 spine on the right, a link to each bypass cap
 c1, c2              stacks from each collector up to TopMetal1 fingers over the upper rows and a spine on the right
@@ -160,21 +162,21 @@ coupling included.
 ===========  ================  ===========  =========================================
 Cell         Size (um)         Wiring (fF)  Largest nets (fF)
 ===========  ================  ===========  =========================================
-lna_stage1   140.1 x 81.9      244          e1 62, mid 61, c1 55, b2 51, b1 28
-lna_stage2   148.6 x 93.1      304          e2 84, e4 79, c2 55, b3 52, b4 50
+lna_stage1   140.1 x 81.9      221          mid 55, b2 51, e1 48, c1 37, b1 27
+lna_stage2   148.6 x 93.1      282          e4 73, e2 73, b3 54, b4 50, c2 35
 ===========  ================  ===========  =========================================
 
 Magic extracts no inductance, so the stability bench has to add the emitter
 and bypass wiring. The emitter paths are longer than we wanted. Measured along
 the TopMetal2 from each emitter to the middle of the emitter spine, where the
-port is labelled, they run from 5 to 53 um (mean 29 um) in stage 1 and from 5
-to 65 um (mean 34 um) in stage 2. Every emitter reaches the TopMetal2 straight
+port is labelled, they run from 7 to 54 um (mean 30 um) in stage 1 and from 6
+to 66 um (mean 35 um) in stage 2. Every emitter reaches the TopMetal2 straight
 up through its own stack, and the paths share fingers 5.2 um wide and a spine
 3 um wide. They can't all stay under 10 um, because 20 one-emitter cells at
 6.3 by 6.71 um cover about 850 um2, and with the cascode cells interleaved about
 twice that. From each cascode base along its rail, spine and link to the edge
-of its bypass cap's top plate, the paths run from 15 to 34 um (mean 24 um) in
-stage 1 and from 18 to 44 um (mean 32 um) in stage 2.
+of its bypass cap's top plate, the paths run from 16 to 34 um (mean 25 um) in
+stage 1 and from 19 to 44 um (mean 32 um) in stage 2.
 
 Design failures
 ---------------
@@ -248,4 +250,18 @@ Bypass caps too close
   With the tiles abutting, the TopMetal1 plates of neighbouring bypass caps came
   1.2 um apart (TM1.b asks 1.64 um). The tile pitch is now at least the cap's
   side plus 1.3 um.
+
+Output fed back through the emitter wiring
+  The first drawing ran the emitter fingers and a TopMetal2 rail close to the
+  collector fingers, with about 11 fF from c2 to e2 and 14 fF from c2 to e4.
+  Charge put on the emitter comes out at the collector through the common-base
+  device, so that coupling is positive feedback around stage 2. With the
+  extracted stage cells in the whole chain, mu fell to 0.974 at 60 GHz at tt
+  (``signoff sim signoff/euclna.toml sparam --corner tt`` on a scratch copy
+  whose configuration gave both stage cells their layout). Dropping the rail,
+  narrowing the fingers, turning every second tile upside down and lifting the
+  collector stacks away from the emitter pads brought c2 to e2 to 3.1 fF and c2
+  to e4 to 8.7 fF, and mu to 1.061 at tt, 1.064 at fast_cold and 1.070 at
+  slow_hot in the same kind of run. S21 read 21.9 dB at tt there, and S22
+  -6.6 dB, which misses its row.
 

@@ -52,7 +52,7 @@ proc um {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -62,6 +62,7 @@ proc metal {k} {
 
 # One via level over a region, with the metal margins that its rules ask for
 proc via {k x1 y1 x2 y2} {
+    lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] x1 y1 x2 y2
     switch $k {
         5 {
             rect metal5 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
@@ -84,6 +85,10 @@ proc stack {lo hi x1 y1 x2 y2} {
     for {set k $lo} {$k < $hi} {incr k} {
         via $k $x1 $y1 $x2 $y2
     }
+}
+
+proc span {values} {
+    return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }
 
 proc label_on {name layer x1 y1 x2 y2} {
@@ -153,11 +158,13 @@ proc emitter_stack {x y} {
     via 6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
 }
 
-# Collector of an upper device, stacked up to its TopMetal1 finger
-proc collector_stack {x y} {
-    rect metal1 [expr {$x - 0.975}] [expr {$y + 1.02}] [expr {$x + 0.975}] [expr {$y + 2.1}]
-    stack 1 5 [expr {$x - 0.85}] [expr {$y + 1.1}] [expr {$x + 0.85}] [expr {$y + 2.0}]
-    via 5 [expr {$x - 0.5}] [expr {$y + 1.2}] [expr {$x + 0.5}] [expr {$y + 1.9}]
+# Collector of an upper device, stacked up to its TopMetal1 finger. The stack
+# stands 1.1 um clear of the emitter pad to keep collector and emitter apart.
+# s is -1 in a tile drawn upside down.
+proc collector_stack {x y s} {
+    rect metal1 [expr {$x - 0.975}] [expr {$y + $s * 1.02}] [expr {$x + 0.975}] [expr {$y + $s * 2.45}]
+    stack 1 5 [expr {$x - 0.85}] [expr {$y + $s * 1.95}] [expr {$x + 0.85}] [expr {$y + $s * 2.4}]
+    via 5 [expr {$x - 0.5}] [expr {$y + $s * 1.7}] [expr {$x + 0.5}] [expr {$y + $s * 2.4}]
 }
 
 # Via stack from Metal2 to TopMetal1 on a small square around (x, y)
@@ -181,18 +188,32 @@ proc cascode {nlow nup ntile nref bypass_w} {
     set xl [expr {-$nref * $dx - 3.15}]
     set ytop [expr {($ntile - 1) * $pitch + $rows * $dy + 3.58}]
     set spine_e -4.4
-    set spine_c [expr {$xr + 5.5}]
+    set spine_c [expr {$xr + 6.3}]
     set lower_rails {}
     set upper_rails {}
+    set buses {}
     set centres {}
+    set e_fingers {}
+    set c_fingers {}
 
     for {set t 0} {$t < $ntile} {incr t} {
         set nu [expr {$nup / $ntile + ($t < $nup % $ntile)}]
         set nl [expr {$nlow / $ntile + ($t < $nlow % $ntile)}]
-        set y0 [expr {$t * $pitch}]
-        set yl [expr {$y0 + ($rows - 1) * $dy}]
-        set yu [expr {$y0 + $rows * $dy}]
-        lappend centres [expr {$y0 + $rows * $dy / 2.0}]
+        # Every second tile is drawn upside down, so that neighbouring tiles
+        # meet collector row to collector row and emitter row to emitter row.
+        set bottom [expr {$t * $pitch - 3.13}]
+        if {$t % 2 == 0} {
+            set s 1
+            set orient 0
+            set y0 [expr {$bottom + 3.13}]
+        } else {
+            set s -1
+            set orient v
+            set y0 [expr {$bottom + 3.58 + $rows * $dy}]
+        }
+        set yl [expr {$y0 + $s * ($rows - 1) * $dy}]
+        set yu [expr {$y0 + $s * $rows * $dy}]
+        lappend centres [expr {$bottom + ($rows + 1) * $dy / 2.0}]
         array unset low
         array unset up
 
@@ -202,17 +223,17 @@ proc cascode {nlow nup ntile nref bypass_w} {
             set r [expr {$k % $rows}]
             set low($c,$r) 1
             set x [expr {$c * $dx}]
-            set y [expr {$y0 + $r * $dy}]
-            place npn13G2 $x $y
+            set y [expr {$y0 + $s * $r * $dy}]
+            place npn13G2 $x $y $orient
             emitter_stack $x $y
             if {$r == $rows - 1} {
-                rect metal1 [expr {$x - 0.975}] [expr {$y + 1.02}] [expr {$x + 0.975}] [expr {$y + 1.5}]
-                via 1 [expr {$x - 0.8}] [expr {$y + 1.1}] [expr {$x + 0.8}] [expr {$y + 1.4}]
+                rect metal1 [expr {$x - 0.975}] [expr {$y + $s * 1.02}] [expr {$x + 0.975}] [expr {$y + $s * 1.5}]
+                via 1 [expr {$x - 0.8}] [expr {$y + $s * 1.1}] [expr {$x + 0.8}] [expr {$y + $s * 1.4}]
             } else {
                 # collector of a lower row out to the side, up to the cascode bus
-                rect metal1 [expr {$x - 0.975}] [expr {$y + 1.02}] [expr {$x + 2.45}] [expr {$y + 1.5}]
-                stack 1 3 [expr {$x + 1.95}] [expr {$y + 1.1}] [expr {$x + 2.35}] [expr {$y + 1.4}]
-                rect metal3 [expr {$x + 1.9}] [expr {$y + 1.05}] [expr {$x + 2.4}] [expr {$yl + 3.25}]
+                rect metal1 [expr {$x - 0.975}] [expr {$y + $s * 1.02}] [expr {$x + 2.45}] [expr {$y + $s * 1.5}]
+                stack 1 3 [expr {$x + 1.95}] [expr {$y + $s * 1.1}] [expr {$x + 2.35}] [expr {$y + $s * 1.4}]
+                rect metal3 [expr {$x + 1.9}] [expr {$y + $s * 1.05}] [expr {$x + 2.4}] [expr {$yl + $s * 3.25}]
             }
         }
 
@@ -220,8 +241,8 @@ proc cascode {nlow nup ntile nref bypass_w} {
         for {set c 0} {$c < $nu} {incr c} {
             set up($c) 1
             set x [expr {$c * $dx}]
-            place npn13G2 $x $yu
-            collector_stack $x $yu
+            place npn13G2 $x $yu $orient
+            collector_stack $x $yu $s
         }
 
         # cascode node: a strap in each column and a bus over the tile
@@ -230,12 +251,13 @@ proc cascode {nlow nup ntile nref bypass_w} {
                 continue
             }
             set x [expr {$c * $dx}]
-            set ya [expr {[info exists low($c,[expr {$rows - 1}])] ? $yl + 1.05 : $yl + 2.75}]
-            set yb [expr {[info exists up($c)] ? $yu + 0.785 : $yl + 3.25}]
+            set ya [expr {[info exists low($c,[expr {$rows - 1}])] ? $yl + $s * 1.05 : $yl + $s * 2.75}]
+            set yb [expr {[info exists up($c)] ? $yu + $s * 0.785 : $yl + $s * 3.25}]
             rect metal2 [expr {$x - 0.925}] $ya [expr {$x + 0.925}] $yb
-            via 2 [expr {$x - 0.8}] [expr {$yl + 2.8}] [expr {$x + 0.8}] [expr {$yl + 3.2}]
+            via 2 [expr {$x - 0.8}] [expr {$yl + $s * 2.8}] [expr {$x + 0.8}] [expr {$yl + $s * 3.2}]
         }
-        rect metal3 -0.925 [expr {$yl + 2.75}] [expr {$xr + 2.0}] [expr {$yl + 3.25}]
+        rect metal3 -0.925 [expr {$yl + $s * 2.75}] [expr {$xr + 1.7}] [expr {$yl + $s * 3.25}]
+        lappend buses [expr {$yl + $s * 3.0}]
 
         # lower base rails, out to the left
         for {set r 0} {$r < $rows} {incr r} {
@@ -244,22 +266,24 @@ proc cascode {nlow nup ntile nref bypass_w} {
                 if {[info exists low($c,$r)]} { set last $c }
             }
             if {$last < 0} { continue }
-            set y [expr {$y0 + $r * $dy}]
-            rect metal1 -2.9 [expr {$y - 1.75}] [expr {$last * $dx + 0.925}] [expr {$y - 1.01}]
-            via 1 -2.85 [expr {$y - 1.63}] -2.45 [expr {$y - 1.13}]
-            lappend lower_rails [expr {$y - 1.38}]
+            set y [expr {$y0 + $s * $r * $dy}]
+            rect metal1 -2.9 [expr {$y - $s * 1.75}] [expr {$last * $dx + 0.925}] [expr {$y - $s * 1.01}]
+            via 1 -2.85 [expr {$y - $s * 1.63}] -2.45 [expr {$y - $s * 1.13}]
+            lappend lower_rails [expr {$y - $s * 1.38}]
         }
 
         # upper base rail, out to the right
-        rect metal1 -0.925 [expr {$yu - 1.75}] [expr {$xr - 0.25}] [expr {$yu - 1.01}]
-        via 1 [expr {$xr - 0.7}] [expr {$yu - 1.63}] [expr {$xr - 0.3}] [expr {$yu - 1.13}]
-        rect metal2 [expr {$xr - 0.75}] [expr {$yu - 1.68}] [expr {$xr + 1.0}] [expr {$yu - 1.08}]
-        lappend upper_rails [expr {$yu - 1.38}]
+        rect metal1 -0.925 [expr {$yu - $s * 1.75}] [expr {$xr - 0.25}] [expr {$yu - $s * 1.01}]
+        via 1 [expr {$xr - 0.7}] [expr {$yu - $s * 1.63}] [expr {$xr - 0.3}] [expr {$yu - $s * 1.13}]
+        rect metal2 [expr {$xr - 0.75}] [expr {$yu - $s * 1.68}] [expr {$xr + 1.0}] [expr {$yu - $s * 1.08}]
+        lappend upper_rails [expr {$yu - $s * 1.38}]
 
         # emitter finger on TopMetal2 over the lower rows, collector finger on TopMetal1 over the upper row
         set x_finger [expr {$t == 0 ? -$nref * $dx - 1.2 : $spine_e}]
-        rect metal7 $x_finger [expr {$y0 - 1.6}] [expr {$xr - 1.0}] [expr {$yl + 1.6}]
-        rect metal6 -1.1 [expr {$yu + 0.7}] $spine_c [expr {$yu + 2.4}]
+        rect metal7 $x_finger [expr {$y0 - $s * 1.6}] [expr {$xr - 1.0}] [expr {$yl + $s * 1.6}]
+        rect metal6 -1.1 [expr {$yu + $s * 1.0}] $spine_c [expr {$yu + $s * 2.8}]
+        lappend e_fingers [expr {$y0 - $s * 1.6}] [expr {$yl + $s * 1.6}]
+        lappend c_fingers [expr {$yu + $s * 1.0}] [expr {$yu + $s * 2.8}]
     }
 
     # reference devices beside the first lower row, the same way up
@@ -281,19 +305,20 @@ proc cascode {nlow nup ntile nref bypass_w} {
     # (TopMetal1) on the right. The emitter spine stays clear of the collector
     # fingers, because collector to emitter coupling feeds the output back
     # through the common-base device.
-    set ybottom [expr {-1.6}]
-    set yend [expr {($ntile - 1) * $pitch + ($rows - 1) * $dy + 1.6}]
-    rect metal7 $spine_e $ybottom [expr {$spine_e + 3.0}] $yend
+    lassign [span $e_fingers] ya yb
+    rect metal7 $spine_e $ya [expr {$spine_e + 3.0}] $yb
     foreach y $lower_rails {
         rect metal2 -5.1 [expr {$y - 0.3}] -2.4 [expr {$y + 0.3}]
     }
-    rect metal2 -5.1 [lindex $lower_rails 0] -3.5 [expr {[lindex $lower_rails end] + 0.3}]
-    via 2 -5.0 [lindex $lower_rails 0] -3.6 [lindex $lower_rails end]
-    rect metal2 [expr {$xr + 0.4}] [expr {[lindex $upper_rails 0] - 0.3}] [expr {$xr + 1.0}] [expr {[lindex $upper_rails end] + 0.3}]
-    set first [expr {($rows - 1) * $dy + 2.75}]
-    rect metal3 [expr {$xr + 1.5}] $first [expr {$xr + 2.0}] [expr {($ntile - 1) * $pitch + $first + 0.5}]
-    set ufirst [expr {$rows * $dy + 0.7}]
-    rect metal6 [expr {$xr + 2.0}] $ufirst $spine_c [expr {$ytop + 4.5}]
+    lassign [span $lower_rails] ya yb
+    rect metal2 -5.1 [expr {$ya - 0.3}] -3.5 [expr {$yb + 0.3}]
+    via 2 -5.0 $ya -3.6 $yb
+    lassign [span [concat $upper_rails $centres]] ya yb
+    rect metal2 [expr {$xr + 0.4}] [expr {$ya - 0.3}] [expr {$xr + 1.0}] [expr {$yb + 0.3}]
+    lassign [span $buses] ya yb
+    rect metal3 [expr {$xr + 1.2}] [expr {$ya - 0.25}] [expr {$xr + 1.7}] [expr {$yb + 0.25}]
+    lassign [span $c_fingers] ya yb
+    rect metal6 [expr {$xr + 2.8}] $ya $spine_c [expr {$ytop + 4.5}]
 
     # vss frame, tied down to Metal5 along its bottom and top
     # The frame keeps clear of the rings, because Activ merged with an npn13G2
@@ -383,13 +408,13 @@ proc stage {cellname p} {
 
     # bypass caps, one beside each tile, each fed from the upper base spine
     set bw [dict get $p bypass_w]
-    set x_cb [expr {$xr + 9.0}]
+    set x_cb [expr {$xr + 9.8}]
     set cb [expr {$bw + 1.2}]
     foreach y $centres {
         cmim $bw $x_cb [expr {$y - $cb / 2.0}]
-        rect metal2 [expr {$xr + 0.4}] [expr {$y - 0.3}] [expr {$xr + 8.36}] [expr {$y + 0.3}]
-        post [expr {$xr + 8.01}] $y
-        rect metal6 [expr {$xr + 7.16}] [expr {$y - 0.85}] [expr {$x_cb + 2.0}] [expr {$y + 0.85}]
+        rect metal2 [expr {$xr + 0.4}] [expr {$y - 0.3}] [expr {$xr + 9.16}] [expr {$y + 0.3}]
+        post [expr {$xr + 8.81}] $y
+        rect metal6 [expr {$xr + 7.96}] [expr {$y - 0.85}] [expr {$x_cb + 2.0}] [expr {$y + 0.85}]
     }
     rect metal5 $x_cb [expr {[lindex $centres 0] - $cb / 2.0}] [expr {$x_cb + $cb}] [expr {[lindex $centres end] + $cb / 2.0}]
     set fy2 [lindex $frame 3]
@@ -432,7 +457,7 @@ proc stage {cellname p} {
         set yq [expr {$y_q + 0.25}]
         lassign [rppd_bar [dict get $p rq_l] [expr {$xr + 3.0}] $y_q] rq_c rq_vcc
         post $rq_c $yq
-        set x_v [expr {$xr + 8.0}]
+        set x_v [expr {$xr + 8.8}]
         rect metal2 [expr {$rq_vcc - 0.3}] [expr {$yq - 0.25}] [expr {$x_v + 0.36}] [expr {$yq + 0.25}]
         post $x_v $yq
         rect metal6 [expr {$x_v - 0.85}] [expr {$yq - 0.85}] [expr {$x_cv + 5.0}] [expr {$yq + 0.85}]
@@ -454,7 +479,7 @@ proc stage {cellname p} {
     # ports on the spines and the vss frame
     set mid [expr {([lindex $centres 0] + [lindex $centres end]) / 2.0}]
     label_on [dict get $p emitter] metal7 $spine_e [expr {$mid - 1.5}] [expr {$spine_e + 3.0}] [expr {$mid + 1.5}]
-    label_on [dict get $p collector] metal6 [expr {$xr + 2.0}] [expr {$ytop + 1.5}] $spine_c [expr {$ytop + 4.5}]
+    label_on [dict get $p collector] metal6 [expr {$xr + 2.8}] [expr {$ytop + 1.5}] $spine_c [expr {$ytop + 4.5}]
     label_on vss metal5 [expr {[lindex $frame 2] + 0.6}] [expr {$fy1 - 0.7}] [expr {[lindex $frame 2] + 3.0}] [expr {$fy1 - 0.1}]
     if {[dict get $p base] ne ""} {
         label_on [dict get $p base] metal2 -5.1 [lindex $lower_rails 0] -3.5 [expr {[lindex $lower_rails 0] + 2.0}]
