@@ -12,6 +12,11 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
+# xschem keeps state in HOME, so an empty HOME gets a folder under build/
+ifeq ($(strip $(HOME)),)
+export HOME := $(abspath build/home)
+endif
+
 .PHONY: all netlists layout layout-png results check test signoff zopt clean
 
 all: results
