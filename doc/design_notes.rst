@@ -127,12 +127,18 @@ source pull reads 1.85 dB with the output at c1, 0.04 dB over NFmin. The
 resistance at c2 reads 103 to 128 ohm (116 ohm at tt), and the lowest Vce4 is
 0.86 V at slow_hot_fast_passives.
 
-Both benches will also run in the layout configuration on the extracted cells,
-where only the two stage cells are listed. ``tb/chain.spice`` therefore
-includes the coil model and lna_outmatch itself, and signoff drops those copies
-where they are listed cells. The inner probes ``xdut.x1.mid`` and
-``xdut.x2.e4`` need those nets labelled in the layout. A missing label stops the
-bench with an ngspice error, so the bench fails rather than passing unseen.
+Both benches also run in the layout configuration on the extracted cells,
+where only the two stage cells are listed, and each has a row there
+(stage1_match and stage2_gain). ``tb/chain.spice`` therefore includes the coil
+model and lna_outmatch itself, and signoff drops those copies where they are
+listed cells. The inner probes ``xdut.x1.mid`` and ``xdut.x2.e4`` need those
+nets labelled in the layout, which they are. A missing label stops the bench
+with an ngspice error, so the bench fails rather than passing unseen. On the
+extracted cells, ``signoff sim signoff/lna_core.toml stage1 --corner tt``
+reads S11 -18.6 dB, a stage gain of 19.3 dB, rc1 100 ohm, Re[Zopt] 57 ohm and
+NFmin 2.00 dB, and the stage2 bench reads a gain of -1.19 dB (the schematic
+without wire estimates reads -28.4 dB, 18.0 dB, 89 ohm, 71 ohm, 1.77 dB and
+0.79 dB).
 
 Whole chain
 -----------
@@ -167,61 +173,145 @@ Layout
 ``build/gds/lna_stage2.gds``. A third cell, ``lna_core``, only places the two
 side by side for the picture below (``make layout-png``). Every count and size
 sits in a variable at the top of the script, named after the schematic's
-device, so a change in ``xschem/`` needs one edited line there.
+device (``stage1(RDQ_w)``, ``stage2(CS_w)``), so a change in ``xschem/`` needs
+one edited line there. The column counts of the two lower blocks
+(``stage1(Q1_columns)`` and ``stage2(Q3_columns)``) are the script's own
+floorplan choice.
 
 .. image:: layout.png
 
 Each HBT is the kit's one-emitter npn13G2 cell, and the cells abut, so their
-substrate rings merge into one salicided p+ grid. The grid is cut into tiles,
-one per cascode bypass cap. A tile holds the lower devices (one row in stage 1,
-two in stage 2) under a row of upper devices, and each lower device sits
-straight below its cascode device, so the cascode node (mid, e4) is a Metal2
-strap of about 5 um in each column. A thin Metal3 bus joins the columns of a
-tile, and a spine on the right joins the tiles. Every second tile is drawn
-upside down, so that neighbouring tiles meet collector row to collector row and
-emitter row to emitter row. The two reference devices take the first lower row
-of the first tile, left of column 0, the same way up as the RF devices there.
+substrate rings merge into one salicided p+ grid inside a substrate contact
+frame.
 
-==================  =====================================================
+Floorplan
+~~~~~~~~~
+
+The lower devices form a compact block, 5 columns by 4 rows for Q1 and 6 by 6
+for Q3, with the two cells left over from Q3's full rows placed right of its
+middle rows. A TopMetal2 plate covers the block, every emitter rises straight
+into it through its own via stack, and the e1 (e2) label sits at the centre of
+the plate, where the emitter coil is meant to land. Stage 2's plate is wider
+than 30 um both ways, so it has two 2.4 um holes between the emitter landings,
+a row above and below the centre, in place of slits (Slt.c).
+
+The cascode devices take two rows above the block and two below it. The row
+next to the block is upright and the outer row is upside down, so each pair
+faces itself with its collectors and the collector band (c1, c2) lies between
+the two rows of the pair, one row away from the emitter plate. The cascode
+node (mid, e4) rises from a Metal1 rail over each lower row to Metal3 straps
+between the columns, which run through the block to Metal3 rails over the
+upper emitters. The straps cross the collector bands, so the bands keep to the
+middle of each pair and their via stacks are small (see the design failures).
+
+The reference pair sits left of the lower block in its middle rows, the same
+way up as Q1 (Q3), and its emitters reach the plate through a tab. Rb and Rr
+lie side by side along the bottom of the cell, both 0.5 um wide and both along
+x, starting from iref on the left. Rb ends under the lower base spine, and nb
+comes back from Rr's far end under the cell. CN and CF stand left of the
+frame, CN's bottom plate joined to the first reference emitter on Metal5.
+
+The bypass caps stand in a row above the array and a row below it (three and
+two in stage 1, two and two in stage 2). Each outer base rail has a post up to
+TopMetal1 in every column, and a TopMetal1 bar over the posts reaches the caps'
+top plates. The divider, the de-Q resistor and the collector spine are on the
+right, then the supply caps: the snubber cap at the bottom, the decoupling
+above it, and the snubber resistor between them.
+
+==================  ============================================================
 Net                 Drawn as
-==================  =====================================================
-b1, b3              Metal1 rail under each lower row, Metal2 and Metal3 spine on the left
-e1, e2              stacks from each emitter up to TopMetal2 fingers over the lower rows, joined by a spine left of column 0
-mid, e4             Metal2 strap in each column, Metal3 bus and spine
-b2, b4              Metal1 rail under each upper row, Metal2 spine on the right, a link to each bypass cap
-c1, c2              stacks from each collector up to TopMetal1 fingers over the upper rows and a spine on the right
-vss                 substrate contact frame around the array, tied to a Metal5 plane under every cap
-==================  =====================================================
+==================  ============================================================
+b1, b3              Metal1 rail under each lower row, Metal2 spine on the left,
+                    a thin Metal3 line down to Rb
+e1, e2              a via stack from each emitter to the TopMetal2 plate
+mid, e4             Metal1 rail over each lower row, Metal3 straps between the
+                    columns, Metal3 rails over the upper emitters
+b2, b4              Metal1 rail beside each upper row, Metal2 straps between the
+                    columns, a Metal2 spine on the right, posts and a TopMetal1
+                    bar to the bypass caps
+c1, c2              a small stack in each column to a TopMetal1 band between
+                    each pair of upper rows, and a TopMetal1 spine right of the
+                    frame, 6 um or more from the emitter plate
+vcc                 TopMetal1 plates of the supply caps, fed to the divider and
+                    the de-Q resistor
+vss                 substrate frame, Metal5 along its top and bottom, a Metal5
+                    link on the right and the bottom plates of the bypass,
+                    decoupling and CF caps, all one plate
+==================  ============================================================
 
-Rr and Rb lie side by side along the bottom, with the same width and
-direction, and Rb ends under the lower base spine. The bypass caps stand in a
-column right of the array, one beside each tile, and the divider and the
-supply decoupling follow to the right.
+Measured
+~~~~~~~~
 
-The figures below come from ``make layout`` and ``signoff run
-signoff/lna_core.toml`` (DRC, LVS and capacitance extraction pass on both
-cells). Sizes are the cells' bounding boxes, and the capacitances are the sums
-over each net in the extracted netlists under ``build/signoff/lna_core/``,
-coupling included.
+``signoff run signoff/lna_core.toml`` passes DRC, LVS, extraction, both stage
+rows at every corner and the dropped-via fault (SIGNOFF PASS). The sizes are
+the cells' bounding boxes in the GDS that ``make layout`` writes, and the
+capacitances are the sums over the net pairs of the extracted netlists under
+``build/signoff/lna_core/netlists/``.
 
-===========  ================  ===========  =========================================
+===========  ================  ===========  ===================================
 Cell         Size (um)         Wiring (fF)  Largest nets (fF)
-===========  ================  ===========  =========================================
-lna_stage1   140.1 x 81.9      221          mid 55, b2 51, e1 48, c1 37, b1 27
-lna_stage2   148.6 x 93.1      282          e4 73, e2 73, b3 54, b4 50, c2 35
-===========  ================  ===========  =========================================
+===========  ================  ===========  ===================================
+lna_stage1   134.6 x 90.4      260          b2 57, mid 51, e1 33, c1 28, b1 22
+lna_stage2   140.2 x 103.8     336          e4 78, b4 68, e2 55, b3 47, c2 34
+===========  ================  ===========  ===================================
 
-Magic extracts no inductance, so the stability bench has to add the emitter
-and bypass wiring. The emitter paths are longer than we wanted. Measured along
-the TopMetal2 from each emitter to the middle of the emitter spine, where the
-port is labelled, they run from 7 to 54 um (mean 30 um) in stage 1 and from 6
-to 66 um (mean 35 um) in stage 2. Every emitter reaches the TopMetal2 straight
-up through its own stack, and the paths share fingers 5.2 um wide and a spine
-3 um wide. They can't all stay under 10 um, because 20 one-emitter cells at
-6.3 by 6.71 um cover about 850 um2, and with the cascode cells interleaved about
-twice that. From each cascode base along its rail, spine and link to the edge
-of its bypass cap's top plate, the paths run from 16 to 34 um (mean 25 um) in
-stage 1 and from 19 to 44 um (mean 32 um) in stage 2.
+The couplings that matter for feedback:
+
+=================  ========  =================  ========
+Stage 1            fF        Stage 2            fF
+=================  ========  =================  ========
+c1 to e1           0.65      c2 to e2           0.52
+c1 to mid          6.20      c2 to e4           6.83
+b1 to c1           0.07      b3 to c2           0.08
+b1 to mid          3.27      b3 to e4           6.51
+b1 to e1           5.31      b3 to e2           9.98
+c1 to vss          15.9      c2 to vss          19.9
+=================  ========  =================  ========
+
+Magic extracts no inductance, so the stability bench has to add the emitter,
+cascode node and bypass wiring. ``make layout`` writes their lengths, computed
+from the drawn coordinates, to ``build/gds/paths.txt``. The emitter path runs
+straight along the plate from the label to each emitter's via. The cascode
+node path runs along the collector rail to the nearest strap and along it to
+the nearest upper row. The bypass path runs from each cascode base along its
+rail (and for an inner row its strap and the outer rail) to a post, along the
+TopMetal1 bar and into the cap's top plate.
+
+==========================  ===========  ===========  ===========  ===========
+Path (um, max / mean)       Emitter      Reference    Cascode      Bypass
+                                         emitter      node
+==========================  ===========  ===========  ===========  ===========
+lna_stage1 (20 + 20 cells)  16.1 / 11.0  19.2 / 19.2  17.2 / 13.0  19.1 / 11.3
+lna_stage2 (38 + 19 cells)  23.0 / 15.2  22.3 / 22.3  24.0 / 16.7  21.0 / 13.5
+==========================  ===========  ===========  ===========  ===========
+
+The outer upper rows reach their caps in 3.3 um, the inner rows in 17 to 21
+um. Two of stage 2's emitter lines pass a plate hole by a corner, which adds
+less than 0.1 um.
+
+With both stage cells extracted, ``signoff sim signoff/euclna.toml sparam
+--corner tt`` and ``signoff sim signoff/euclna.toml noise --corner tt`` give
+the first row below. The second row is the same runs with ``--schematic``,
+which still has main's tuning. The circuit has not been retuned on the
+extracted cells yet.
+
+===========  ========  ========  ========  =====  =======
+Netlist      S21 (dB)  S11 (dB)  S22 (dB)  mu     NF (dB)
+===========  ========  ========  ========  =====  =======
+extracted    17.17     -18.6     -13.8     1.069  2.21
+schematic    18.50     -28.4     -11.4     1.150  2.00
+===========  ========  ========  ========  =====  =======
+
+Side runs with a scratch configuration that gave only one stage its layout
+(not kept) split the change. Stage 1's layout alone moves S11 to -17.1 dB and
+NF to 2.12 dB and leaves mu at 1.15. Stage 2's layout alone takes mu to 1.070
+and S21 to 18.04 dB. The lowest mu is at 60 GHz, where the amplifier is nearly
+unilateral and mu is about 1 / abs(S22) (0.935 there), so it follows the
+capacitance on c2 rather than any feedback. In another side run, the stage 1
+bench with b1's couplings taken out of the extracted netlist read S11 -42 dB
+and NFmin 1.86 dB instead of -18.6 dB and 2.00 dB, so b1's 22 fF of wiring
+(the base rails over the p+ grid, the spine and the line to Rb) accounts for
+most of the input shift.
 
 Design failures
 ---------------
@@ -300,9 +390,9 @@ A resistor cell shared by both stages
   divider then vanished from LVS. Each stage now gets cells of its own.
 
 Bypass caps too close
-  With the tiles abutting, the TopMetal1 plates of neighbouring bypass caps came
-  1.2 um apart (TM1.b asks 1.64 um). The tile pitch is now at least the cap's
-  side plus 1.3 um.
+  With the tiles of the first drawing abutting, the TopMetal1 plates of
+  neighbouring bypass caps came 1.2 um apart (TM1.b asks 1.64 um). The caps now
+  stand in rows at a pitch that leaves their plates 2.6 um apart.
 
 Output fed back through the emitter wiring
   The first drawing ran the emitter fingers and a TopMetal2 rail close to the
@@ -318,3 +408,38 @@ Output fed back through the emitter wiring
   slow_hot in the same kind of run. S21 read 21.9 dB at tt there, and S22
   -6.6 dB, which misses its row.
 
+Emitter spine at one side of a tall array
+  The first drawing put the lower cells in tiles up a tall array with the
+  emitter spine at one side. The paths from the label ran 7 to 54 um (mean
+  30 um) in stage 1 and 6 to 66 um (mean 35 um) in stage 2, which is 30 to
+  60 pH in series with an 80 pH Le1 at about 1 pH per um of narrow line.
+  The lower devices now form a compact block under a plate with the label at
+  its centre (means of 11.0 and 15.2 um).
+
+Emitter plate too wide for the deck
+  Stage 2's plate is 33.9 by 36 um, and the kit's deck asks for slits in any
+  TopMetal2 wider than 30 um both ways (Slt.c). Two 2.4 um holes between the
+  emitter landings, a row above and below the centre, break every 30 um square,
+  and the straight emitter lines pass them.
+
+Jogs from a post off the grid
+  A post centred off the 0.01 um grid grew TopMetal1 with 0.005 um steps beside
+  the wire that met it, and TM1.b flagged the notches at CF's iref link. Post
+  centres and the wires that meet them are now on a 0.01 um grid.
+
+Top row of Q3 left off the base spine
+  In stage 2 the lower base spine first ended at the coupling cap's feed, below
+  the top row's rail, and LVS found one npn13G2 base on a net of its own. The
+  spine now runs to the top row's rail in both stages.
+
+Collector band next to the cascode node
+  The first bands had collector stacks 1.5 um wide over the whole band, a 4 um
+  TopMetal1 band and Metal1 joins as wide as the cell's collector (1.85 um). c2
+  to e4 read 12.9 fF, over the 9 fF we allow, because the e4 straps run between
+  the stacks and under the band. A side extraction with the stacks left out
+  (not kept), which leaves only the TopMetal1 band and spine on c2, read
+  3.0 fF, so most of it sat on the collector metal under the band. One 1 um
+  stack at the middle
+  of the band, a 1.7 um band, 0.6 um joins and the upper emitter rails moved to
+  the base side of the pads brought c2 to e4 to 6.8 fF and c2 to vss from 25.1
+  to 19.9 fF, and the whole chain's mu at tt from 1.062 to 1.069.

@@ -1,30 +1,46 @@
 # Drawn core of euclna: lna_stage1 and lna_stage2, each with its own lna_bias
 #
 # The sizes below carry the schematics' device names. A new size or count in
-# xschem/ needs the same change on exactly one line here.
+# xschem/ needs the same change on exactly one line here. The columns of the
+# lower block are a floorplan choice of this script alone.
 
 # lna_stage1
 set stage1(Q1) 20
+set stage1(Q1_columns) 5
 set stage1(Q2) 20
 set stage1(CB2) 5
 set stage1(CB2_w) 12.9
 set stage1(CV) 2
 set stage1(CV_w) 25
+set stage1(CS_w) 52
+set stage1(RS_w) 2
+set stage1(RS_l) 2.2
+set stage1(RT_w) 0.5
 set stage1(RT_l) 1.2
+set stage1(RB2_w) 0.5
 set stage1(RB2_l) 27.8
+set stage1(RDQ_w) 2
+set stage1(RDQ_l) 1.66
 set stage1(rb_l) 12
 set stage1(rr_l) 122.5
 
 # lna_stage2
 set stage2(CC_w) 18
 set stage2(Q3) 38
+set stage2(Q3_columns) 6
 set stage2(Q4) 19
 set stage2(CB) 4
 set stage2(CB_w) 12.9
 set stage2(CD) 1
 set stage2(CD_w) 36
+set stage2(CS_w) 52
+set stage2(RS_w) 2
+set stage2(RS_l) 2.2
+set stage2(RD1_w) 0.5
 set stage2(RD1_l) 1.2
+set stage2(RD2_w) 0.5
 set stage2(RD2_l) 27.8
+set stage2(RQ_w) 0.5
 set stage2(RQ_l) 1.3
 set stage2(rb_l) 6
 set stage2(rr_l) 119
@@ -33,15 +49,16 @@ set stage2(rr_l) 119
 set bias(QR) 2
 set bias(CF_w) 12
 set bias(CN_w) 8
+set bias(RB_w) 0.5
+set bias(RR_w) 0.5
 
-# every rppd
-set rppd_w 0.5
-
-# Kit cell pitch. The npn13G2 rings abut, so the arrays share one salicided
-# p+ grid that the vss frame ties at its edge.
+# Kit cell pitch. The npn13G2 rings abut, so each array shares one salicided
+# p+ grid. An upright row followed by an upside-down row abuts at 7.16 um, the
+# other way round at 6.26 um.
 set dx 6.3
 set dy 6.71
-set tile_gap 0.3
+set pitch_up_down 7.16
+set pitch_down_up 6.26
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/gds"}]
 
@@ -81,14 +98,23 @@ proc via {k x1 y1 x2 y2} {
     rect via$k $x1 $y1 $x2 $y2
 }
 
+# Centres of posts and of the wires that meet them sit on a 0.01 um grid, so
+# that the metal grown around them lands on the 0.005 um grid without jogs.
+proc snap {value} {
+    return [expr {round($value * 100.0) / 100.0}]
+}
+
 proc stack {lo hi x1 y1 x2 y2} {
     for {set k $lo} {$k < $hi} {incr k} {
         via $k $x1 $y1 $x2 $y2
     }
 }
 
-proc span {values} {
-    return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+# Via stack on a small square around (x, y), by default from Metal2 to TopMetal1
+proc post {x y {lo 2} {hi 6}} {
+    set x [snap $x]
+    set y [snap $y]
+    stack $lo $hi [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
 proc label_on {name layer x1 y1 x2 y2} {
@@ -112,6 +138,21 @@ proc ptap_ring {x1 y1 x2 y2 width} {
     }
 }
 
+# Via stack from Metal1 to Metal5 along a horizontal strip, broken where lower
+# metal has to cross it
+proc strip_stack {x1 x2 y1 y2 gaps} {
+    set pieces [list $x1]
+    foreach {a b} $gaps {
+        lappend pieces [expr {$a - 0.35}] [expr {$b + 0.35}]
+    }
+    lappend pieces $x2
+    foreach {a b} $pieces {
+        if {$b - $a > 1.0} {
+            stack 1 5 $a $y1 $b $y2
+        }
+    }
+}
+
 # Kit devices
 
 proc place {cellname x y {orient 0}} {
@@ -125,32 +166,44 @@ proc place_corner {cellname x y {orient 0}} {
     getcell $cellname $orient
 }
 
-# Magic's resistor along x with its lower left corner at (x, y); returns the x of its heads
-proc rppd_bar {length x y} {
-    global rppd_w owner
-    set cellname [magic::gencell_makecell sg13g2::rppd w $rppd_w l $length bar 0 guard 0 owner $owner]
-    place_corner $cellname $x $y 90
-    return [list [expr {$x + 0.19}] [expr {$x + $length + 0.67}]]
+# Poly resistor from Magic's generator. Its heads lie 0.19 um (rppd) or
+# 0.15 um (rsil) inside the cell at each end.
+proc resistor {kind w l} {
+    global owner
+    return [magic::gencell_makecell sg13g2::$kind w $w l $l bar 0 guard 0 owner $owner]
 }
 
-# The same along y; returns the y of its heads
-proc rppd_post {length x y} {
-    global rppd_w owner
-    set cellname [magic::gencell_makecell sg13g2::rppd w $rppd_w l $length bar 0 guard 0 owner $owner]
-    place_corner $cellname $x $y
-    return [list [expr {$y + 0.19}] [expr {$y + $length + 0.67}]]
+proc head_offsets {kind l} {
+    if {$kind eq "rsil"} {
+        return [list 0.15 [expr {$l + 0.55}]]
+    }
+    return [list 0.19 [expr {$l + 0.67}]]
 }
 
-# Square cmim with the corner of its Metal5 at (x, y). Metal5 reaches 0.6 um past the MIM.
+# Resistor along x with its lower left corner at (x, y); returns the x of its
+# heads and the y of its axis
+proc bar {kind w l x y} {
+    place_corner [resistor $kind $w $l] $x $y 90
+    lassign [head_offsets $kind $l] a b
+    return [list [snap [expr {$x + $a}]] [snap [expr {$x + $b}]] [snap [expr {$y + $w / 2.0}]]]
+}
+
+# The same along y; returns the y of its heads and the x of its axis
+proc column {kind w l x y} {
+    place_corner [resistor $kind $w $l] $x $y
+    lassign [head_offsets $kind $l] a b
+    return [list [snap [expr {$y + $a}]] [snap [expr {$y + $b}]] [snap [expr {$x + $w / 2.0}]]]
+}
+
+# Square cmim with the corner of its Metal5 at (x, y). Metal5 reaches 0.6 um
+# past the MIM and the TopMetal1 plate stops 0.2 um inside it.
 proc cmim {side x y} {
     global owner
     set cellname [magic::gencell_makecell sg13g2::cap_cmim w $side l $side wmax 0 lmax 0 owner $owner]
     place_corner $cellname $x $y
 }
 
-# Device pieces
-
-# Emitter of a lower device or a reference device, stacked up to TopMetal2
+# Emitter of a lower or reference device, stacked straight up to TopMetal2
 proc emitter_stack {x y} {
     stack 2 5 [expr {$x - 0.8}] [expr {$y - 0.6}] [expr {$x + 0.8}] [expr {$y + 0.6}]
     via 5 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
@@ -158,189 +211,259 @@ proc emitter_stack {x y} {
     via 6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
 }
 
-# Collector of an upper device, stacked up to its TopMetal1 finger. The stack
-# stands 1.1 um clear of the emitter pad to keep collector and emitter apart.
-# s is -1 in a tile drawn upside down.
-proc collector_stack {x y s} {
-    rect metal1 [expr {$x - 0.975}] [expr {$y + $s * 1.02}] [expr {$x + 0.975}] [expr {$y + $s * 2.45}]
-    stack 1 5 [expr {$x - 0.85}] [expr {$y + $s * 1.95}] [expr {$x + 0.85}] [expr {$y + $s * 2.4}]
-    via 5 [expr {$x - 0.5}] [expr {$y + $s * 1.7}] [expr {$x + 0.5}] [expr {$y + $s * 2.4}]
+proc nearest {value candidates} {
+    set best {}
+    foreach c $candidates {
+        if {$best eq {} || abs($c - $value) < abs($best - $value)} {
+            set best $c
+        }
+    }
+    return $best
 }
 
-# Via stack from Metal2 to TopMetal1 on a small square around (x, y)
-proc post {x y {lo 2} {hi 6}} {
-    stack $lo $hi [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+proc mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
 # Cascode array
 #
-# One tile per bypass cap, stacked in y. A tile holds the lower devices in
-# `rows` rows and the upper devices in one row above them. The reference
-# devices take the first lower row, left of column 0. Returns the places that
-# the stage connects to.
-proc cascode {nlow nup ntile nref bypass_w} {
-    global dx dy tile_gap
-    set ncol [expr {($nup + $ntile - 1) / $ntile}]
-    set rows [expr {($nlow + $ncol * $ntile - 1) / ($ncol * $ntile)}]
-    # Tiles sit far enough apart for the bypass caps' TopMetal1 plates to keep 1.64 um (TM1.b)
-    set pitch [expr {max(($rows + 1) * $dy + $tile_gap, $bypass_w + 1.3)}]
-    set xr [expr {($ncol - 1) * $dx + 3.15}]
-    set xl [expr {-$nref * $dx - 3.15}]
-    set ytop [expr {($ntile - 1) * $pitch + $rows * $dy + 3.58}]
-    set spine_e -4.4
-    set spine_c [expr {$xr + 6.3}]
-    set lower_rails {}
-    set upper_rails {}
-    set buses {}
-    set centres {}
-    set e_fingers {}
-    set c_fingers {}
+# The lower devices fill a block of `ncol` columns under a TopMetal2 emitter
+# plate. Cells left over from full rows sit right of the block in its middle
+# rows, and the reference devices sit left of it, the same way up. The upper
+# devices take two rows above and two below the block, drawn in pairs that
+# face each other with their collectors, so each collector band lies a row
+# away from the emitter plate. The cascode node rises from the lower rows and
+# reaches the upper rows on Metal3 straps between the columns.
+proc cascode {nlow ncol nup nref} {
+    global dx dy pitch_up_down pitch_down_up
+    set nrow [expr {$nlow / $ncol}]
+    set nbump [expr {$nlow % $ncol}]
+    set rest [expr {$nup - 2 * $ncol}]
+    if {$nrow < 2 || $nbump > $nrow || $nref > $nrow || $rest < 2 || $rest > 2 * $ncol} {
+        error "cascode: $nlow lower cells in $ncol columns with $nup upper cells do not fit the floorplan"
+    }
+    set na2 [expr {($rest + 1) / 2}]
+    set nb2 [expr {$rest / 2}]
+    set bump0 [expr {($nrow - $nbump) / 2}]
+    set ref0 [expr {($nrow - $nref) / 2}]
 
-    for {set t 0} {$t < $ntile} {incr t} {
-        set nu [expr {$nup / $ntile + ($t < $nup % $ntile)}]
-        set nl [expr {$nlow / $ntile + ($t < $nlow % $ntile)}]
-        # Every second tile is drawn upside down, so that neighbouring tiles
-        # meet collector row to collector row and emitter row to emitter row.
-        set bottom [expr {$t * $pitch - 3.13}]
-        if {$t % 2 == 0} {
-            set s 1
-            set orient 0
-            set y0 [expr {$bottom + 3.13}]
-        } else {
-            set s -1
-            set orient v
-            set y0 [expr {$bottom + 3.58 + $rows * $dy}]
+    set ya1 [expr {$nrow * $dy}]
+    set ya2 [expr {$ya1 + $pitch_up_down}]
+    set yb1 [expr {-$pitch_down_up}]
+    set yb2 [expr {$yb1 - $pitch_up_down}]
+    set xlast [expr {($ncol - 1) * $dx}]
+    set xa1 [expr {($nref > 0 ? -$dx : 0) - 3.15}]
+    set xa2 [expr {($nbump > 0 ? $ncol * $dx : $xlast) + 3.15}]
+    set x_spine -4.45
+
+    set gaps {}
+    for {set c 0} {$c < $ncol - 1} {incr c} {
+        lappend gaps [expr {($c + 0.5) * $dx}]
+    }
+    set inner_gaps $gaps
+    if {$nbump > 0} {
+        lappend gaps [expr {($ncol - 0.5) * $dx}]
+    }
+    set emitters {}
+    set mid_paths {}
+
+    # lower block
+    for {set r 0} {$r < $nrow} {incr r} {
+        set y [expr {$r * $dy}]
+        set cols $ncol
+        if {$r >= $bump0 && $r < $bump0 + $nbump} {
+            set cols [expr {$ncol + 1}]
         }
-        set yl [expr {$y0 + $s * ($rows - 1) * $dy}]
-        set yu [expr {$y0 + $s * $rows * $dy}]
-        lappend centres [expr {$bottom + ($rows + 1) * $dy / 2.0}]
-        array unset low
-        array unset up
-
-        # lower devices, column by column
-        for {set k 0} {$k < $nl} {incr k} {
-            set c [expr {$k / $rows}]
-            set r [expr {$k % $rows}]
-            set low($c,$r) 1
+        set xend [expr {($cols - 1) * $dx}]
+        for {set c 0} {$c < $cols} {incr c} {
             set x [expr {$c * $dx}]
-            set y [expr {$y0 + $s * $r * $dy}]
-            place npn13G2 $x $y $orient
+            place npn13G2 $x $y
             emitter_stack $x $y
-            if {$r == $rows - 1} {
-                rect metal1 [expr {$x - 0.975}] [expr {$y + $s * 1.02}] [expr {$x + 0.975}] [expr {$y + $s * 1.5}]
-                via 1 [expr {$x - 0.8}] [expr {$y + $s * 1.1}] [expr {$x + 0.8}] [expr {$y + $s * 1.4}]
-            } else {
-                # collector of a lower row out to the side, up to the cascode bus
-                rect metal1 [expr {$x - 0.975}] [expr {$y + $s * 1.02}] [expr {$x + 2.45}] [expr {$y + $s * 1.5}]
-                stack 1 3 [expr {$x + 1.95}] [expr {$y + $s * 1.1}] [expr {$x + 2.35}] [expr {$y + $s * 1.4}]
-                rect metal3 [expr {$x + 1.9}] [expr {$y + $s * 1.05}] [expr {$x + 2.4}] [expr {$yl + $s * 3.25}]
+            lappend emitters [list $x $y]
+            # cascode node path: along the collector rail to a strap, up or down it to the nearest upper row
+            set g [nearest $x $gaps]
+            lappend mid_paths [expr {abs($g - $x) + min(abs($yb1 - $y - 1.13), abs($ya1 - $y - 1.13))}]
+        }
+        # base rail out to the spine on the left
+        rect metal1 [expr {$x_spine - 0.5}] [expr {$y - 1.75}] [expr {$xend + 0.975}] [expr {$y - 1.01}]
+        via 1 [expr {$x_spine - 0.4}] [expr {$y - 1.63}] [expr {$x_spine + 0.4}] [expr {$y - 1.13}]
+        # collector rail, tied to every strap that it passes
+        rect metal1 -0.975 [expr {$y + 1.02}] [expr {$xend + 0.975}] [expr {$y + 1.5}]
+        foreach g $gaps {
+            if {$g < $xend} {
+                stack 1 3 [expr {$g - 0.2}] [expr {$y + 1.1}] [expr {$g + 0.2}] [expr {$y + 1.4}]
             }
         }
-
-        # upper devices
-        for {set c 0} {$c < $nu} {incr c} {
-            set up($c) 1
-            set x [expr {$c * $dx}]
-            place npn13G2 $x $yu $orient
-            collector_stack $x $yu $s
-        }
-
-        # cascode node: a strap in each column and a bus over the tile
-        for {set c 0} {$c < $ncol} {incr c} {
-            if {![info exists low($c,[expr {$rows - 1}])] && ![info exists up($c)]} {
-                continue
-            }
-            set x [expr {$c * $dx}]
-            set ya [expr {[info exists low($c,[expr {$rows - 1}])] ? $yl + $s * 1.05 : $yl + $s * 2.75}]
-            set yb [expr {[info exists up($c)] ? $yu + $s * 0.785 : $yl + $s * 3.25}]
-            rect metal2 [expr {$x - 0.925}] $ya [expr {$x + 0.925}] $yb
-            via 2 [expr {$x - 0.8}] [expr {$yl + $s * 2.8}] [expr {$x + 0.8}] [expr {$yl + $s * 3.2}]
-        }
-        rect metal3 -0.925 [expr {$yl + $s * 2.75}] [expr {$xr + 1.7}] [expr {$yl + $s * 3.25}]
-        lappend buses [expr {$yl + $s * 3.0}]
-
-        # lower base rails, out to the left
-        for {set r 0} {$r < $rows} {incr r} {
-            set last -1
-            for {set c 0} {$c < $ncol} {incr c} {
-                if {[info exists low($c,$r)]} { set last $c }
-            }
-            if {$last < 0} { continue }
-            set y [expr {$y0 + $s * $r * $dy}]
-            rect metal1 -2.9 [expr {$y - $s * 1.75}] [expr {$last * $dx + 0.925}] [expr {$y - $s * 1.01}]
-            via 1 -2.85 [expr {$y - $s * 1.63}] -2.45 [expr {$y - $s * 1.13}]
-            lappend lower_rails [expr {$y - $s * 1.38}]
-        }
-
-        # upper base rail, out to the right
-        rect metal1 -0.925 [expr {$yu - $s * 1.75}] [expr {$xr - 0.25}] [expr {$yu - $s * 1.01}]
-        via 1 [expr {$xr - 0.7}] [expr {$yu - $s * 1.63}] [expr {$xr - 0.3}] [expr {$yu - $s * 1.13}]
-        rect metal2 [expr {$xr - 0.75}] [expr {$yu - $s * 1.68}] [expr {$xr + 1.0}] [expr {$yu - $s * 1.08}]
-        lappend upper_rails [expr {$yu - $s * 1.38}]
-
-        # emitter finger on TopMetal2 over the lower rows, collector finger on TopMetal1 over the upper row
-        set x_finger [expr {$t == 0 ? -$nref * $dx - 1.2 : $spine_e}]
-        rect metal7 $x_finger [expr {$y0 - $s * 1.6}] [expr {$xr - 1.0}] [expr {$yl + $s * 1.6}]
-        rect metal6 -1.1 [expr {$yu + $s * 1.0}] $spine_c [expr {$yu + $s * 2.8}]
-        lappend e_fingers [expr {$y0 - $s * 1.6}] [expr {$yl + $s * 1.6}]
-        lappend c_fingers [expr {$yu + $s * 1.0}] [expr {$yu + $s * 2.8}]
     }
 
-    # reference devices beside the first lower row, the same way up
+    # emitter plate over the block, with tabs over the extra and the reference cells
+    set plate [list -1.2 -1.2 [expr {$xlast + 1.2}] [expr {($nrow - 1) * $dy + 1.2}]]
+    rect metal7 {*}$plate
+    if {$nbump > 0} {
+        rect metal7 $xlast [expr {$bump0 * $dy - 1.2}] [expr {$ncol * $dx + 1.2}] [expr {($bump0 + $nbump - 1) * $dy + 1.2}]
+    }
+    set centre [list [expr {$xlast / 2.0}] [expr {($nrow - 1) * $dy / 2.0}]]
+    # A plate over 30 um each way needs slits (Slt.c). Two holes between the
+    # emitter landings, a row above and below the centre, are enough.
+    lassign $plate px1 py1 px2 py2
+    if {$px2 - $px1 > 29.0 && $py2 - $py1 > 29.0} {
+        set xh [nearest [lindex $centre 0] $gaps]
+        foreach yh [list [expr {[lindex $centre 1] - $dy}] [expr {[lindex $centre 1] + $dy}]] {
+            set yh [expr {(round($yh / $dy - 0.5) + 0.5) * $dy}]
+            box values [um [expr {$xh - 1.2}]] [um [expr {$yh - 1.2}]] [um [expr {$xh + 1.2}]] [um [expr {$yh + 1.2}]]
+            erase metal7
+        }
+    }
+
+    # reference devices left of the block
+    set refs {}
     if {$nref > 0} {
-        for {set k 1} {$k <= $nref} {incr k} {
-            set x [expr {-$k * $dx}]
-            place npn13G2 $x 0
-            emitter_stack $x 0
+        set x [expr {-$dx}]
+        for {set k 0} {$k < $nref} {incr k} {
+            set y [expr {($ref0 + $k) * $dy}]
+            place npn13G2 $x $y
+            emitter_stack $x $y
+            lappend refs [list $x $y]
+            # base out to the left, to the nb strap
+            rect metal1 [expr {$x - 2.9}] [expr {$y - 1.5}] [expr {$x - 0.975}] [expr {$y - 1.02}]
+            via 1 [expr {$x - 2.8}] [expr {$y - 1.45}] [expr {$x - 2.4}] [expr {$y - 1.1}]
+            # collector out to the left, to the iref strap
+            rect metal1 [expr {$x - 1.95}] [expr {$y + 1.01}] [expr {$x - 0.925}] [expr {$y + 1.5}]
+            stack 1 3 [expr {$x - 1.85}] [expr {$y + 1.1}] [expr {$x - 1.45}] [expr {$y + 1.4}]
         }
-        set x0 [expr {-$nref * $dx}]
-        rect metal1 [expr {$xl + 0.25}] -1.75 [expr {-$dx + 0.925}] -1.01
-        via 1 [expr {$xl + 0.3}] -1.63 [expr {$xl + 0.7}] -1.13
-        rect metal1 [expr {$x0 - 0.975}] 1.02 [expr {-$dx + 0.975}] 1.5
-        via 1 [expr {$x0 - 0.9}] 1.1 [expr {$x0 - 0.5}] 1.4
+        set ylo [expr {$ref0 * $dy}]
+        set yhi [expr {($ref0 + $nref - 1) * $dy}]
+        rect metal7 [expr {$x - 1.2}] [expr {$ylo - 1.2}] -1.2 [expr {$yhi + 1.2}]
+        rect metal2 [expr {$x - 2.85}] [expr {$ylo - 1.5}] [expr {$x - 2.35}] [expr {$yhi - 1.05}]
+        rect metal3 [expr {$x - 1.9}] [expr {$ylo + 1.05}] [expr {$x - 1.4}] [expr {$yhi + 1.45}]
     }
 
-    # spines: emitter (TopMetal2) and lower bases (Metal2 and Metal3) on the
-    # left; upper bases (Metal2), cascode node (Metal3) and collectors
-    # (TopMetal1) on the right. The emitter spine stays clear of the collector
-    # fingers, because collector to emitter coupling feeds the output back
-    # through the common-base device.
-    lassign [span $e_fingers] ya yb
-    rect metal7 $spine_e $ya [expr {$spine_e + 3.0}] $yb
-    foreach y $lower_rails {
-        rect metal2 -5.1 [expr {$y - 0.3}] -2.4 [expr {$y + 0.3}]
+    # upper rows: y, 1 upright or -1 upside down, first column, count
+    set rows [list \
+        [list $yb2 1 [expr {($ncol - $nb2) / 2}] $nb2] \
+        [list $yb1 -1 0 $ncol] \
+        [list $ya1 1 0 $ncol] \
+        [list $ya2 -1 [expr {($ncol - $na2) / 2}] $na2]]
+    set xmid0 [expr {min(0, [lindex $gaps 0]) - 0.925}]
+    set xmid1 [expr {max($xlast, [lindex $gaps end]) + 0.925}]
+    set upper {}
+    foreach row $rows {
+        lassign $row y s first count
+        set orient [expr {$s > 0 ? 0 : "v"}]
+        for {set c $first} {$c < $first + $count} {incr c} {
+            set x [expr {$c * $dx}]
+            place npn13G2 $x $y $orient
+            via 2 [expr {$x - 0.8}] [expr {$y - $s * 0.6}] [expr {$x + 0.8}] [expr {$y + $s * 0.05}]
+            lappend upper [list $x $y $s]
+        }
+        # base rail, out through the right side of the frame
+        set yr [expr {$y - $s * 1.38}]
+        rect metal1 -0.975 [expr {$yr - 0.37}] [expr {$xa2 - 0.4}] [expr {$yr + 0.37}]
+        via 1 [expr {$xa2 - 0.85}] [expr {$yr - 0.25}] [expr {$xa2 - 0.45}] [expr {$yr + 0.25}]
+        # cascode node rail over the emitters
+        rect metal3 $xmid0 [expr {$y - $s * 0.65}] $xmid1 [expr {$y + $s * 0.1}]
     }
-    lassign [span $lower_rails] ya yb
-    rect metal2 -5.1 [expr {$ya - 0.3}] -3.5 [expr {$yb + 0.3}]
-    via 2 -5.0 $ya -3.6 $yb
-    lassign [span [concat $upper_rails $centres]] ya yb
-    rect metal2 [expr {$xr + 0.4}] [expr {$ya - 0.3}] [expr {$xr + 1.0}] [expr {$yb + 0.3}]
-    lassign [span $buses] ya yb
-    rect metal3 [expr {$xr + 1.2}] [expr {$ya - 0.25}] [expr {$xr + 1.7}] [expr {$yb + 0.25}]
-    lassign [span $c_fingers] ya yb
-    rect metal6 [expr {$xr + 2.8}] $ya $spine_c [expr {$ytop + 4.5}]
 
-    # vss frame, tied down to Metal5 along its bottom and top
+    # collector bands between each facing pair, up to TopMetal1
+    # The band keeps to the middle of the pair, and its stacks stay small,
+    # because every square micron of collector metal near the cascode node's
+    # straps feeds the output back through the common-base device.
+    set bands {}
+    foreach {lower upper_row} $rows {
+        set ylo [lindex $lower 0]
+        set yhi [lindex $upper_row 0]
+        set ym [snap [expr {($ylo + $yhi) / 2.0}]]
+        for {set c 0} {$c < $ncol} {incr c} {
+            set x [expr {$c * $dx}]
+            rect metal1 [expr {$x - 0.3}] [expr {$ylo + 1.01}] [expr {$x + 0.3}] [expr {$yhi - 1.01}]
+            stack 1 5 [expr {$x - 0.5}] [expr {$ym - 0.5}] [expr {$x + 0.5}] [expr {$ym + 0.5}]
+            via 5 [expr {$x - 0.5}] [expr {$ym - 0.5}] [expr {$x + 0.5}] [expr {$ym + 0.5}]
+        }
+        lappend bands $ym
+        # base straps between the pair's two rails
+        foreach g $inner_gaps {
+            set ra [expr {$ylo - 1.38}]
+            set rb [expr {$yhi + 1.38}]
+            via 1 [expr {$g - 0.2}] [expr {$ra - 0.25}] [expr {$g + 0.2}] [expr {$ra + 0.25}]
+            via 1 [expr {$g - 0.2}] [expr {$rb - 0.25}] [expr {$g + 0.2}] [expr {$rb + 0.25}]
+            rect metal2 [expr {$g - 0.3}] [expr {$ra - 0.3}] [expr {$g + 0.3}] [expr {$rb + 0.3}]
+        }
+    }
+
+    # cascode node straps, from the lowest upper row to the highest
+    foreach g $gaps {
+        rect metal3 [expr {$g - 0.3}] [expr {$yb2 - 0.4}] [expr {$g + 0.3}] [expr {$ya2 + 0.4}]
+    }
+
+    # posts on the outer base rails, each column up to TopMetal1
+    foreach {y s} [list $yb2 1 $ya2 -1] {
+        set yp [expr {$y - $s * 2.15}]
+        for {set c 0} {$c < $ncol} {incr c} {
+            set x [expr {$c * $dx}]
+            rect metal1 [expr {$x - 0.45}] [expr {$y - $s * 1.7}] [expr {$x + 0.45}] [expr {$y - $s * 2.6}]
+            post $x $yp 1 6
+        }
+        rect metal6 -0.85 [expr {$yp - 0.85}] [expr {$xlast + 0.85}] [expr {$yp + 0.85}]
+    }
+
+    # substrate frame, tied down to Metal5 along its top and bottom
     # The frame keeps clear of the rings, because Activ merged with an npn13G2
     # ring needs 0.2 um of pSD around it (npnG2.c).
-    set ring [list [expr {$xl - 0.22}] -3.35 [expr {$xr + 0.22}] [expr {$ytop + 0.22}]]
-    lassign $ring fx1 fy1 fx2 fy2
+    set frame [list [expr {$xa1 - 0.22}] [expr {$yb2 - 3.35}] [expr {$xa2 + 0.22}] [expr {$ya2 + 3.35}]]
+    lassign $frame fx1 fy1 fx2 fy2
     ptap_ring $fx1 $fy1 $fx2 $fy2 0.8
-    foreach {a b} [list [expr {$fx1 - 0.65}] -5.6 -3.0 [expr {$fx2 + 0.65}]] {
-        stack 1 5 $a [expr {$fy1 - 0.65}] $b [expr {$fy1 - 0.15}]
-        stack 1 5 $a [expr {$fy2 + 0.15}] $b [expr {$fy2 + 0.65}]
+    strip_stack [expr {$fx1 - 0.65}] [expr {$fx2 + 0.65}] [expr {$fy1 - 0.65}] [expr {$fy1 - 0.15}] \
+        [list [expr {$x_spine - 0.5}] [expr {$x_spine + 0.5}]]
+    strip_stack [expr {$fx1 - 0.65}] [expr {$fx2 + 0.65}] [expr {$fy2 + 0.15}] [expr {$fy2 + 0.65}] {}
+
+    # emitter paths, straight along the plate from its centre
+    lassign $centre xc yc
+    set paths {}
+    foreach e $emitters {
+        lassign $e x y
+        lappend paths [expr {hypot($x - $xc, $y - $yc)}]
+    }
+    set ref_paths {}
+    foreach e $refs {
+        lassign $e x y
+        lappend ref_paths [expr {hypot($x - $xc, $y - $yc)}]
     }
 
-    return [dict create xl $xl xr $xr ytop $ytop pitch $pitch rows $rows ncol $ncol \
-        lower_rails $lower_rails upper_rails $upper_rails centres $centres \
-        spine_e $spine_e spine_c $spine_c frame $ring]
+    return [dict create nrow $nrow ncol $ncol xlast $xlast xa1 $xa1 xa2 $xa2 \
+        ya1 $ya1 ya2 $ya2 yb1 $yb1 yb2 $yb2 x_spine $x_spine ref0 $ref0 \
+        gaps $gaps inner_gaps $inner_gaps bands $bands upper $upper centre $centre \
+        plate $plate frame $frame emitter_paths $paths ref_paths $ref_paths mid_paths $mid_paths]
+}
+
+# Bypass caps in a row outside the frame, centred on the block, on one Metal5
+# plate. Each top plate reaches down (or up) to the bar of posts on the outer
+# base rail with a TopMetal1 link as wide as the bar allows. Returns the links'
+# x spans and the y of the MIM edge that faces the array.
+proc bypass_row {count side xc yedge s ypost xa xb} {
+    set size [expr {$side + 1.2}]
+    set step [expr {$size + 1.0}]
+    set x0 [expr {$xc - ($count * $step - 1.0) / 2.0}]
+    set y [expr {$s > 0 ? $yedge : $yedge - $size}]
+    set ymim [expr {$yedge + $s * 0.6}]
+    set links {}
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$x0 + $k * $step}]
+        cmim $side $x $y
+        set a [expr {max($x + 0.8, $xa)}]
+        set b [expr {min($x + $size - 0.8, $xb)}]
+        if {$b - $a >= 1.7} {
+            rect metal6 $a $ypost $b [expr {$ymim + $s * 0.7}]
+            lappend links [list $a $b]
+        }
+    }
+    rect metal5 $x0 $y [expr {$x0 + $count * $step - 1.0}] [expr {$y + $size}]
+    return [list $links $ymim]
 }
 
 # Stage cell
 #
-# p holds the counts and sizes under generic keys (lower, upper, bypass,
-# bypass_w, decap, decap_w, top_l, bottom_l, rb_l, rr_l, and for stage 2
-# cc_w and rq_l) and the port names (base, emitter, collector, reference).
+# p holds the counts and sizes under generic keys and the port names (base,
+# emitter, collector, reference, node). For stage 2 it also holds cc_w.
 proc stage {cellname p} {
     global bias dx dy owner
     load $cellname
@@ -348,143 +471,230 @@ proc stage {cellname p} {
     # stages shared came out of Magic's second GDS write without its pSD.
     set owner $cellname
     box values 0 0 0 0
-    set g [cascode [dict get $p lower] [dict get $p upper] [dict get $p bypass] $bias(QR) [dict get $p bypass_w]]
+    set g [cascode [dict get $p lower] [dict get $p columns] [dict get $p upper] $bias(QR)]
     dict with g {}
-    set y_rb -6.5
-    set y_rr -8.0
-    set y_iref -10.0
+    lassign $frame fx1 fy1 fx2 fy2
+    set xl [expr {$fx1 - 0.8}]
+    set xr [expr {$fx2 + 0.8}]
+    set yl [expr {$fy1 - 0.8}]
+    set yh [expr {$fy2 + 0.8}]
+    lassign $centre xc yc
 
-    # Rb and Rr side by side, both along x; Rb ends under the lower base spine
-    set rb_l [dict get $p rb_l]
-    set rr_l [dict get $p rr_l]
-    set x_res [expr {-4.3 - $rb_l - 0.67}]
-    lassign [rppd_bar $rb_l $x_res $y_rb] rb_ref rb_base
-    lassign [rppd_bar $rr_l $x_res $y_rr] rr_nb rr_ref
-    set yb [expr {$y_rb + 0.25}]
-    set yr [expr {$y_rr + 0.25}]
-    rect metal2 -5.1 [expr {$yb - 0.3}] -3.5 [lindex $lower_rails 0]
-
-    # nb: reference bases to Rr
-    rect metal2 [expr {$xl - 1.9}] -1.68 [expr {$xl + 0.75}] -1.08
-    via 2 [expr {$xl - 1.85}] -1.63 [expr {$xl - 1.45}] -1.13
-    rect metal3 [expr {$xl - 1.9}] [expr {$yr - 0.3}] [expr {$xl - 1.4}] -1.08
-    via 2 [expr {$xl - 1.85}] [expr {$yr - 0.2}] [expr {$xl - 1.45}] [expr {$yr + 0.2}]
-    rect metal2 [expr {min($xl - 1.9, $rr_nb - 0.3)}] [expr {$yr - 0.25}] [expr {max($xl - 1.4, $rr_nb + 0.3)}] [expr {$yr + 0.25}]
-
-    # iref: reference collectors to Rb, Rr, CF and the pin
-    set x_ref [expr {$xl - 3.6}]
-    rect metal2 $x_ref 1.05 [expr {-$bias(QR) * $dx - 0.45}] 1.45
-    rect metal2 $x_ref [expr {$y_iref - 0.3}] [expr {$x_ref + 0.5}] 1.45
-    rect metal2 [expr {min($x_ref, $rb_ref - 0.3)}] [expr {$yb - 0.25}] [expr {max($x_ref + 0.5, $rb_ref + 0.3)}] [expr {$yb + 0.25}]
-    rect metal2 [expr {$rr_ref - 0.3}] [expr {$y_iref - 0.3}] [expr {$rr_ref + 0.3}] [expr {$yr + 0.25}]
-    via 2 [expr {$x_ref + 0.05}] [expr {$y_iref - 0.25}] [expr {$x_ref + 0.45}] [expr {$y_iref + 0.25}]
-    via 2 [expr {$rr_ref - 0.2}] [expr {$y_iref - 0.25}] [expr {$rr_ref + 0.2}] [expr {$y_iref + 0.25}]
-    rect metal3 $x_ref [expr {$y_iref - 0.35}] [expr {$rr_ref + 0.3}] [expr {$y_iref + 0.35}]
-    label_on [dict get $p reference] metal3 $x_ref [expr {$y_iref - 0.35}] [expr {$x_ref + 2.0}] [expr {$y_iref + 0.35}]
-
-    # CF (iref to vss) and CN (nb to the emitter) left of the frame
-    set x_bc [expr {$x_ref - 1.0}]
-    set cf [expr {$bias(CF_w) + 1.2}]
-    set cn [expr {$bias(CN_w) + 1.2}]
-    set fy1 [lindex $frame 1]
-    set y_cf [expr {$fy1 - 0.8}]
-    set y_cn [expr {$y_cf + $cf + 1.0}]
-    cmim $bias(CF_w) [expr {$x_bc - $cf}] $y_cf
-    cmim $bias(CN_w) [expr {$x_bc - $cn}] $y_cn
-    set y [expr {$y_cf + $cf / 2.0}]
-    rect metal2 $x_ref 1.05 [expr {$x_ref + 0.5}] [expr {$y + 0.36}]
-    post [expr {$x_ref + 0.25}] $y
-    rect metal6 [expr {$x_bc - 2.0}] [expr {$y - 0.85}] [expr {$x_ref + 1.1}] [expr {$y + 0.85}]
-    rect metal5 [expr {$x_bc - 1.0}] [expr {$fy1 - 0.7}] [expr {[lindex $frame 0] - 0.6}] [expr {$fy1 - 0.1}]
-    set y [expr {$y_cn + 2.0}]
-    rect metal3 [expr {$xl - 1.9}] -1.68 [expr {$xl - 1.4}] [expr {$y + 0.36}]
-    post [expr {$xl - 1.65}] $y 3 6
-    rect metal6 [expr {$x_bc - 2.0}] [expr {$y - 0.85}] [expr {$xl - 0.8}] [expr {$y + 0.85}]
-    set y [expr {$y_cn + $cn - 2.2}]
-    rect metal5 [expr {$x_bc - 1.0}] [expr {$y - 0.5}] [expr {$xl + 1.36}] [expr {$y + 0.5}]
-    via 5 [expr {$xl + 0.69}] [expr {$y - 0.31}] [expr {$xl + 1.31}] [expr {$y + 0.31}]
-    via 6 [expr {$xl + 0.05}] [expr {$y - 0.95}] [expr {$xl + 1.95}] [expr {$y + 0.95}]
-    rect metal7 [expr {$xl + 0.05}] [expr {$y - 1.0}] $spine_e [expr {$y + 1.0}]
-
-    # bypass caps, one beside each tile, each fed from the upper base spine
+    # bypass caps above and below, each row fed from its outer base rail
+    set nbypass [dict get $p bypass]
     set bw [dict get $p bypass_w]
-    set x_cb [expr {$xr + 9.8}]
-    set cb [expr {$bw + 1.2}]
-    foreach y $centres {
-        cmim $bw $x_cb [expr {$y - $cb / 2.0}]
-        rect metal2 [expr {$xr + 0.4}] [expr {$y - 0.3}] [expr {$xr + 9.16}] [expr {$y + 0.3}]
-        post [expr {$xr + 8.81}] $y
-        rect metal6 [expr {$xr + 7.96}] [expr {$y - 0.85}] [expr {$x_cb + 2.0}] [expr {$y + 0.85}]
-    }
-    rect metal5 $x_cb [expr {[lindex $centres 0] - $cb / 2.0}] [expr {$x_cb + $cb}] [expr {[lindex $centres end] + $cb / 2.0}]
-    set fy2 [lindex $frame 3]
-    rect metal5 [expr {[lindex $frame 2] + 0.6}] [expr {$fy1 - 0.7}] [expr {$x_cb + 1.0}] [expr {$fy1 - 0.1}]
-    rect metal5 [expr {[lindex $frame 2] + 0.6}] [expr {$fy2 + 0.1}] [expr {$x_cb + 2.0}] [expr {$fy2 + 0.7}]
-    rect metal5 $x_cb [lindex $centres end] [expr {$x_cb + 2.0}] [expr {$fy2 + 0.7}]
+    set above [expr {($nbypass + 1) / 2}]
+    set below [expr {$nbypass / 2}]
+    set yp_top [expr {$ya2 + 2.15}]
+    set yp_bot [expr {$yb2 - 2.15}]
+    lassign [bypass_row $above $bw $xc [expr {$yh - 0.3}] 1 $yp_top -0.85 [expr {$xlast + 0.85}]] links_top ymim_top
+    lassign [bypass_row $below $bw $xc [expr {$yl + 0.3}] -1 $yp_bot -0.85 [expr {$xlast + 0.85}]] links_bot ymim_bot
 
-    # divider: the top resistor from vcc at the bottom, the bottom resistor above it to vss
-    set top_l [dict get $p top_l]
-    set bottom_l [dict get $p bottom_l]
-    set x_div [expr {$x_cb + $cb + 1.5}]
-    lassign [rppd_post $top_l $x_div $fy1] top_vcc top_base
-    lassign [rppd_post $bottom_l $x_div [expr {$fy1 + $top_l + 1.86}]] bottom_base bottom_vss
-    set xd [expr {$x_div + 0.25}]
-    set y_link [expr {($top_base + $bottom_base) / 2.0}]
-    rect metal2 [expr {$xd - 0.3}] [expr {$top_base - 0.2}] [expr {$xd + 0.3}] [expr {$bottom_base + 0.2}]
-    rect metal2 [expr {$xr + 0.4}] [expr {$y_link - 0.3}] [expr {$xd + 0.3}] [expr {$y_link + 0.3}]
-    rect metal2 [expr {$xr + 0.4}] [expr {$y_link - 0.3}] [expr {$xr + 1.0}] [lindex $upper_rails 0]
+    # bypass path of each upper base: an outer row's base rises straight into
+    # its post; an inner row's runs along its rail to a strap, up the strap
+    # and along the outer rail to a post. Then along the bar to a link and
+    # into the cap.
+    set bypass_paths {}
+    set post_x {}
+    for {set c 0} {$c < $ncol} {incr c} {
+        lappend post_x [expr {$c * $dx}]
+    }
+    foreach cell $upper {
+        lassign $cell x y s
+        set ybase [expr {$y - $s * 1.14}]
+        set top [expr {$y > 0}]
+        if {$y == $ya2 || $y == $yb2} {
+            set lateral 0.0
+            set xp $x
+        } else {
+            set gap [nearest $x $inner_gaps]
+            set xp [nearest $gap $post_x]
+            set lateral [expr {abs($gap - $x) + abs($xp - $gap)}]
+        }
+        set rise [expr {$top ? $ymim_top - $ybase : $ybase - $ymim_bot}]
+        set along {}
+        foreach link [expr {$top ? $links_top : $links_bot}] {
+            lassign $link a b
+            set d [expr {$xp < $a ? $a - $xp : ($xp > $b ? $xp - $b : 0.0)}]
+            if {$along eq {} || $d < $along} { set along $d }
+        }
+        lappend bypass_paths [expr {$lateral + $along + $rise}]
+    }
+
+    # upper base spine right of the frame, tied to every upper rail
+    set xb [expr {$xr + 0.9}]
+    foreach {y s} [list $yb2 1 $yb1 -1 $ya1 1 $ya2 -1] {
+        set yr [expr {$y - $s * 1.38}]
+        rect metal2 [expr {$xa2 - 0.9}] [expr {$yr - 0.3}] [expr {$xb + 0.3}] [expr {$yr + 0.3}]
+    }
+    rect metal2 [expr {$xb - 0.3}] [expr {$yb2 - 1.68}] [expr {$xb + 0.3}] [expr {$ya2 + 1.68}]
+
+    # collector spine on TopMetal1, 6 um or more from the emitter plate
+    set xc1 [expr {$xr + 3.0}]
+    set xc2 [expr {$xr + 6.0}]
+    foreach ym $bands {
+        rect metal6 -1.0 [expr {$ym - 0.85}] $xc2 [expr {$ym + 0.85}]
+    }
+    rect metal6 $xc1 [expr {[lindex $bands 0] - 0.85}] $xc2 [expr {[lindex $bands end] + 0.85}]
+
+    # divider: the bottom resistor from vss upwards, the top resistor above it to vcc
+    set x_div [expr {$xr + 8.5}]
+    set bottom_w [dict get $p bottom_w]
+    set top_w [dict get $p top_w]
+    lassign [column rppd $bottom_w [dict get $p bottom_l] [expr {$x_div - $bottom_w / 2.0}] $yb1] bottom_vss bottom_base xd
+    lassign [column rppd $top_w [dict get $p top_l] [expr {$x_div - $top_w / 2.0}] [expr {$bottom_base + 1.67}]] top_base top_vcc
+    rect metal2 [expr {$xd - 0.3}] [expr {$bottom_base - 0.2}] [expr {$xd + 0.3}] [expr {$top_base + 0.2}]
+    set y_link [expr {($bottom_base + $top_base) / 2.0}]
+    rect metal2 [expr {$xb - 0.3}] [expr {$y_link - 0.3}] [expr {$xd + 0.3}] [expr {$y_link + 0.3}]
     post $xd $bottom_vss 2 5
-    rect metal5 [expr {$x_cb + $cb - 1.0}] [expr {$bottom_vss - 0.36}] [expr {$xd + 0.36}] [expr {$bottom_vss + 0.36}]
     post $xd $top_vcc
 
-    # supply decoupling right of the divider, side by side
-    set dw [dict get $p decap_w]
-    set x_cv [expr {$x_div + 2.5}]
-    set x $x_cv
-    for {set k 0} {$k < [dict get $p decap]} {incr k} {
-        cmim $dw $x [expr {$fy1 - 0.8}]
-        set x [expr {$x + $dw + 1.2}]
-    }
-    set x_end $x
-    rect metal6 [expr {$xd - 0.85}] [expr {$top_vcc - 0.85}] [expr {$x_cv + 2.5}] [expr {$top_vcc + 0.85}]
-    rect metal6 [expr {$x_cv + 0.8}] $fy1 [expr {$x_end - 0.8}] [expr {$fy1 + $dw - 0.4}]
-    rect metal5 [expr {$x_cb + $cb - 1.0}] 10.0 [expr {$x_cv + 1.0}] 12.0
-    label_on vcc metal6 [expr {$x_cv + 1.0}] [expr {$fy1 + 1.0}] [expr {$x_cv + 4.0}] [expr {$fy1 + 4.0}]
+    # vss: Metal5 along the frame's top and bottom, a link on the right
+    set x_dc [expr {$xr + 14.0}]
+    set x_vss1 [expr {$xr + 10.5}]
+    set x_vss2 [expr {$xr + 12.5}]
+    rect metal5 $xd [expr {$bottom_vss - 0.36}] $x_vss2 [expr {$bottom_vss + 0.36}]
+    rect metal5 $x_vss1 [expr {$yl - 0.3}] $x_vss2 [expr {$yh + 0.3}]
 
-    # stage 2: de-Q resistor from the collector spine to vcc, along the top
-    if {[dict exists $p rq_l]} {
-        set y_q [expr {[lindex $frame 3] + 1.5}]
-        set yq [expr {$y_q + 0.25}]
-        lassign [rppd_bar [dict get $p rq_l] [expr {$xr + 3.0}] $y_q] rq_c rq_vcc
-        post $rq_c $yq
-        set x_v [expr {$xr + 8.8}]
-        rect metal2 [expr {$rq_vcc - 0.3}] [expr {$yq - 0.25}] [expr {$x_v + 0.36}] [expr {$yq + 0.25}]
-        post $x_v $yq
-        rect metal6 [expr {$x_v - 0.85}] [expr {$yq - 0.85}] [expr {$x_cv + 5.0}] [expr {$yq + 0.85}]
-        rect metal6 [expr {$x_cv + 2.0}] [expr {$fy1 + $dw - 2.0}] [expr {$x_cv + 5.0}] [expr {$yq + 0.85}]
+    # de-Q resistor from the collector spine to vcc, level with the upper band
+    set deq_w [dict get $p deq_w]
+    set y_dq [lindex $bands end]
+    lassign [bar rppd $deq_w [dict get $p deq_l] [expr {$xc2 + 0.6}] [expr {$y_dq - $deq_w / 2.0}]] dq_c dq_vcc
+    rect metal2 [expr {$xc1 + 1.2}] [expr {$y_dq - 0.3}] [expr {$dq_c + 0.2}] [expr {$y_dq + 0.3}]
+    post [expr {$xc1 + 1.5}] $y_dq
+    set x_vp [expr {max($dq_vcc, $xd)}]
+    rect metal2 [expr {$dq_vcc - 0.2}] [expr {$y_dq - 0.3}] [expr {$x_vp + 0.36}] [expr {$y_dq + 0.3}]
+    post $x_vp $y_dq
+
+    # supply decoupling: snubber cap at the bottom, decaps above it, the snubber resistor between
+    set cs [expr {[dict get $p snub_w] + 1.2}]
+    set dw [dict get $p decap_w]
+    set cd [expr {$dw + 1.2}]
+    set ndecap [dict get $p decap]
+    set y_cs [expr {$yl - 15.8}]
+    cmim [dict get $p snub_w] $x_dc $y_cs
+    set y_cs_top [expr {$y_cs + $cs}]
+    set y_cv [expr {$y_cs_top + 4.0}]
+    set x $x_dc
+    for {set k 0} {$k < $ndecap} {incr k} {
+        cmim $dw $x $y_cv
+        set x [expr {$x + $cd + 1.0}]
     }
+    set x_end [expr {$x - 1.0}]
+    rect metal5 $x_dc $y_cv [expr {$x - 1.0}] [expr {$y_cv + $cd}]
+    rect metal5 $xl [expr {$yh - 0.3}] $x_end [expr {$yh + 0.3}]
+    if {$y_cv + $cd < $yh + 0.3} {
+        rect metal5 $x_dc [expr {$y_cv + $cd - 0.5}] [expr {$x_dc + $cd}] [expr {$yh + 0.3}]
+    }
+    set rs_w [dict get $p snub_r_w]
+    lassign [bar rsil $rs_w [dict get $p snub_r_l] [expr {$x_dc + 6.0}] [expr {$y_cs_top + 2.0 - $rs_w / 2.0}]] rs_snub rs_vss y_rs
+    post $rs_snub $y_rs 2 5
+    rect metal5 [expr {$rs_snub - 0.36}] [expr {$y_cs_top - 0.5}] [expr {$rs_snub + 0.36}] $y_rs
+    post $rs_vss $y_rs 2 5
+    rect metal5 [expr {$rs_vss - 0.36}] $y_rs [expr {$rs_vss + 0.36}] [expr {$y_cv + 0.5}]
+    # vcc plates joined on TopMetal1, and fed from the divider and the de-Q resistor
+    rect metal6 [expr {$x_dc + 1.0}] [expr {$y_cs_top - 1.5}] [expr {$x_dc + $cs - 1.0}] [expr {$y_cv + 1.5}]
+    if {$ndecap > 1} {
+        rect metal6 [expr {$x_dc + 1.0}] [expr {$y_cv + 1.0}] [expr {$x - 2.0}] [expr {$y_cv + 4.0}]
+    }
+    rect metal6 [expr {$xd - 0.85}] [expr {$top_vcc - 0.85}] [expr {$x_dc + 1.5}] [expr {$top_vcc + 0.85}]
+    rect metal6 [expr {$x_vp - 0.85}] [expr {min($top_vcc, $y_dq) - 0.85}] [expr {$x_dc + 1.5}] [expr {max($top_vcc, $y_dq) + 0.85}]
+    label_on vcc metal6 [expr {$x_dc + 2.0}] [expr {$y_cv + 2.0}] [expr {$x_dc + 5.0}] [expr {$y_cv + 5.0}]
+
+    # bias: reference straps out to the left, CN (nb to the emitter) and CF (iref to vss)
+    set ylo [expr {$ref0 * $dy}]
+    set yhi [expr {($ref0 + $bias(QR) - 1) * $dy}]
+    set y_nb [snap [expr {($ylo + $yhi) / 2.0}]]
+    set y_iref [expr {$yhi + 1.25}]
+    set xs [expr {-$dx - 2.85}]
+    set x_cn [expr {$xl - 1.4}]
+    set cn [expr {$bias(CN_w) + 1.2}]
+    set cf [expr {$bias(CF_w) + 1.2}]
+    set y_cn [expr {($ylo + $y_nb) / 2.0 - $cn / 2.0}]
+    cmim $bias(CN_w) [expr {$x_cn - $cn}] $y_cn
+    set y_cf [expr {$y_cn - 1.0 - $cf}]
+    cmim $bias(CF_w) [expr {$x_cn - $cf}] $y_cf
+    # emitter to CN's bottom plate on Metal5, straight from the first reference emitter
+    rect metal5 [expr {$x_cn - 0.5}] [expr {$ylo - 0.6}] [expr {-$dx}] [expr {$ylo + 0.6}]
+    # nb to CN's top plate
+    set x_np [expr {$xl + 0.5}]
+    rect metal2 [expr {$xs - 0.5}] [expr {$y_nb - 0.3}] [expr {$xs + 0.5}] [expr {$y_nb + 0.3}]
+    post $x_np $y_nb
+    rect metal6 [expr {$x_cn - 0.9}] [expr {$y_nb - 0.85}] [expr {$x_np + 0.85}] [expr {$y_nb + 0.85}]
+    # iref down the left side to CF and to the resistors
+    set x_iv [expr {$x_cn - $cf - 1.3}]
+    set x_nv [expr {$x_iv - 1.5}]
+    rect metal2 $x_nv [expr {$y_nb - 0.3}] [expr {$xs + 0.3}] [expr {$y_nb + 0.3}]
+    rect metal3 [expr {$x_iv - 0.3}] [expr {$y_iref - 0.3}] [expr {-$dx - 1.4}] [expr {$y_iref + 0.3}]
+    label_on [dict get $p reference] metal3 [expr {$x_iv + 1.0}] [expr {$y_iref - 0.3}] [expr {$x_iv + 3.0}] [expr {$y_iref + 0.3}]
+    set y_cfc [snap [expr {$y_cf + $cf / 2.0}]]
+    post $x_iv $y_cfc 3 6
+    rect metal6 [expr {$x_iv - 0.85}] [expr {$y_cfc - 0.85}] [expr {$x_cn - $cf + 1.2}] [expr {$y_cfc + 0.85}]
+    # CF's bottom plate down to the vss strip
+    rect metal5 [expr {$x_cn - $cf}] [expr {$yl - 0.3}] $x_cn [expr {$y_cf + 0.5}]
+    rect metal5 [expr {$x_cn - $cf}] [expr {$yl - 0.3}] $x_vss2 [expr {$yl + 0.3}]
+
+    # Rb and Rr side by side along the bottom, both from iref on the left. Rb
+    # ends under the lower base spine, and nb comes back from Rr's far end.
+    set rb_l [dict get $p rb_l]
+    set rr_l [dict get $p rr_l]
+    set y_rb [expr {$y_cs - 2.0}]
+    set y_rr [expr {$y_rb - 1.5}]
+    set x_res [expr {$x_spine - 0.67 - $rb_l}]
+    lassign [bar rppd $bias(RB_w) $rb_l $x_res $y_rb] rb_iref rb_base yb
+    lassign [bar rppd $bias(RR_w) $rr_l $x_res $y_rr] rr_iref rr_nb yr
+    # Rb's feed only carries the base current, so it is a thin Metal3 line
+    # that adds little capacitance to the RF base.
+    rect metal3 [expr {$x_spine - 0.15}] [expr {$yb - 0.25}] [expr {$x_spine + 0.15}] -1.1
+    via 2 [expr {$x_spine - 0.2}] [expr {$yb - 0.2}] [expr {$x_spine + 0.2}] [expr {$yb + 0.2}]
+    via 2 [expr {$x_spine - 0.2}] -1.6 [expr {$x_spine + 0.2}] -1.2
+    rect metal2 [expr {$rb_iref - 0.25}] [expr {$yr - 0.25}] [expr {$rb_iref + 0.25}] [expr {$yb + 0.25}]
+    rect metal3 [expr {$x_iv - 0.3}] [expr {$yb - 0.3}] [expr {$x_iv + 0.3}] [expr {$y_iref + 0.3}]
+    rect metal3 [expr {$x_iv - 0.3}] [expr {$yb - 0.3}] [expr {$rb_iref + 0.3}] [expr {$yb + 0.3}]
+    via 2 [expr {$rb_iref - 0.2}] [expr {$yb - 0.2}] [expr {$rb_iref + 0.2}] [expr {$yb + 0.2}]
+    set y_nr [expr {$yr - 1.5}]
+    rect metal2 [expr {$rr_nb - 0.25}] [expr {$y_nr - 0.3}] [expr {$rr_nb + 0.25}] [expr {$yr + 0.2}]
+    rect metal2 [expr {$x_nv - 0.3}] [expr {$y_nr - 0.3}] [expr {$rr_nb + 0.25}] [expr {$y_nr + 0.3}]
+    rect metal2 [expr {$x_nv - 0.3}] [expr {$y_nr - 0.3}] [expr {$x_nv + 0.3}] [expr {$y_nb + 0.3}]
+
+    # lower base spine up to the top row's rail
+    rect metal2 [expr {$x_spine - 0.5}] -1.1 [expr {$x_spine + 0.5}] [expr {($nrow - 1) * $dy - 1.1}]
 
     # stage 2: coupling cap from in2 to the lower bases, above CN
     if {[dict exists $p cc_w]} {
         set cc [expr {[dict get $p cc_w] + 1.2}]
-        set y_cc [expr {$y_cn + $cn + 1.0}]
-        cmim [dict get $p cc_w] [expr {$x_bc - $cc}] $y_cc
-        set y [expr {$y_cc + $cc / 2.0}]
-        rect metal2 [expr {$x_bc + 0.24}] [expr {$y - 0.3}] -3.5 [expr {$y + 0.3}]
-        post [expr {$x_bc + 0.6}] $y 2 5
-        rect metal5 [expr {$x_bc - 1.0}] [expr {$y - 0.36}] [expr {$x_bc + 0.96}] [expr {$y + 0.36}]
-        label_on in2 metal6 [expr {$x_bc - $cc + 1.0}] [expr {$y - 1.5}] [expr {$x_bc - 1.0}] [expr {$y + 1.5}]
+        set y_cc [expr {$y_cn + $cn + 1.5}]
+        cmim [dict get $p cc_w] [expr {$x_cn - $cc}] $y_cc
+        set y [snap [expr {$y_cc + $cc / 2.0}]]
+        rect metal2 [expr {$xl + 0.2}] [expr {$y - 0.3}] [expr {$x_spine + 0.5}] [expr {$y + 0.3}]
+        post [expr {$xl + 0.5}] $y 2 5
+        rect metal5 [expr {$x_cn - 1.0}] [expr {$y - 0.36}] [expr {$xl + 0.86}] [expr {$y + 0.36}]
+        label_on in2 metal6 [expr {$x_cn - $cc + 2.0}] [expr {$y - 1.5}] [expr {$x_cn - 2.0}] [expr {$y + 1.5}]
+    } else {
+        label_on [dict get $p base] metal2 [expr {$x_spine - 0.5}] [expr {$y_nb - 1.0}] [expr {$x_spine + 0.5}] [expr {$y_nb + 1.0}]
     }
 
-    # ports on the spines and the vss frame
-    set mid [expr {([lindex $centres 0] + [lindex $centres end]) / 2.0}]
-    label_on [dict get $p emitter] metal7 $spine_e [expr {$mid - 1.5}] [expr {$spine_e + 3.0}] [expr {$mid + 1.5}]
-    label_on [dict get $p collector] metal6 [expr {$xr + 2.8}] [expr {$ytop + 1.5}] $spine_c [expr {$ytop + 4.5}]
-    label_on vss metal5 [expr {[lindex $frame 2] + 0.6}] [expr {$fy1 - 0.7}] [expr {[lindex $frame 2] + 3.0}] [expr {$fy1 - 0.1}]
-    if {[dict get $p base] ne ""} {
-        label_on [dict get $p base] metal2 -5.1 [lindex $lower_rails 0] -3.5 [expr {[lindex $lower_rails 0] + 2.0}]
+    # ports on the plate, the collector spine, the cascode node and the vss strip
+    label_on [dict get $p emitter] metal7 [expr {$xc - 1.0}] [expr {$yc - 1.0}] [expr {$xc + 1.0}] [expr {$yc + 1.0}]
+    label_on [dict get $p collector] metal6 $xc1 [expr {($yc - 1.5)}] $xc2 [expr {$yc + 1.5}]
+    set g0 [lindex $gaps 0]
+    label_on [dict get $p node] metal3 [expr {$g0 - 0.3}] [expr {$yb1 + 2.0}] [expr {$g0 + 0.3}] [expr {$yb1 + 3.0}]
+    label_on vss metal5 [expr {$x_vss1}] [expr {$yc - 1.0}] [expr {$x_vss2}] [expr {$yc + 1.0}]
+
+    return [dict create emitter_paths $emitter_paths ref_paths $ref_paths mid_paths $mid_paths \
+        bypass_paths $bypass_paths]
+}
+
+# Path lengths, measured on the drawn coordinates
+proc report {path cellname paths} {
+    set f [open $path a]
+    foreach key {emitter_paths ref_paths mid_paths bypass_paths} {
+        set values [dict get $paths $key]
+        if {![llength $values]} { continue }
+        puts $f [format "%s %s n=%d max=%.1f mean=%.1f min=%.1f" $cellname $key [llength $values] \
+            [tcl::mathfunc::max {*}$values] [mean $values] [tcl::mathfunc::min {*}$values]]
     }
-    return [dict create xl $xl xr $xr x_bc $x_bc x_cv $x_cv frame $frame ytop $ytop spine_c $spine_c]
+    close $f
 }
 
 # Cells
@@ -496,15 +706,24 @@ proc build {} {
     global env out stage1 stage2
     gds readonly true
     gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+    file mkdir $out
+    set paths [file join $out paths.txt]
+    file delete $paths
 
-    stage lna_stage1 [dict create lower $stage1(Q1) upper $stage1(Q2) \
+    report $paths lna_stage1 [stage lna_stage1 [dict create \
+        lower $stage1(Q1) columns $stage1(Q1_columns) upper $stage1(Q2) \
         bypass $stage1(CB2) bypass_w $stage1(CB2_w) decap $stage1(CV) decap_w $stage1(CV_w) \
-        top_l $stage1(RT_l) bottom_l $stage1(RB2_l) rb_l $stage1(rb_l) rr_l $stage1(rr_l) \
-        base b1 emitter e1 collector c1 reference ib1]
-    stage lna_stage2 [dict create cc_w $stage2(CC_w) lower $stage2(Q3) upper $stage2(Q4) \
+        snub_w $stage1(CS_w) snub_r_w $stage1(RS_w) snub_r_l $stage1(RS_l) \
+        top_w $stage1(RT_w) top_l $stage1(RT_l) bottom_w $stage1(RB2_w) bottom_l $stage1(RB2_l) \
+        deq_w $stage1(RDQ_w) deq_l $stage1(RDQ_l) rb_l $stage1(rb_l) rr_l $stage1(rr_l) \
+        base b1 emitter e1 collector c1 reference ib1 node mid]]
+    report $paths lna_stage2 [stage lna_stage2 [dict create cc_w $stage2(CC_w) \
+        lower $stage2(Q3) columns $stage2(Q3_columns) upper $stage2(Q4) \
         bypass $stage2(CB) bypass_w $stage2(CB_w) decap $stage2(CD) decap_w $stage2(CD_w) \
-        top_l $stage2(RD1_l) bottom_l $stage2(RD2_l) rq_l $stage2(RQ_l) rb_l $stage2(rb_l) rr_l $stage2(rr_l) \
-        base "" emitter e2 collector c2 reference ib2]
+        snub_w $stage2(CS_w) snub_r_w $stage2(RS_w) snub_r_l $stage2(RS_l) \
+        top_w $stage2(RD1_w) top_l $stage2(RD1_l) bottom_w $stage2(RD2_w) bottom_l $stage2(RD2_l) \
+        deq_w $stage2(RQ_w) deq_l $stage2(RQ_l) rb_l $stage2(rb_l) rr_l $stage2(rr_l) \
+        base "" emitter e2 collector c2 reference ib2 node e4]]
 
     # both stages side by side, for the picture only
     load lna_core
@@ -512,7 +731,6 @@ proc build {} {
     set right [lindex [box values] 2]
     place_corner lna_stage2 [expr {$right + 20.0}] 0
 
-    file mkdir $out
     foreach cellname {lna_stage1 lna_stage2 lna_core} {
         load $cellname
         select top cell
