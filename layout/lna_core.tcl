@@ -48,8 +48,7 @@ set stage2(rr_l) 119
 # lna_bias, in both stages
 set bias(QR) 2
 set bias(CF_w) 12
-# room beside the reference pair, above CF, where stage 2 puts its coupling cap
-set bias(room) 8
+set bias(CN_w) 8
 set bias(RB_w) 0.5
 set bias(RR_w) 0.5
 
@@ -602,19 +601,26 @@ proc stage {cellname p} {
     rect metal6 [expr {$x_vp - 0.85}] [expr {min($top_vcc, $y_dq) - 0.85}] [expr {$x_dc + 1.5}] [expr {max($top_vcc, $y_dq) + 0.85}]
     label_on vcc metal6 [expr {$x_dc + 2.0}] [expr {$y_cv + 2.0}] [expr {$x_dc + 5.0}] [expr {$y_cv + 5.0}]
 
-    # bias: reference straps out to the left, CF (iref to vss) below the space the coupling cap takes
+    # bias: reference straps out to the left, CN (nb to the emitter) and CF (iref to vss)
     set ylo [expr {$ref0 * $dy}]
     set yhi [expr {($ref0 + $bias(QR) - 1) * $dy}]
     set y_nb [snap [expr {($ylo + $yhi) / 2.0}]]
     set y_iref [expr {$yhi + 1.25}]
     set xs [expr {-$dx - 2.85}]
     set x_cn [expr {$xl - 1.4}]
-    set cn [expr {$bias(room) + 1.2}]
+    set cn [expr {$bias(CN_w) + 1.2}]
     set cf [expr {$bias(CF_w) + 1.2}]
     set y_cn [expr {($ylo + $y_nb) / 2.0 - $cn / 2.0}]
+    cmim $bias(CN_w) [expr {$x_cn - $cn}] $y_cn
     set y_cf [expr {$y_cn - 1.0 - $cf}]
     cmim $bias(CF_w) [expr {$x_cn - $cf}] $y_cf
+    # emitter to CN's bottom plate on Metal5, straight from the first reference emitter
+    rect metal5 [expr {$x_cn - 0.5}] [expr {$ylo - 0.6}] [expr {-$dx}] [expr {$ylo + 0.6}]
+    # nb to CN's top plate
+    set x_np [expr {$xl + 0.5}]
     rect metal2 [expr {$xs - 0.5}] [expr {$y_nb - 0.3}] [expr {$xs + 0.5}] [expr {$y_nb + 0.3}]
+    post $x_np $y_nb
+    rect metal6 [expr {$x_cn - 0.9}] [expr {$y_nb - 0.85}] [expr {$x_np + 0.85}] [expr {$y_nb + 0.85}]
     # iref down the left side to CF and to the resistors
     set x_iv [expr {$x_cn - $cf - 1.3}]
     set x_nv [expr {$x_iv - 1.5}]
@@ -654,7 +660,7 @@ proc stage {cellname p} {
     # lower base spine up to the top row's rail
     rect metal2 [expr {$x_spine - 0.5}] -1.1 [expr {$x_spine + 0.5}] [expr {($nrow - 1) * $dy - 1.1}]
 
-    # stage 2: coupling cap from in2 to the lower bases
+    # stage 2: coupling cap from in2 to the lower bases, above CN
     if {[dict exists $p cc_w]} {
         set cc [expr {[dict get $p cc_w] + 1.2}]
         set y_cc [expr {$y_cn + $cn + 1.5}]
