@@ -9,14 +9,21 @@ T {Two cells, so the reference sits at the RF density
 (0.2 mA per emitter from a 0.40 mA reference)} 60 -200 0 0 0.2 0.2 {}
 T {Emitters return to the stage's own emitter pin, so the
 drop of the emitter coil is common to both sides of the
-mirror and its DC resistance does not set the current.
-The base is not bypassed to re: a cmim there slows the
-start-up through Rr and buys nothing at 24 GHz} 60 120 0 0 0.2 0.2 {}
+mirror and its DC resistance does not set the current} 60 120 0 0 0.2 0.2 {}
 T {Rr = (N / 2) x Rb, so both base-current drops
 are equal and the ratio does not follow beta} 260 -200 0 0 0.2 0.2 {}
 T {Rb: its noise current sees the whole source
 impedance at the RF base, so it stays at 6 kohm or more} 460 -200 0 0 0.2 0.2 {}
 T {Filters the reference node} 660 -120 0 0 0.2 0.2 {}
+T {Holds the reference Vbe still at RF. Without it the
+cells rectify the swing on re, their Vbe falls and the
+mirror starves the RF device: input P1dB at fast_cold
+went from -18.6 to -27.6 dBm} 860 -120 0 0 0.2 0.2 {}
+T {Start-up diode. Rr and CN charge nb in about 8 ns,
+while iref and the RF base rise in about 3 ns, so the
+RF device turned on before its reference and drew up
+to 170 mA. QD conducts only then (40 mV across it in
+operation) and lets nb follow iref} 860 40 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -250 0 0 {name=p1 lab=iref}
 C {opin.sym} 100 -250 0 0 {name=p2 lab=rfb}
 C {iopin.sym} 200 -250 0 0 {name=p3 lab=re}
@@ -35,3 +42,11 @@ C {lab_pin.sym} 500 -70 0 0 {name=l10 lab=rfb}
 C {sg13g2_pr/cap_cmim.sym} 700 -100 0 0 {name=CF model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 0 {name=l11 lab=iref}
 C {lab_pin.sym} 700 -70 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=CN model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -130 0 0 {name=l13 lab=nb}
+C {lab_pin.sym} 900 -70 0 0 {name=l14 lab=re}
+C {sg13g2_pr/npn13G2.sym} 900 150 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 920 120 0 1 {name=l15 lab=iref}
+C {lab_pin.sym} 880 150 0 0 {name=l16 lab=iref}
+C {lab_pin.sym} 920 180 0 1 {name=l17 lab=nb}
+C {lab_pin.sym} 920 150 0 1 {name=l18 lab=vss}

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {Output L-section, Lc2 at c2 is its shunt arm} 0 -260 0 0 0.3 0.3 {}
-T {Series cmim 63 fF (6.5 x 6.5 um): blocks DC and
+T {Series cmim 54 fF (6 x 6 um): blocks DC and
 lifts 50 ohm to the output resistance at c2,
 so S22 is matched} -60 60 0 0 0.2 0.2 {}
-T {Shunt coil 450 pH: DC path from rfout to ground,
+T {Shunt coil 750 pH: DC path from rfout to ground,
 and part of the match} 220 60 0 0 0.2 0.2 {}
 T {Return damped by 20 ohm of rppd with 3 pF across it.
 The coil alone has almost no loss below 15 GHz, which
@@ -16,10 +16,10 @@ would hold mu near 1 there} 520 60 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=in}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CO model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CO model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=out}
-C {coil.sym} 300 0 0 0 {name=LO spiceprefix=X l=450p}
+C {coil.sym} 300 0 0 0 {name=LO spiceprefix=X l=750p}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=out}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=ret}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RDAMP w=10e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

@@ -19,10 +19,11 @@ T {Snubber, 4 pF in series with 12 ohm of rsil.
 The supply bond (0.5 nH) and the decoupling resonate
 near 5 GHz, and without damping that resonance turns
 the input negative once vss has a few pH to ground} 960 -400 0 0 0.2 0.2 {}
-T {De-Q at c1, 250 ohm. Stage 2 is a current amplifier
-of about fT / f, so c1 decides how hard Q3 is driven.
-Taking c1 down to about 100 ohm makes stage 2 compress
-no sooner than stage 1 and costs about 0.2 dB of NF} 460 -300 0 0 0.2 0.2 {}
+T {De-Q at c1, 400 ohm of rsil. Stage 2 is a current
+amplifier of about fT / f, so c1 decides how hard Q3 is
+driven and where the output compresses. rsil rises 30%
+at 125 C, which offsets the fall of fT there and halves
+the S21 spread over temperature} 460 -300 0 0 0.2 0.2 {}
 T {Rb1 = 6.2 kohm (rb_l 12 um), so its noise stays 0.1 dB.
 Rr = 10 Rb1 = 62.3 kohm (rr_l 122.5 um) for N1 / 2 = 10} -120 330 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -500 0 0 {name=p1 lab=b1}
@@ -59,7 +60,7 @@ C {lab_pin.sym} 1000 -270 0 0 {name=l28 lab=snub}
 C {sg13g2_pr/rsil.sym} 1000 -200 0 0 {name=RS w=2e-6 l=2.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -230 0 0 {name=l29 lab=snub}
 C {lab_pin.sym} 1000 -170 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=RDQ w=2e-6 l=1.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 600 -200 0 0 {name=RDQ w=1e-6 l=55.9e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l31 lab=vcc}
 C {lab_pin.sym} 600 -170 0 0 {name=l32 lab=c1}
 C {lna_bias.sym} 100 250 0 0 {name=xbias rb_l=12u rr_l=122.5u}

@@ -20,9 +20,10 @@ puts Q3 near 0.55 V and Q4 near 0.95 V} 560 -460 0 0 0.2 0.2 {}
 T {One 0.25 pF bypass beside each group
 of about ten cascode cells, so every
 bypass loop stays above 100 GHz} 760 -300 0 0 0.2 0.2 {}
-T {De-Q trim across Lc2, no DC, 0.8 kohm.
-Only a fifth of the c2 loss, so gain does
-not follow the rppd corner} 980 -460 0 0 0.2 0.2 {}
+T {De-Q trim across Lc2, no DC, 1.5 kohm.
+It holds S22 over the corners and takes
+a fifth of Q4's current at most, so the
+output compresses late} 980 -460 0 0 0.2 0.2 {}
 T {Supply decoupling, 1.95 pF} 1180 -460 0 0 0.2 0.2 {}
 T {Snubber, 4 pF in series with 12 ohm
 of rsil, damps the bond resonance} 1380 -460 0 0 0.2 0.2 {}
@@ -55,7 +56,7 @@ C {lab_pin.sym} 600 -190 0 0 {name=l14 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 -220 0 0 {name=CB[3:0] model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -250 0 0 {name=l15 lab=b4}
 C {lab_pin.sym} 800 -190 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/rppd.sym} 1000 -380 0 0 {name=RQ w=0.5e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -380 0 0 {name=RQ w=0.5e-6 l=2.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -410 0 0 {name=l17 lab=vcc}
 C {lab_pin.sym} 1000 -350 0 0 {name=l18 lab=c2}
 C {sg13g2_pr/cap_cmim.sym} 1200 -380 0 0 {name=CD model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
