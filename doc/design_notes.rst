@@ -135,10 +135,10 @@ listed cells. The inner probes ``xdut.x1.mid`` and ``xdut.x2.e4`` need those
 nets labelled in the layout, which they are. A missing label stops the bench
 with an ngspice error, so the bench fails rather than passing unseen. On the
 extracted cells, ``signoff sim signoff/lna_core.toml stage1 --corner tt``
-reads S11 -18.6 dB, a stage gain of 19.3 dB, rc1 100 ohm, Re[Zopt] 57 ohm and
-NFmin 2.00 dB, and the stage2 bench reads a gain of -1.19 dB (the schematic
-without wire estimates reads -28.4 dB, 18.0 dB, 89 ohm, 71 ohm, 1.77 dB and
-0.79 dB).
+reads S11 -16.6 dB, a stage gain of 20.0 dB, rc1 105 ohm, Re[Zopt] 58 ohm and
+NFmin 1.98 dB, and the stage2 bench reads a gain of -0.05 dB. The same runs
+with ``--schematic`` (no wire estimates) read -25.9 dB, 16.1 dB, 96 ohm,
+72 ohm, 1.75 dB and 0.46 dB.
 
 Whole chain
 -----------
@@ -174,9 +174,10 @@ Layout
 side by side for the picture below (``make layout-png``). Every count and size
 sits in a variable at the top of the script, named after the schematic's
 device (``stage1(RDQ_w)``, ``stage2(CS_w)``), so a change in ``xschem/`` needs
-one edited line there. The column counts of the two lower blocks
-(``stage1(Q1_columns)`` and ``stage2(Q3_columns)``) are the script's own
-floorplan choice.
+one edited line there. The model of each de-Q resistor is a variable too
+(``stage1(RDQ_model)``), because the two stages use different ones. The column
+counts of the two lower blocks (``stage1(Q1_columns)`` and
+``stage2(Q3_columns)``) are the script's own floorplan choice.
 
 .. image:: layout.png
 
@@ -205,18 +206,30 @@ upper emitters. The straps cross the collector bands, so the bands keep to the
 middle of each pair and their via stacks are small (see the design failures).
 
 The reference pair sits left of the lower block in its middle rows, the same
-way up as Q1 (Q3), and its emitters reach the plate through a tab. Rb and Rr
-lie side by side along the bottom of the cell, both 0.5 um wide and both along
-x, starting from iref on the left. Rb ends under the lower base spine, and nb
-comes back from Rr's far end under the cell. CN and CF stand left of the
-frame, CN's bottom plate joined to the first reference emitter on Metal5.
+way up as Q1 (Q3), and its emitters reach the plate through a tab. The
+start-up diode QD takes the next cell up in the same column, the same way up.
+Its collector and base join the pair's collectors on the Metal3 iref strap,
+and its emitter reaches the Metal2 nb strap beside it, so it stays off the
+plate. Both are quiet DC nodes, so the straps are plain narrow wires. Rb and
+Rr lie side by side along the bottom of the cell, both 0.5 um wide and both
+along x, starting from iref on the left. Rb ends under the lower base spine,
+and nb comes back from Rr's far end under the cell. CN and CF stand left of
+the frame, CN's bottom plate joined to the first reference emitter on Metal5.
 
 The bypass caps stand in a row above the array and a row below it (three and
 two in stage 1, two and two in stage 2). Each outer base rail has a post up to
 TopMetal1 in every column, and a TopMetal1 bar over the posts reaches the caps'
-top plates. The divider, the de-Q resistor and the collector spine are on the
+top plates. The collector spine, the divider and the de-Q resistor are on the
 right, then the supply caps: the snubber cap at the bottom, the decoupling
 above it, and the snubber resistor between them.
+
+Stage 1's de-Q resistor RDQ (rsil, 1 by 55.9 um) is longer than the array is
+tall. A bend would change its value in LVS, so it stands as one straight bar
+under the collector spine. Its c1 head sits at the upper band, where one via
+stack joins it to the spine, and its vcc head lies 8 um below the frame, where
+a TopMetal1 bar reaches the snubber cap's top plate. Stage 2's RQ (rppd, 0.5 by
+2.65 um) is short and lies right of the spine, level with the upper band. The
+script picks the way by length, so either stage follows a new size by itself.
 
 ==================  ============================================================
 Net                 Drawn as
@@ -234,6 +247,9 @@ c1, c2              a small stack in each column to a TopMetal1 band between
                     frame, 6 um or more from the emitter plate
 vcc                 TopMetal1 plates of the supply caps, fed to the divider and
                     the de-Q resistor
+iref, nb            a Metal3 strap (iref) and a Metal2 strap (nb) left of the
+                    reference pair and the diode, led out to the bias caps and
+                    resistors
 vss                 substrate frame, Metal5 along its top and bottom, a Metal5
                     link on the right and the bottom plates of the bypass,
                     decoupling and CF caps, all one plate
@@ -251,8 +267,8 @@ capacitances are the sums over the net pairs of the extracted netlists under
 ===========  ================  ===========  ===================================
 Cell         Size (um)         Wiring (fF)  Largest nets (fF)
 ===========  ================  ===========  ===================================
-lna_stage1   134.6 x 90.4      260          b2 57, mid 51, e1 33, c1 28, b1 22
-lna_stage2   140.2 x 103.8     336          e4 78, b4 68, e2 55, b3 47, c2 34
+lna_stage1   134.6 x 90.4      272          b2 57, mid 51, e1 33, c1 27, b1 22
+lna_stage2   140.2 x 103.8     337          e4 78, b4 68, e2 55, b3 47, c2 33
 ===========  ================  ===========  ===================================
 
 The couplings that matter for feedback:
@@ -262,11 +278,22 @@ Stage 1            fF        Stage 2            fF
 =================  ========  =================  ========
 c1 to e1           0.65      c2 to e2           0.52
 c1 to mid          6.20      c2 to e4           6.83
-b1 to c1           0.07      b3 to c2           0.08
+b1 to c1           0.07      b3 to c2           0.07
 b1 to mid          3.27      b3 to e4           6.51
 b1 to e1           5.31      b3 to e2           9.98
-c1 to vss          15.9      c2 to vss          19.9
+c1 to vss          15.5      c2 to vss          20.5
 =================  ========  =================  ========
+
+c1 carries 27.3 fF of wiring, against 27.9 fF (15.9 fF of it to vss) with the
+short rppd de-Q that stood right of the spine before, because the new head
+sits under the spine and needs no Metal2 run. Magic reports the body of the
+long rsil as a floating net of its own, with 9.9 fF to vss and 0.4 fF to c1,
+which accounts for most of the rise in stage 1's wiring total. That net floats
+in the extracted netlist, so it barely loads c1 there. The kit's rsil model
+carries the body's own capacitance to the substrate, 3.9 fF at each end of
+this bar (0.3 fF for the old rppd), in the schematic and the extracted netlist
+alike. That figure is from an ngspice AC run of the bare device at 1 GHz with
+its far end grounded.
 
 Magic extracts no inductance, so the stability bench has to add the emitter,
 cascode node and bypass wiring. ``make layout`` writes their lengths, computed
@@ -289,29 +316,26 @@ The outer upper rows reach their caps in 3.3 um, the inner rows in 17 to 21
 um. Two of stage 2's emitter lines pass a plate hole by a corner, which adds
 less than 0.1 um.
 
-With both stage cells extracted, ``signoff sim signoff/euclna.toml sparam
---corner tt`` and ``signoff sim signoff/euclna.toml noise --corner tt`` give
-the first row below. The second row is the same runs with ``--schematic``,
-which still has main's tuning. The circuit has not been retuned on the
-extracted cells yet.
+``signoff/euclna.toml`` gives both stage cells their layout, so
+``signoff sim signoff/euclna.toml sparam --corner CORNER`` and the same for
+noise run on the extracted cells. They give the rows below. The last row is
+the tt runs with ``--schematic``, which has no wire estimates. The coils are
+tuned on the extracted cells, so the schematic is the one that misses S22.
 
-===========  ========  ========  ========  =====  =======
-Netlist      S21 (dB)  S11 (dB)  S22 (dB)  mu     NF (dB)
-===========  ========  ========  ========  =====  =======
-extracted    17.17     -18.6     -13.8     1.069  2.21
-schematic    18.50     -28.4     -11.4     1.150  2.00
-===========  ========  ========  ========  =====  =======
+==================================  ========  ========  ========  ======  =======
+Corner                              S21 (dB)  S11 (dB)  S22 (dB)  mu      NF (dB)
+==================================  ========  ========  ========  ======  =======
+tt                                  18.59     -16.6     -25.6     1.038   2.28
+slow_hot                            18.53     -12.6     -11.8     1.046   3.40
+fast_cold                           17.09     -16.5     -10.5     1.036   1.64
+slow_hot_fast_passives              16.60     -13.5     -15.4     1.047   3.59
+tt, schematic                       16.27     -25.9     -5.6      1.105   2.15
+==================================  ========  ========  ========  ======  =======
 
-Side runs with a scratch configuration that gave only one stage its layout
-(not kept) split the change. Stage 1's layout alone moves S11 to -17.1 dB and
-NF to 2.12 dB and leaves mu at 1.15. Stage 2's layout alone takes mu to 1.070
-and S21 to 18.04 dB. The lowest mu is at 60 GHz, where the amplifier is nearly
-unilateral and mu is about 1 / abs(S22) (0.935 there), so it follows the
-capacitance on c2 rather than any feedback. In another side run, the stage 1
-bench with b1's couplings taken out of the extracted netlist read S11 -42 dB
-and NFmin 1.86 dB instead of -18.6 dB and 2.00 dB, so b1's 22 fF of wiring
-(the base rails over the p+ grid, the spine and the line to Rb) accounts for
-most of the input shift.
+b1's 22 fF of wiring (the base rails over the p+ grid, the spine and the line
+to Rb) accounts for most of the difference at the input. In a side run on the
+earlier drawing, the stage 1 bench with b1's couplings taken out of the
+extracted netlist read S11 -42 dB instead of -18.6 dB.
 
 Design failures
 ---------------

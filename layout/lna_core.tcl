@@ -19,8 +19,9 @@ set stage1(RT_w) 0.5
 set stage1(RT_l) 1.2
 set stage1(RB2_w) 0.5
 set stage1(RB2_l) 27.8
-set stage1(RDQ_w) 2
-set stage1(RDQ_l) 1.66
+set stage1(RDQ_model) rsil
+set stage1(RDQ_w) 1
+set stage1(RDQ_l) 55.9
 set stage1(rb_l) 12
 set stage1(rr_l) 122.5
 
@@ -40,13 +41,15 @@ set stage2(RD1_w) 0.5
 set stage2(RD1_l) 1.2
 set stage2(RD2_w) 0.5
 set stage2(RD2_l) 27.8
+set stage2(RQ_model) rppd
 set stage2(RQ_w) 0.5
-set stage2(RQ_l) 1.3
+set stage2(RQ_l) 2.65
 set stage2(rb_l) 6
 set stage2(rr_l) 119
 
 # lna_bias, in both stages
 set bias(QR) 2
+set bias(QD) 1
 set bias(CF_w) 12
 set bias(CN_w) 8
 set bias(RB_w) 0.5
@@ -229,23 +232,24 @@ proc mean {values} {
 #
 # The lower devices fill a block of `ncol` columns under a TopMetal2 emitter
 # plate. Cells left over from full rows sit right of the block in its middle
-# rows, and the reference devices sit left of it, the same way up. The upper
-# devices take two rows above and two below the block, drawn in pairs that
-# face each other with their collectors, so each collector band lies a row
-# away from the emitter plate. The cascode node rises from the lower rows and
-# reaches the upper rows on Metal3 straps between the columns.
-proc cascode {nlow ncol nup nref} {
+# rows, and the reference devices sit left of it, the same way up, with the
+# start-up diode above them. The upper devices take two rows above and two
+# below the block, drawn in pairs that face each other with their collectors,
+# so each collector band lies a row away from the emitter plate. The cascode
+# node rises from the lower rows and reaches the upper rows on Metal3 straps
+# between the columns.
+proc cascode {nlow ncol nup nref ndiode} {
     global dx dy pitch_up_down pitch_down_up
     set nrow [expr {$nlow / $ncol}]
     set nbump [expr {$nlow % $ncol}]
     set rest [expr {$nup - 2 * $ncol}]
-    if {$nrow < 2 || $nbump > $nrow || $nref > $nrow || $rest < 2 || $rest > 2 * $ncol} {
+    set ref0 [expr {($nrow - $nref) / 2}]
+    if {$nrow < 2 || $nbump > $nrow || $ref0 + $nref + $ndiode > $nrow || $rest < 2 || $rest > 2 * $ncol} {
         error "cascode: $nlow lower cells in $ncol columns with $nup upper cells do not fit the floorplan"
     }
     set na2 [expr {($rest + 1) / 2}]
     set nb2 [expr {$rest / 2}]
     set bump0 [expr {($nrow - $nbump) / 2}]
-    set ref0 [expr {($nrow - $nref) / 2}]
 
     set ya1 [expr {$nrow * $dy}]
     set ya2 [expr {$ya1 + $pitch_up_down}]
@@ -334,8 +338,20 @@ proc cascode {nlow ncol nup nref} {
         set ylo [expr {$ref0 * $dy}]
         set yhi [expr {($ref0 + $nref - 1) * $dy}]
         rect metal7 [expr {$x - 1.2}] [expr {$ylo - 1.2}] -1.2 [expr {$yhi + 1.2}]
-        rect metal2 [expr {$x - 2.85}] [expr {$ylo - 1.5}] [expr {$x - 2.35}] [expr {$yhi - 1.05}]
-        rect metal3 [expr {$x - 1.9}] [expr {$ylo + 1.05}] [expr {$x - 1.4}] [expr {$yhi + 1.45}]
+
+        # start-up diodes above the pair: collector and base to iref, emitter to nb
+        for {set k 0} {$k < $ndiode} {incr k} {
+            set y [expr {$yhi + ($k + 1) * $dy}]
+            place npn13G2 $x $y
+            rect metal1 [expr {$x - 1.95}] [expr {$y + 1.01}] [expr {$x - 0.925}] [expr {$y + 1.5}]
+            stack 1 3 [expr {$x - 1.85}] [expr {$y + 1.1}] [expr {$x - 1.45}] [expr {$y + 1.4}]
+            rect metal1 [expr {$x - 1.95}] [expr {$y - 1.5}] [expr {$x - 0.875}] [expr {$y - 1.02}]
+            stack 1 3 [expr {$x - 1.85}] [expr {$y - 1.4}] [expr {$x - 1.45}] [expr {$y - 1.1}]
+            rect metal2 [expr {$x - 2.85}] [expr {$y - 0.3}] [expr {$x - 0.875}] [expr {$y + 0.3}]
+        }
+        set ytop [expr {$yhi + $ndiode * $dy}]
+        rect metal2 [expr {$x - 2.85}] [expr {$ylo - 1.5}] [expr {$x - 2.35}] [expr {$ndiode > 0 ? $ytop + 0.3 : $yhi - 1.05}]
+        rect metal3 [expr {$x - 1.9}] [expr {$ylo + 1.05}] [expr {$x - 1.4}] [expr {$ytop + 1.45}]
     }
 
     # upper rows: y, 1 upright or -1 upside down, first column, count
@@ -471,7 +487,7 @@ proc stage {cellname p} {
     # stages shared came out of Magic's second GDS write without its pSD.
     set owner $cellname
     box values 0 0 0 0
-    set g [cascode [dict get $p lower] [dict get $p columns] [dict get $p upper] $bias(QR)]
+    set g [cascode [dict get $p lower] [dict get $p columns] [dict get $p upper] $bias(QR) $bias(QD)]
     dict with g {}
     lassign $frame fx1 fy1 fx2 fy2
     set xl [expr {$fx1 - 0.8}]
@@ -556,15 +572,29 @@ proc stage {cellname p} {
     rect metal5 $xd [expr {$bottom_vss - 0.36}] $x_vss2 [expr {$bottom_vss + 0.36}]
     rect metal5 $x_vss1 [expr {$yl - 0.3}] $x_vss2 [expr {$yh + 0.3}]
 
-    # de-Q resistor from the collector spine to vcc, level with the upper band
+    # de-Q resistor from the collector spine to vcc
+    # A short one lies right of the spine, level with the upper band. One whose
+    # vcc head would land 3.5 um or more below the lower band stands straight
+    # under the spine instead, with its collector head at the upper band, so c1
+    # gains only one via stack, and its vcc head clears the spine on TopMetal1.
+    set deq_model [dict get $p deq_model]
     set deq_w [dict get $p deq_w]
+    set deq_l [dict get $p deq_l]
     set y_dq [lindex $bands end]
-    lassign [bar rppd $deq_w [dict get $p deq_l] [expr {$xc2 + 0.6}] [expr {$y_dq - $deq_w / 2.0}]] dq_c dq_vcc
-    rect metal2 [expr {$xc1 + 1.2}] [expr {$y_dq - 0.3}] [expr {$dq_c + 0.2}] [expr {$y_dq + 0.3}]
-    post [expr {$xc1 + 1.5}] $y_dq
-    set x_vp [expr {max($dq_vcc, $xd)}]
-    rect metal2 [expr {$dq_vcc - 0.2}] [expr {$y_dq - 0.3}] [expr {$x_vp + 0.36}] [expr {$y_dq + 0.3}]
-    post $x_vp $y_dq
+    lassign [head_offsets $deq_model $deq_l] head_a head_b
+    if {$y_dq - ($head_b - $head_a) < [lindex $bands 0] - 3.5} {
+        set x_vp [snap [expr {($xc1 + $xc2) / 2.0}]]
+        lassign [column $deq_model $deq_w $deq_l [expr {$x_vp - $deq_w / 2.0}] [expr {$y_dq - $head_b}]] y_vp dq_c
+        post $x_vp $dq_c
+    } else {
+        lassign [bar $deq_model $deq_w $deq_l [expr {$xc2 + 0.6}] [expr {$y_dq - $deq_w / 2.0}]] dq_c dq_vcc
+        rect metal2 [expr {$xc1 + 1.2}] [expr {$y_dq - 0.3}] [expr {$dq_c + 0.2}] [expr {$y_dq + 0.3}]
+        post [expr {$xc1 + 1.5}] $y_dq
+        set x_vp [expr {max($dq_vcc, $xd)}]
+        set y_vp $y_dq
+        rect metal2 [expr {$dq_vcc - 0.2}] [expr {$y_dq - 0.3}] [expr {$x_vp + 0.36}] [expr {$y_dq + 0.3}]
+    }
+    post $x_vp $y_vp
 
     # supply decoupling: snubber cap at the bottom, decaps above it, the snubber resistor between
     set cs [expr {[dict get $p snub_w] + 1.2}]
@@ -598,7 +628,7 @@ proc stage {cellname p} {
         rect metal6 [expr {$x_dc + 1.0}] [expr {$y_cv + 1.0}] [expr {$x - 2.0}] [expr {$y_cv + 4.0}]
     }
     rect metal6 [expr {$xd - 0.85}] [expr {$top_vcc - 0.85}] [expr {$x_dc + 1.5}] [expr {$top_vcc + 0.85}]
-    rect metal6 [expr {$x_vp - 0.85}] [expr {min($top_vcc, $y_dq) - 0.85}] [expr {$x_dc + 1.5}] [expr {max($top_vcc, $y_dq) + 0.85}]
+    rect metal6 [expr {$x_vp - 0.85}] [expr {$y_vp - 0.85}] [expr {$x_dc + 1.5}] [expr {$y_vp + 0.85}]
     label_on vcc metal6 [expr {$x_dc + 2.0}] [expr {$y_cv + 2.0}] [expr {$x_dc + 5.0}] [expr {$y_cv + 5.0}]
 
     # bias: reference straps out to the left, CN (nb to the emitter) and CF (iref to vss)
@@ -715,14 +745,14 @@ proc build {} {
         bypass $stage1(CB2) bypass_w $stage1(CB2_w) decap $stage1(CV) decap_w $stage1(CV_w) \
         snub_w $stage1(CS_w) snub_r_w $stage1(RS_w) snub_r_l $stage1(RS_l) \
         top_w $stage1(RT_w) top_l $stage1(RT_l) bottom_w $stage1(RB2_w) bottom_l $stage1(RB2_l) \
-        deq_w $stage1(RDQ_w) deq_l $stage1(RDQ_l) rb_l $stage1(rb_l) rr_l $stage1(rr_l) \
+        deq_model $stage1(RDQ_model) deq_w $stage1(RDQ_w) deq_l $stage1(RDQ_l) rb_l $stage1(rb_l) rr_l $stage1(rr_l) \
         base b1 emitter e1 collector c1 reference ib1 node mid]]
     report $paths lna_stage2 [stage lna_stage2 [dict create cc_w $stage2(CC_w) \
         lower $stage2(Q3) columns $stage2(Q3_columns) upper $stage2(Q4) \
         bypass $stage2(CB) bypass_w $stage2(CB_w) decap $stage2(CD) decap_w $stage2(CD_w) \
         snub_w $stage2(CS_w) snub_r_w $stage2(RS_w) snub_r_l $stage2(RS_l) \
         top_w $stage2(RD1_w) top_l $stage2(RD1_l) bottom_w $stage2(RD2_w) bottom_l $stage2(RD2_l) \
-        deq_w $stage2(RQ_w) deq_l $stage2(RQ_l) rb_l $stage2(rb_l) rr_l $stage2(rr_l) \
+        deq_model $stage2(RQ_model) deq_w $stage2(RQ_w) deq_l $stage2(RQ_l) rb_l $stage2(rb_l) rr_l $stage2(rr_l) \
         base "" emitter e2 collector c2 reference ib2 node e4]]
 
     # both stages side by side, for the picture only
