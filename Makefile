@@ -17,7 +17,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(abspath build/home)
 endif
 
-.PHONY: all netlists layout layout-png results check test signoff zopt clean
+.PHONY: all netlists layout layout-png results check test signoff zopt crossings stability p1db timestep clean
 
 all: results
 
@@ -57,6 +57,24 @@ test:
 # Stage-1 noise parameters and fT over current density and cell count (tt, 27 C)
 zopt:
 	PYTHONPATH=. $(PYTHON) scripts/zopt_sweep.py --out build/zopt
+
+# Side benches, run by hand and recorded in doc/; each runs at most two simulations at once
+crossings: netlists layout
+	$(PYTHON) scripts/crossings.py
+
+STABILITY_NETLISTS := build/stability/lna_stage1.spice build/stability/lna_stage2.spice
+
+build/stability/%.spice: $(NETLIST_DIR)/%.spice scripts/wire_inductance.py
+	$(PYTHON) scripts/wire_inductance.py $< --out build/stability
+
+stability: netlists $(STABILITY_NETLISTS)
+	$(PYTHON) scripts/stability.py
+
+p1db: netlists layout
+	$(PYTHON) scripts/p1db.py
+
+timestep: netlists layout
+	$(PYTHON) scripts/timestep.py
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

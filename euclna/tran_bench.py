@@ -11,7 +11,10 @@ PORT_OHMS = 50.0
 DATA = "tran.txt"
 WINDOWS = "windows.txt"
 VECTORS = ["v(rfout)", "v(vdd_pad)", "i(vsupply)", "vce_q1", "vce_q2", "vce_q3", "vce_q4", "vce_ref1", "vce_ref2"]
-WINDOW_NAMES = {"idle": 2, "small": 3, "large": 3}
+WINDOW_NAMES = {"idle_early": 2, "idle": 2, "small": 3, "large": 3}
+
+# The idle power of the two windows may differ by this fraction of the later one
+IDLE_DRIFT = 0.005
 
 
 def read_windows(path):
@@ -49,12 +52,16 @@ def output_dbm(time, rfout, start, stop):
     return 10 * math.log10(amplitude ** 2 / (2 * PORT_OHMS) / 1e-3)
 
 
-def measure(folder):
+def measure(folder, drift=IDLE_DRIFT):
     windows = read_windows(folder / WINDOWS)
     time, vectors = wrdata.read(folder / DATA, VECTORS, scale="time", complex_values=False)
 
     idle_start, idle_stop = windows["idle"]
     power = waveform.supply_power(time, vectors["i(vsupply)"], vectors["v(vdd_pad)"], idle_start, idle_stop)
+    early = waveform.supply_power(time, vectors["i(vsupply)"], vectors["v(vdd_pad)"], *windows["idle_early"])
+    if abs(power - early) > drift * abs(power):
+        raise ValueError(f"the idle power moved from {early * 1e3:.4g} mW to {power * 1e3:.4g} mW between its two windows, "
+                         f"more than {drift:.1%}, so the bias has not settled")
 
     small_start, small_stop, small_emf = windows["small"]
     gain = output_dbm(time, vectors["v(rfout)"], small_start, small_stop) - available_dbm(small_emf)
@@ -65,7 +72,7 @@ def measure(folder):
         raise ValueError("the large-tone window holds fewer than two time points")
     vce_max = max(float(vectors[name][inside].max()) for name in VECTORS[3:])
 
-    return {"power_mw": power * 1e3, "gain_db": gain, "vce_max_v": vce_max}
+    return {"power_mw": power * 1e3, "power_early_mw": early * 1e3, "gain_db": gain, "vce_max_v": vce_max}
 
 
 if __name__ == "__main__":

@@ -14,8 +14,9 @@ set num_threads=1
 save v(rfout) v(vdd_pad) i(vsupply) v(ib1) v(ib2) v(xdut.b1) v(xdut.e1) v(xdut.x1.mid) v(xdut.c1) v(xdut.e2) v(xdut.x2.e4) v(xdut.c2)
 tran 1p 33n
 
-* windows of the post script, in seconds
-echo "idle 20e-9 24e-9" > windows.txt
+* windows of the post script, in seconds. The two idle windows must agree, which shows that the bias has settled.
+echo "idle_early 16e-9 20e-9" > windows.txt
+echo "idle 20e-9 24e-9" >> windows.txt
 echo "small 26e-9 29.5e-9 6.3246e-3" >> windows.txt
 echo "large 30.5e-9 33e-9 35.566e-3" >> windows.txt
 

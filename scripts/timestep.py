@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+"""make timestep: the tran and P1dB benches at fast_cold at several time steps, and doc/timestep.rst."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from sidebench import ROOT, Run, heading, paragraph, run_all, table
+
+from euclna import tran_bench, wrdata
+
+CORNER = "fast_cold"
+BASE = "tb/p1db.toml"
+DECKS = {"tran": "tb/tran.sp", "p1db": "tb/p1db.sp"}
+POSTS = {"tran": "python3 -m euclna.tran_bench", "p1db": "python3 -m euclna.p1db"}
+
+# coarse to fine; a setting is chosen when it agrees with the next finer one
+SETTINGS = [("1p", "trap"), ("0.5p", "trap"), ("0.25p", "trap")]
+DECIBELS = 0.1
+VOLTS = 0.010
+
+# (bench, key, label, unit); the P1dB figures are signoff rows named after the bench and key
+FIGURES = [
+    ("tran", "gain", "tran: gain at -40 dBm", "dB"),
+    ("tran", "gain_large", "tran: gain at -25 dBm", "dB"),
+    ("tran", "vce", "tran: Vce at -25 dBm", "V"),
+    ("p1db", "gain_small", "p1db: gain at -40 dBm", "dB"),
+    ("p1db", "gain_m25", "p1db: gain at -25 dBm", "dB"),
+    ("p1db", "vce", "p1db: Vce at -25 dBm", "V"),
+    ("p1db", "ip1db", "p1db: input P1dB", "dB"),
+]
+P1DB_ROWS = {"gain_small": "gain_small_db", "gain_m25": "gain_m25_db", "vce": "vce_max_v", "ip1db": "ip1db_dbm"}
+
+
+def label(step, method):
+    return f"{step.replace('.', 'p')}_{method}"
+
+
+def variant(bench, step, method, folder):
+    """A copy of the bench's deck at another step and method, its includes pointed back at tb/."""
+    source = ROOT / DECKS[bench]
+    lines = source.read_text().splitlines()
+    analyses = [index for index, line in enumerate(lines) if re.match(r"^\s*tran\s+\S+\s+\S+", line)]
+    if len(analyses) != 1:
+        sys.exit(f"timestep: {source} has {len(analyses)} tran lines, not one")
+    lines[analyses[0]] = re.sub(r"^(\s*tran\s+)\S+", lambda match: match[1] + step, lines[analyses[0]])
+    lines = [re.sub(r"(?i)^(\.include\s+)(\S+)", lambda match: match[1] + str(source.parent / match[2]), line)
+             for line in lines]
+    lines[1:1] = [f"* {DECKS[bench]} at a step of {step} with {method}, written by make timestep",
+                  f".options method={method}"]
+    path = folder / f"{bench}_{label(step, method)}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_configuration(folder, settings):
+    lines = ["# Written by make timestep (scripts/timestep.py): the tran and P1dB benches at other steps",
+             f'include = "{BASE}"', ""]
+    for step, method in settings:
+        for bench in DECKS:
+            deck = variant(bench, step, method, folder)
+            name = f"{bench}_{label(step, method)}"
+            lines += ["[[bench]]", f'name = "{name}"', f'deck = "{deck.relative_to(ROOT)}"',
+                      f'post = "{POSTS[bench]}"', "minutes = 60", ""]
+            if bench != "p1db":
+                continue
+            for key, figure in P1DB_ROWS.items():
+                lines += ["[[spec]]", f'name = "{name}_{key}"', f'figure = "{name}.{figure}"', "stretch = true",
+                          f'about = "{figure} at a step of {step} with {method}"', ""]
+    path = folder / "timestep.toml"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def tran_figures(run):
+    """Both tones' gain and the highest Vce, read from the tran run folder by the bench's own code.
+
+    The idle-power check is left out here, because it judges the bias and not the time step.
+    """
+    folder = run.out / "spec" / run.benches[0] / CORNER
+    try:
+        figures = tran_bench.measure(folder, drift=math.inf)
+        windows = tran_bench.read_windows(folder / tran_bench.WINDOWS)
+        time, vectors = wrdata.read(folder / tran_bench.DATA, tran_bench.VECTORS, scale="time", complex_values=False)
+        start, stop, emf = windows["large"]
+        large = tran_bench.output_dbm(time, vectors["v(rfout)"], start, stop) - tran_bench.available_dbm(emf)
+    except (wrdata.SimulatorOutputError, ValueError):
+        return {}
+    return {"gain": figures["gain_db"], "gain_large": large, "vce": figures["vce_max_v"]}
+
+
+def agree(first, second):
+    """Whether every figure agrees within its tolerance; a figure missing on either side never agrees."""
+    for _, key, _, unit in FIGURES:
+        if first.get(key) is None or second.get(key) is None:
+            return False
+        if abs(first[key] - second[key]) > (VOLTS if unit == "V" else DECIBELS):
+            return False
+    return True
+
+
+def choose(settings, figures):
+    """The coarsest setting whose figures agree with the next finer one, or None."""
+    for coarse, fine in zip(settings, settings[1:]):
+        if agree(figures[coarse], figures[fine]):
+            return coarse
+    return None
+
+
+def write_document(path, settings, figures, seconds, chosen, notes, kinds):
+    lines = [".. Written by make timestep (scripts/timestep.py) from signoff sim runs. Do not edit.", ""]
+    lines += [heading("Time step of the large-signal benches"), ""]
+    lines.append(paragraph(
+        f"The tran bench (tb/tran.sp) and the P1dB bench (tb/p1db.sp) are run at {CORNER} on the {kinds} "
+        "netlists with the step limit and integration method below and nothing else changed. make timestep "
+        "writes the copies of the decks and the configuration that runs them to build/timestep/, and each run "
+        f"is ``signoff sim build/timestep/timestep.toml BENCH --corner {CORNER} --samples 0 -j 1``. A setting is "
+        f"chosen when every figure agrees with the next finer setting within {DECIBELS:g} dB or "
+        f"{VOLTS * 1e3:g} mV, and the coarsest such setting wins. The tran figures are read from its run folder "
+        "by the bench's own code without the idle-power check, which judges the bias and not the step."))
+    lines.append("")
+
+    rows = []
+    for _, key, about, unit in FIGURES:
+        row = [f"{about} ({unit})"]
+        for setting in settings:
+            value = figures[setting].get(key)
+            row.append("failed" if value is None else f"{value:.3f}" if unit == "V" else f"{value:.2f}")
+        rows.append(row)
+    rows.append(["Wall time of both runs (min)"] + [f"{seconds[setting] / 60:.1f}" if seconds[setting] else "not timed"
+                                                    for setting in settings])
+    lines.append(table(["Figure"] + [f"{step} {method}" for step, method in settings], rows))
+
+    lines += [heading("Differences", "-"), ""]
+    lines.append(paragraph("Each column is the coarser setting's figure less the finer one's, in dB or mV."))
+    lines.append("")
+    rows = []
+    for _, key, about, unit in FIGURES:
+        row = [about]
+        for coarse, fine in zip(settings, settings[1:]):
+            first, second = figures[coarse].get(key), figures[fine].get(key)
+            if first is None or second is None:
+                row.append("failed")
+                continue
+            scale, tolerance = (1e3, VOLTS * 1e3) if unit == "V" else (1.0, DECIBELS)
+            difference = (first - second) * scale
+            row.append(f"{difference:+.3f}" + (" miss" if abs(difference) > tolerance else ""))
+        rows.append(row)
+    lines.append(table(["Figure"] + [f"{coarse[0]} against {fine[0]}" for coarse, fine in zip(settings, settings[1:])],
+                       rows))
+
+    if notes:
+        lines += [heading("Runs that failed their own checks", "-"), ""]
+        lines.append(table(["Run", "Reason"], notes))
+
+    if chosen:
+        lines.append(f"The chosen setting is a step of {chosen[0]} with {chosen[1]}.")
+    else:
+        lines.append("No setting agrees with the next finer one, so no setting is chosen.")
+    path.write_text("\n".join(lines).rstrip() + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "timestep")
+    parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "timestep.rst")
+    parser.add_argument("--table-only", action="store_true", help="write the document from the last runs")
+    arguments = parser.parse_args()
+
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    configuration = write_configuration(arguments.out, SETTINGS)
+    runs = {(setting, bench): Run(configuration.relative_to(ROOT), [f"{bench}_{label(*setting)}"], CORNER,
+                                  arguments.out / f"{bench}_{label(*setting)}")
+            for setting in SETTINGS for bench in DECKS}
+    # longest first: the P1dB bench at the finest step
+    order = sorted(runs.items(), key=lambda item: (item[0][1] != "p1db", -SETTINGS.index(item[0][0])))
+    if not arguments.table_only:
+        total = run_all([run for _, run in order])
+        print(f"timestep: {len(runs)} runs in {total / 60:.1f} min")
+
+    figures, seconds, notes = {}, {}, []
+    for setting in SETTINGS:
+        tran_run, p1db_run = runs[(setting, "tran")], runs[(setting, "p1db")]
+        figures[setting] = tran_figures(tran_run)
+        values = p1db_run.values()
+        name = p1db_run.benches[0]
+        for key in P1DB_ROWS:
+            if (f"{name}_{key}", CORNER) in values:
+                figures[setting][key] = values[(f"{name}_{key}", CORNER)]
+        for run in (tran_run, p1db_run):
+            if run.problem():
+                notes.append([run.benches[0], run.problem()])
+        timed = [run.seconds for run in (tran_run, p1db_run)]
+        seconds[setting] = sum(timed) if all(timed) else None
+
+    chosen = choose(SETTINGS, figures)
+    kinds = " and ".join(sorted(set().union(*(run.netlists() for run in runs.values())))) or "unknown"
+    write_document(arguments.doc, SETTINGS, figures, seconds, chosen, notes, kinds)
+    print(f"timestep: chosen {chosen[0] + ' ' + chosen[1] if chosen else 'none'}; wrote {arguments.doc}")
+
+
+if __name__ == "__main__":
+    main()

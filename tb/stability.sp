@@ -1,0 +1,33 @@
+euclna stability: mu from 1 to 100 GHz with the macro's vss on the bench's ground through lvss
+.param lvss = 0
+.include ../netlist/lna.spice
+.include supply.spice
+.include ports.spice
+
+xref1 vdd_pad ib1 ramp ptat_reference
+xref2 vdd_pad ib2 ramp ptat_reference
+xdut rfin rfout vcc1 vcc2 vss ib1 ib2 lna
+Lvss vss 0 {lvss}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+alter vport1 acmag = 2
+ac dec 1000 1g 100g
+let drive_1 = v(drive1)
+let port_1 = v(rfin)
+let port_2 = v(rfout)
+let drive_2 = v(drive2)
+wrdata stability_port1.txt drive_1 port_1 port_2 drive_2
+
+alter vport1 acmag = 0
+alter vport2 acmag = 2
+ac dec 1000 1g 100g
+let drive_1 = v(drive1)
+let port_1 = v(rfin)
+let port_2 = v(rfout)
+let drive_2 = v(drive2)
+wrdata stability_port2.txt drive_1 port_1 port_2 drive_2
+.endc
+.end

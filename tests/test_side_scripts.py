@@ -1,0 +1,117 @@
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import crossings  # noqa: E402
+import stability  # noqa: E402
+import timestep  # noqa: E402
+
+from euclna import corners  # noqa: E402
+
+SETTINGS = [("1p", "trap"), ("0.5p", "trap"), ("0.25p", "trap")]
+
+
+def figures(shift_db=0.0, shift_v=0.0):
+    values = {"gain": 22.6, "vce": 1.30, "gain_small": 22.6, "gain_m25": 21.9, "ip1db": -23.8, "gain_large": 21.9}
+    return {key: value + (shift_v if key == "vce" else shift_db) for key, value in values.items()}
+
+
+def test_coarsest_setting_that_agrees_with_the_next_finer():
+    found = {SETTINGS[0]: figures(0.3), SETTINGS[1]: figures(0.05), SETTINGS[2]: figures()}
+    assert timestep.choose(SETTINGS, found) == SETTINGS[1]
+    # 0.11 dB apart fails, 0.09 dB apart agrees
+    found[SETTINGS[0]] = figures(0.16)
+    assert timestep.choose(SETTINGS, found) == SETTINGS[1]
+    found[SETTINGS[0]] = figures(0.14)
+    assert timestep.choose(SETTINGS, found) == SETTINGS[0]
+
+
+def test_volts_have_their_own_tolerance():
+    found = {SETTINGS[0]: figures(shift_v=0.012), SETTINGS[1]: figures(shift_v=0.001), SETTINGS[2]: figures()}
+    assert timestep.choose(SETTINGS, found) == SETTINGS[1]
+    found[SETTINGS[0]] = figures(shift_v=0.008)
+    assert timestep.choose(SETTINGS, found) == SETTINGS[0]
+
+
+def test_no_setting_without_agreement_or_with_a_missing_figure():
+    found = {SETTINGS[0]: figures(0.5), SETTINGS[1]: figures(0.2), SETTINGS[2]: figures()}
+    assert timestep.choose(SETTINGS, found) is None
+    found = {SETTINGS[0]: figures(), SETTINGS[1]: figures(), SETTINGS[2]: figures()}
+    found[SETTINGS[1]]["ip1db"] = None
+    assert timestep.choose(SETTINGS, found) is None
+
+
+def test_variant_changes_only_the_step_and_method(tmp_path):
+    path = timestep.variant("tran", "0.5p", "gear", tmp_path)
+    original = (ROOT / "tb" / "tran.sp").read_text().splitlines()
+    copy = path.read_text().splitlines()
+    assert copy[0] == original[0]
+    assert copy[1].startswith("* tb/tran.sp at a step of 0.5p") and copy[2] == ".options method=gear"
+    changed = [(old, new) for old, new in zip(original[1:], copy[3:]) if old != new]
+    assert all(old.startswith(".include") or old.split()[0] == "tran" for old, _ in changed)
+    assert [new for old, new in changed if old.split()[0] == "tran"] == ["tran 0.5p 33n"]
+
+
+def test_stability_rows_by_corner_and_inductance():
+    values = {("mu_bench_ground", "tt lvss=0.0"): 1.07, ("mu_bench_ground", "tt lvss=5p"): -1.2,
+              ("mu_bench_ground_ghz", "tt lvss=5p"): 4.6}
+    assert stability.mu_table(values, "mu_bench_ground", ["tt"]) == {("tt", 0.0): 1.07, ("tt", 5.0): -1.2}
+    with pytest.raises(corners.ValuesError, match="no corner"):
+        stability.mu_table({("mu_bench_ground", "tt"): 1.0}, "mu_bench_ground", ["tt"])
+    with pytest.raises(corners.ValuesError, match="no corner"):
+        stability.mu_table({("mu_bench_ground", "hot lvss=5p"): 1.0}, "mu_bench_ground", ["tt"])
+    with pytest.raises(ValueError, match="SPICE number"):
+        stability.mu_table({("mu_bench_ground", "tt lvss=5x"): 1.0}, "mu_bench_ground", ["tt"])
+
+
+def test_locked_limits_and_their_corners():
+    limits = crossings.limits(corners.load_configuration(crossings.CONFIGURATION, ROOT))
+    assert limits["s21"]["min"] == 15 and limits["nf"]["max"] == 5.0
+    assert limits["mu"]["strict"] and limits["power"]["corners"] == ["tt"]
+    assert "s21_highest" not in limits and "ic1" not in limits
+
+
+@pytest.mark.parametrize("case, value, expected", [
+    ("tt", 25.0, "25.0 miss"),
+    ("tt_coil_tc", 25.0, "25.0 miss"),
+    ("slow_hot", 25.0, "25.0"),
+    ("tt", 23.0, "23.0"),
+])
+def test_power_is_held_at_tt_only(case, value, expected):
+    limit = {"max": 24, "corners": ["tt"]}
+    text = crossings.cell({case: {"power": value}}, case, "power", "{:.1f}", limit, ["tt", "slow_hot"], False)
+    assert text == expected
+
+
+def test_a_failed_bench_reads_failed():
+    assert crossings.cell({"tt": {}}, "tt", "s21", "{:.2f}", {"min": 15, "corners": None}, ["tt"], True) == "failed"
+
+
+FIGURES_LINE = "p1db fast_cold: ip1db_dbm=-23.753, gain_small_db=22.575, vce_max_v=1.2809"
+POST_FAILED = ("tran fast_cold: the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved, "
+               "so the bias has not settled; see build/x/post.log")
+NOT_MEASURED = ("row ic1, not measured: 1 of 1 runs gave no value: at tt, ngspice: Error: no such vector ic1; "
+                "see build/y/run.log")
+
+
+@pytest.mark.parametrize("bench, lines, expected", [
+    ("p1db", ["signoff sim ...", FIGURES_LINE, "Not a sign-off."], None),
+    ("tran", ["signoff sim ...", POST_FAILED, "Not a sign-off."],
+     "the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved, so the bias has not settled"),
+    ("stage1", ["signoff sim ...", NOT_MEASURED], "ngspice: Error: no such vector ic1"),
+])
+def test_what_went_wrong_in_a_run(tmp_path, bench, lines, expected):
+    from sidebench import Run
+    run = Run("tb/crossings.toml", [bench], "fast_cold", tmp_path / bench)
+    run.log.write_text("\n".join(lines) + "\n")
+    assert run.problem() == expected
+    assert run.reason() == (expected or "Not a sign-off.")
+
+
+def test_a_run_that_never_ran_has_a_problem(tmp_path):
+    from sidebench import Run
+    assert Run("tb/crossings.toml", ["sparam"], "tt", tmp_path / "sparam").problem() == "signoff never ran"
