@@ -1,4 +1,5 @@
 euclna stability: mu from 1 to 100 GHz with the macro's vss on the bench's ground through lvss
+* make stability sweeps lvss with signoff sim --at
 .param lvss = 0
 .include ../netlist/lna.spice
 .include supply.spice

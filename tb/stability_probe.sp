@@ -1,4 +1,5 @@
 euclna stability when probed: both ports return to vss, which reaches the bench's ground through lvss
+* make stability sweeps lvss with signoff sim --at
 .param lvss = 0
 .include ../netlist/lna.spice
 .include supply.spice

@@ -115,3 +115,51 @@ def test_what_went_wrong_in_a_run(tmp_path, bench, lines, expected):
 def test_a_run_that_never_ran_has_a_problem(tmp_path):
     from sidebench import Run
     assert Run("tb/crossings.toml", ["sparam"], "tt", tmp_path / "sparam").problem() == "signoff never ran"
+
+
+STAGE = """.subckt lna_stagex b e1 c vcc vss ib
+XQ1[1] mid b e1 vss npn13G2 Nx=1
+XQ1[0] mid b e1 vss npn13G2 Nx=1
+XQ2[1] c bc mid vss npn13G2 Nx=1
+XQ2[0] c bc mid vss npn13G2 Nx=1
+XCB[1] bc vss cap_cmim w=12.9e-6 l=12.9e-6 m=1
+XCB[0] vss bc cap_cmim w=12.9e-6 l=12.9e-6 m=1
+XCV vcc vss cap_cmim w=25e-6 l=25e-6 m=1
+XCN bc mid cap_cmim w=8e-6 l=8e-6 m=1
+.ends
+.subckt lna_bias iref rfb re vss
+XQR iref nb re vss npn13G2 Nx=1
+XCF iref vss cap_cmim w=12e-6 l=12e-6 m=1
+.ends
+"""
+
+
+def test_wires_go_in_series_at_the_emitter_pin_and_each_bypass():
+    import wire_inductance
+    text, bypasses = wire_inductance.add_wires(STAGE, "lna_stagex")
+    lines = text.splitlines()
+    assert bypasses == 2
+    assert lines[0] == ".subckt lna_stagex b e1_pin c vcc vss ib"
+    assert "Lwire_e1 e1_pin e1 1e-11" in lines
+    assert "XCB[1] bc xcb_1_wire cap_cmim w=12.9e-6 l=12.9e-6 m=1" in lines
+    assert "XCB[0] bc xcb_0_wire cap_cmim w=12.9e-6 l=12.9e-6 m=1" in lines
+    assert {"Lwire_xcb_1 xcb_1_wire vss 1e-11", "Lwire_xcb_0 xcb_0_wire vss 1e-11"} <= set(lines)
+    # the supply decoupling, the cmim to another node and the bias cell are left as they were
+    for line in ("XCV vcc vss cap_cmim w=25e-6 l=25e-6 m=1", "XCN bc mid cap_cmim w=8e-6 l=8e-6 m=1",
+                 "XCF iref vss cap_cmim w=12e-6 l=12e-6 m=1", ".subckt lna_bias iref rfb re vss"):
+        assert line in lines
+    assert len(lines) == len(STAGE.splitlines()) + 4
+
+
+@pytest.mark.parametrize("edit, complaint", [
+    (lambda text: text.replace("lna_stagex", "lna_other"), "no .subckt lna_stagex"),
+    (lambda text: text.replace(" e1 ", " emitter ").replace(" e1\n", " emitter\n"), "0 emitter pins"),
+    (lambda text: text.replace("XCB[1] bc vss", "XCB[1] bc mid").replace("XCB[0] vss bc", "XCB[0] mid bc"),
+     "no cmim from a cascode base"),
+    (lambda text: text.replace("XQ2[1] c bc mid", "XQ2[1] c bc n1").replace("XQ2[0] c bc mid", "XQ2[0] c bc n1"),
+     "no cmim from a cascode base"),
+])
+def test_wires_need_the_pin_and_the_bypass(edit, complaint):
+    import wire_inductance
+    with pytest.raises(ValueError, match=complaint):
+        wire_inductance.add_wires(edit(STAGE), "lna_stagex")

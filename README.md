@@ -93,6 +93,16 @@ them. `make zopt` repeats the noise-parameter sweep that sized stage 1, and
 `make netlists` writes the cells' SPICE from xschem into `build/netlist/`.
 `make CORNER=slow_hot` runs the benches at another corner.
 
+The side benches are not part of `make check`. Each runs at most two
+simulations at once through `signoff sim` and writes its tables to `doc/`.
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make crossings` | sparam, noise, tran and both stage benches at the locked corners, the crossings and the coil cases of `tb/crossings.toml` | doc/crossings.rst |
+| `make stability` | mu from 1 to 100 GHz with estimated wire inductance, vss lifted off the bench's ground by 0 to 50 pH | doc/stability.rst |
+| `make p1db` | the whole-chain transient with the tone stepped from -40 to -10 dBm, at every locked corner | doc/p1db.rst |
+| `make timestep` | the tran and P1dB benches at fast_cold at 1, 0.5 and 0.25 ps | doc/timestep.rst |
+
 | Folder | Contents |
 |---|---|
 | xschem/ | the cells lna_bias, lna_stage1, lna_stage2, lna_outmatch, and the coil symbol |
