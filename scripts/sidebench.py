@@ -17,6 +17,9 @@ from euclna import corners  # noqa: E402
 # at most two simulations at once, each on one core
 JOBS = 2
 
+# the last line of every run's log
+WALL = "wall seconds:"
+
 
 class Run:
     """One signoff sim of one or more benches, with its own output folder and log."""
@@ -38,8 +41,16 @@ class Run:
             log.write(" ".join(self.command) + "\n")
             log.flush()
             subprocess.run(self.command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, check=False)
-        self.seconds = time.monotonic() - began
+            self.seconds = time.monotonic() - began
+            log.write(f"{WALL} {self.seconds:.1f}\n")
         return self
+
+    def wall_seconds(self):
+        """How long the run took, from this session or from the line that ends its log."""
+        if self.seconds is None and self.log.is_file():
+            found = re.search(rf"^{WALL} (\S+)$", self.log.read_text(errors="replace"), re.MULTILINE)
+            self.seconds = float(found[1]) if found else None
+        return self.seconds
 
     def values(self):
         """{(row, where): value} of the run; empty when signoff wrote no values file."""
@@ -77,7 +88,8 @@ class Run:
         problem = self.problem()
         if problem:
             return problem
-        lines = [line.strip() for line in self.log.read_text(errors="replace").splitlines()[1:] if line.strip()]
+        lines = [line.strip() for line in self.log.read_text(errors="replace").splitlines()[1:]
+                 if line.strip() and not line.startswith(WALL)]
         return lines[-1] if lines else "signoff printed nothing"
 
 

@@ -29,7 +29,7 @@ FIGURES = [
     ("p1db", "gain_small", "p1db: gain at -40 dBm", "dB"),
     ("p1db", "gain_m25", "p1db: gain at -25 dBm", "dB"),
     ("p1db", "vce", "p1db: Vce at -25 dBm", "V"),
-    ("p1db", "ip1db", "p1db: input P1dB", "dB"),
+    ("p1db", "ip1db", "p1db: input P1dB", "dBm"),
 ]
 P1DB_ROWS = {"gain_small": "gain_small_db", "gain_m25": "gain_m25_db", "vce": "vce_max_v", "ip1db": "ip1db_dbm"}
 
@@ -192,7 +192,7 @@ def main():
         for run in (tran_run, p1db_run):
             if run.problem():
                 notes.append([run.benches[0], run.problem()])
-        timed = [run.seconds for run in (tran_run, p1db_run)]
+        timed = [run.wall_seconds() for run in (tran_run, p1db_run)]
         seconds[setting] = sum(timed) if all(timed) else None
 
     chosen = choose(SETTINGS, figures)

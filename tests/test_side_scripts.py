@@ -107,9 +107,10 @@ NOT_MEASURED = ("row ic1, not measured: 1 of 1 runs gave no value: at tt, ngspic
 def test_what_went_wrong_in_a_run(tmp_path, bench, lines, expected):
     from sidebench import Run
     run = Run("tb/crossings.toml", [bench], "fast_cold", tmp_path / bench)
-    run.log.write_text("\n".join(lines) + "\n")
+    run.log.write_text("\n".join(lines + ["wall seconds: 12.5"]) + "\n")
     assert run.problem() == expected
     assert run.reason() == (expected or "Not a sign-off.")
+    assert run.wall_seconds() == 12.5
 
 
 def test_a_run_that_never_ran_has_a_problem(tmp_path):
