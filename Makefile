@@ -62,10 +62,14 @@ zopt:
 crossings: netlists layout
 	$(PYTHON) scripts/crossings.py
 
+# The stability bench takes the extracted stage cells and adds the wiring that Magic can't extract
 STABILITY_NETLISTS := build/stability/lna_stage1.spice build/stability/lna_stage2.spice
 
-build/stability/%.spice: $(NETLIST_DIR)/%.spice scripts/wire_inductance.py
-	$(PYTHON) scripts/wire_inductance.py $< --out build/stability
+build/extracted/%.spice: $(GDS_DIR)/%.gds $(NETLIST_DIR)/%.spice
+	signoff extract signoff/euclna.toml $*
+
+build/stability/%.spice: build/extracted/%.spice $(LAYOUT_GDS) scripts/wire_inductance.py
+	$(PYTHON) scripts/wire_inductance.py $< --paths $(GDS_DIR)/paths.txt --out build/stability
 
 stability: netlists $(STABILITY_NETLISTS)
 	$(PYTHON) scripts/stability.py

@@ -40,17 +40,38 @@ def mu_table(values, row, locked):
     return found
 
 
-def write_document(path, locked, tables, command):
+def wires(folder):
+    """{cell: {kind: henry}} of the wiring that the stability netlists carry, as the bench simulated it."""
+    found = {}
+    for netlist in sorted(folder.glob("lna_stage*.spice")):
+        kinds = {}
+        for line in netlist.read_text().splitlines():
+            words = line.split()
+            if not words or not words[0].lower().startswith("lwire_"):
+                continue
+            kind = "emitter" if words[1].endswith("_pin") else "bypass" if words[2] == "vss" else "cascode node"
+            kinds.setdefault(kind, set()).add(henry(words[3]))
+        found[netlist.stem] = kinds
+    return found
+
+
+def write_document(path, locked, tables, command, wiring):
     lines = [".. Written by make stability (scripts/stability.py) from signoff sim runs. Do not edit.", ""]
     lines += [heading("Stability against the ground inductance"), ""]
     lines.append(paragraph(
         "The stability bench runs Edwards-Sinsky mu from 1 to 100 GHz (2001 points, logarithmic) on the "
-        "schematic netlists with estimated wire inductance: 10 pH in series at the e1 and e2 pins and 10 pH in "
-        "series with every cmim of the cascode-base bypasses, about 1 pH per um of a 10 um path until the layout "
-        "gives lengths. The ports, the supply and the references return to the bench's ground, and an inductance "
-        "Lvss from the macro's vss to that ground is swept. In the probing case the ports return to vss instead. "
+        "stage cells as signoff extracts them from the layout, with the wiring that Magic does not extract added "
+        "in series at about 1 pH per um of the mean drawn path (build/gds/paths.txt): at the emitter pin, "
+        "between the lower HBTs' collectors and the cascode's emitters, and in every cmim of the cascode-base "
+        "bypass. The ports, the supply and the references return to the bench's ground, and an inductance Lvss "
+        "from the macro's vss to that ground is swept. In the probing case the ports return to vss instead. "
         f"The runs are ``{command}``."))
     lines.append("")
+    rows = []
+    for cell, kinds in wiring.items():
+        rows.append([cell] + [", ".join(f"{value * 1e12:.1f}" for value in sorted(kinds.get(kind, ()))) or "none"
+                              for kind in ("emitter", "cascode node", "bypass")])
+    lines.append(table(["Cell", "Emitter (pH)", "Cascode node (pH)", "Each bypass cmim (pH)"], rows))
     for bench, (row, label) in CASES.items():
         mu, where = tables[bench]
         lines += [heading(label, "-"), ""]
@@ -98,7 +119,7 @@ def main():
         values = run.values()
         tables[bench] = (mu_table(values, row, locked), mu_table(values, row + "_ghz", locked))
     command = f"signoff sim {CONFIGURATION} BENCH --corner {','.join(locked)} --samples 0 -j 2 --at lvss={sweep}"
-    write_document(arguments.doc, locked, tables, command)
+    write_document(arguments.doc, locked, tables, command, wires(ROOT / "build" / "stability"))
     print(f"stability: wrote {arguments.doc}")
 
 

@@ -127,29 +127,34 @@ XCB[1] bc vss cap_cmim w=12.9e-6 l=12.9e-6 m=1
 XCB[0] vss bc cap_cmim w=12.9e-6 l=12.9e-6 m=1
 XCV vcc vss cap_cmim w=25e-6 l=25e-6 m=1
 XCN bc mid cap_cmim w=8e-6 l=8e-6 m=1
+C0 mid vss 3f
 .ends
 .subckt lna_bias iref rfb re vss
 XQR iref nb re vss npn13G2 Nx=1
 XCF iref vss cap_cmim w=12e-6 l=12e-6 m=1
 .ends
 """
+HENRY = {"emitter": 11e-12, "mid": 13e-12, "bypass": 12e-12}
 
 
-def test_wires_go_in_series_at_the_emitter_pin_and_each_bypass():
+def test_wires_go_in_series_at_the_emitter_pin_the_cascode_node_and_each_bypass():
     import wire_inductance
-    text, bypasses = wire_inductance.add_wires(STAGE, "lna_stagex")
+    text, bypasses = wire_inductance.add_wires(STAGE, "lna_stagex", HENRY)
     lines = text.splitlines()
     assert bypasses == 2
     assert lines[0] == ".subckt lna_stagex b e1_pin c vcc vss ib"
-    assert "Lwire_e1 e1_pin e1 1e-11" in lines
+    assert "Lwire_e1 e1_pin e1 1.1e-11" in lines
+    assert "XQ1[1] mid b e1 vss npn13G2 Nx=1" in lines
+    assert "XQ2[0] c bc mid_wire vss npn13G2 Nx=1" in lines
+    assert "Lwire_mid mid mid_wire 1.3e-11" in lines
     assert "XCB[1] bc xcb_1_wire cap_cmim w=12.9e-6 l=12.9e-6 m=1" in lines
     assert "XCB[0] bc xcb_0_wire cap_cmim w=12.9e-6 l=12.9e-6 m=1" in lines
-    assert {"Lwire_xcb_1 xcb_1_wire vss 1e-11", "Lwire_xcb_0 xcb_0_wire vss 1e-11"} <= set(lines)
-    # the supply decoupling, the cmim to another node and the bias cell are left as they were
-    for line in ("XCV vcc vss cap_cmim w=25e-6 l=25e-6 m=1", "XCN bc mid cap_cmim w=8e-6 l=8e-6 m=1",
+    assert {"Lwire_xcb_1 xcb_1_wire vss 1.2e-11", "Lwire_xcb_0 xcb_0_wire vss 1.2e-11"} <= set(lines)
+    # the supply decoupling, the cmim to another node, the wiring capacitance and the bias cell stay as they were
+    for line in ("XCV vcc vss cap_cmim w=25e-6 l=25e-6 m=1", "XCN bc mid cap_cmim w=8e-6 l=8e-6 m=1", "C0 mid vss 3f",
                  "XCF iref vss cap_cmim w=12e-6 l=12e-6 m=1", ".subckt lna_bias iref rfb re vss"):
         assert line in lines
-    assert len(lines) == len(STAGE.splitlines()) + 4
+    assert len(lines) == len(STAGE.splitlines()) + 5
 
 
 @pytest.mark.parametrize("edit, complaint", [
@@ -158,9 +163,22 @@ def test_wires_go_in_series_at_the_emitter_pin_and_each_bypass():
     (lambda text: text.replace("XCB[1] bc vss", "XCB[1] bc mid").replace("XCB[0] vss bc", "XCB[0] mid bc"),
      "no cmim from a cascode base"),
     (lambda text: text.replace("XQ2[1] c bc mid", "XQ2[1] c bc n1").replace("XQ2[0] c bc mid", "XQ2[0] c bc n1"),
-     "no cmim from a cascode base"),
+     "0 cascode nodes"),
 ])
-def test_wires_need_the_pin_and_the_bypass(edit, complaint):
+def test_wires_need_the_pin_the_cascode_and_the_bypass(edit, complaint):
     import wire_inductance
     with pytest.raises(ValueError, match=complaint):
-        wire_inductance.add_wires(edit(STAGE), "lna_stagex")
+        wire_inductance.add_wires(edit(STAGE), "lna_stagex", HENRY)
+
+
+def test_path_lengths(tmp_path):
+    import wire_inductance
+    path = tmp_path / "paths.txt"
+    path.write_text("lna_stage1 emitter_paths n=20 max=16.1 mean=11.0 min=3.4\n"
+                    "lna_stage1 bypass_paths n=20 max=19.1 mean=11.3 min=3.3\n")
+    assert wire_inductance.read_paths(path) == {("lna_stage1", "emitter"): 11.0, ("lna_stage1", "bypass"): 11.3}
+    path.write_text("lna_stage1 emitter_paths n=20 max=16.1 mean=1x1.0 min=3.4\n")
+    with pytest.raises(ValueError, match="line 1 is garbled"):
+        wire_inductance.read_paths(path)
+    with pytest.raises(ValueError, match="missing"):
+        wire_inductance.read_paths(tmp_path / "absent.txt")

@@ -99,7 +99,7 @@ simulations at once through `signoff sim` and writes its tables to `doc/`.
 | Target | Runs | Writes |
 |---|---|---|
 | `make crossings` | sparam, noise, tran and both stage benches at the locked corners, the crossings and the coil cases of `tb/crossings.toml` | doc/crossings.rst |
-| `make stability` | mu from 1 to 100 GHz with estimated wire inductance, vss lifted off the bench's ground by 0 to 50 pH | doc/stability.rst |
+| `make stability` | mu from 1 to 100 GHz on the extracted stage cells with estimated wire inductance, vss lifted off the bench's ground by 0 to 50 pH | doc/stability.rst |
 | `make p1db` | the whole-chain transient with the tone stepped from -40 to -10 dBm, at every locked corner | doc/p1db.rst |
 | `make timestep` | the tran and P1dB benches at fast_cold at 1, 0.5 and 0.25 ps | doc/timestep.rst |
 
