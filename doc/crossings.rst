@@ -4,12 +4,12 @@ Crossings
 =========
 
 The whole-chain benches (sparam, noise, tran) and the stage benches (stage1, stage2) are run at 20
-cases on the schematic netlists, each with ``signoff sim tb/crossings.toml BENCH --corner CASE
---samples 0 -j 1``. The cases are 5 locked corners, 5 crossings of HBT and passive corners with
-supply and temperature, and the locked corners again with the coils' resistance following
-aluminium's temperature coefficient from 27 C (``_coil_tc``) and with the coils' DC resistance at R0
-(``_coil_r0``). A figure past a locked limit is marked miss, and a bench that gave no value at a
-case reads failed.
+cases, each with ``signoff sim tb/crossings.toml BENCH --corner CASE --samples 0 -j 1``. Signoff
+simulates coil, lna_outmatch as schematics and every other cell as extracted from its layout. The
+cases are 5 locked corners, 5 crossings of HBT and passive corners with supply and temperature, and
+the locked corners again with the coils' resistance following aluminium's temperature coefficient
+from 27 C (``_coil_tc``) and with the coils' DC resistance at R0 (``_coil_r0``). A figure past a
+locked limit is marked miss, and a bench that gave no value at a case reads failed.
 
 Cases
 -----
@@ -46,30 +46,30 @@ S21 is at 24.125 GHz, S11 and S22 are the worst over 24.0 to 24.25 GHz, mu is th
 60 GHz, tone is the gain of a -40 dBm tone, Vce the highest of any HBT at a -25 dBm tone, and power
 the idle supply power (limit at tt only).
 
-==============================  ========  =======  ========  ========  =====  =========  =======  ==========  ========  ========
-Case                            S21 (dB)  NF (dB)  S11 (dB)  S22 (dB)  mu     Tone (dB)  Vce (V)  Power (mW)  Ic1 (mA)  Ic2 (mA)
-==============================  ========  =======  ========  ========  =====  =========  =======  ==========  ========  ========
-tt                              19.23     1.97     -21.1     -25.3     1.122  19.22      1.234    18.7        3.98      7.48
-slow_hot                        17.97     3.14     -14.8     -13.1     1.133  17.93      1.114    22.2        5.14      9.48
-slow_cold                       19.14     1.81     -17.2     -14.0     1.128  failed     failed   failed      3.08      5.79
-fast_cold                       18.98     1.33     -17.2     -11.1     1.118  failed     failed   failed      3.13      5.91
-slow_hot_fast_passives          16.20     3.25     -15.9     -15.9     1.128  16.18      1.117    22.2        5.13      9.43
-fast_hbt_slow_passives          21.09     1.26     -19.0     -14.4     1.119  failed     failed   failed      3.13      5.93
-fast_hot_low                    18.40     2.31     -20.6     -11.9     1.117  18.42      1.157    23.1        5.28      9.91
-slow_hot_high                   18.18     3.07     -15.9     -13.0     1.133  18.14      1.130    25.5        5.17      9.52
-typical_cold_low                19.52     1.55     -20.7     -25.0     1.121  failed     failed   failed      3.08      5.81
-fast_cold_low                   18.98     1.35     -17.8     -11.3     1.118  failed     failed   failed      3.08      5.82
-tt_coil_tc                      19.23     1.97     -21.1     -25.3     1.122  19.22      1.234    18.7        3.98      7.48
-slow_hot_coil_tc                17.71     3.18     -14.9     -12.6     1.141  17.66      1.103    22.2        5.14      9.47
-slow_cold_coil_tc               19.43     1.77     -16.8     -14.4     1.121  failed     failed   failed      3.08      5.79
-fast_cold_coil_tc               19.08     1.30     -16.8     -10.2     1.110  failed     failed   failed      3.13      5.91
-slow_hot_fast_passives_coil_tc  16.01     3.30     -16.1     -16.4     1.135  16.00      1.108    22.1        5.13      9.43
-tt_coil_r0                      19.24     1.97     -21.1     -25.6     1.104  failed     failed   failed      3.98      7.47
-slow_hot_coil_r0                17.95     3.14     -14.8     -13.2     1.116  17.91      1.093    22.2        5.14      9.47
-slow_cold_coil_r0               19.14     1.81     -17.2     -14.0     1.111  failed     failed   failed      3.08      5.79
-fast_cold_coil_r0               18.99     1.33     -17.2     -11.1     1.100  failed     failed   failed      3.13      5.90
-slow_hot_fast_passives_coil_r0  16.20     3.25     -15.9     -15.7     1.111  16.19      1.097    22.1        5.13      9.42
-==============================  ========  =======  ========  ========  =====  =========  =======  ==========  ========  ========
+==============================  ==========  =======  ========  =========  =====  ==========  =======  ==========  ========  ========
+Case                            S21 (dB)    NF (dB)  S11 (dB)  S22 (dB)   mu     Tone (dB)   Vce (V)  Power (mW)  Ic1 (mA)  Ic2 (mA)
+==============================  ==========  =======  ========  =========  =====  ==========  =======  ==========  ========  ========
+tt                              18.27       2.16     -17.0     -13.6      1.072  18.18       1.138    18.7        3.98      7.48
+slow_hot                        15.64       3.47     -13.2     -8.2       1.079  15.56       1.046    22.2        5.14      9.48
+slow_cold                       17.11       2.02     -14.7     -8.9       1.075  failed      failed   failed      3.08      5.79
+fast_cold                       19.36       1.43     -16.9     -20.3      1.072  19.19       1.113    15.9        3.13      5.91
+slow_hot_fast_passives          14.59 miss  3.62     -14.1     -12.6      1.080  14.53 miss  1.067    22.2        5.13      9.43
+fast_hbt_slow_passives          21.10       1.35     -18.0     -11.2      1.068  failed      failed   failed      3.13      5.93
+fast_hot_low                    18.35       2.50     -17.7     -20.8      1.070  18.29       1.105    23.1        5.28      9.91
+slow_hot_high                   16.15       3.37     -14.0     -8.3       1.077  16.07       1.066    25.5        5.17      9.52
+typical_cold_low                18.49       1.70     -17.0     -13.9      1.072  failed      failed   failed      3.08      5.81
+fast_cold_low                   19.15       1.46     -17.0     -20.2      1.072  19.00       1.106    13.7        3.08      5.82
+tt_coil_tc                      18.27       2.16     -17.0     -13.6      1.072  18.18       1.138    18.7        3.98      7.48
+slow_hot_coil_tc                15.21       3.54     -13.3     -7.9 miss  1.085  15.13       1.034    22.2        5.14      9.47
+slow_cold_coil_tc               17.58       1.97     -14.5     -9.2       1.069  failed      failed   failed      3.08      5.79
+fast_cold_coil_tc               19.70       1.39     -16.4     -19.2      1.065  19.53       1.118    16.0        3.13      5.91
+slow_hot_fast_passives_coil_tc  14.22 miss  3.68     -14.2     -11.7      1.087  14.16 miss  1.055    22.2        5.13      9.43
+tt_coil_r0                      18.25       2.16     -17.0     -13.6      1.057  18.16       1.129    18.7        3.98      7.47
+slow_hot_coil_r0                15.54       3.48     -13.2     -8.2       1.065  15.46       1.025    22.2        5.14      9.47
+slow_cold_coil_r0               17.09       2.02     -14.7     -8.9       1.062  failed      failed   failed      3.08      5.79
+fast_cold_coil_r0               19.35       1.43     -17.0     -20.2      1.057  19.19       1.109    15.9        3.13      5.90
+slow_hot_fast_passives_coil_r0  14.52 miss  3.62     -14.1     -12.5      1.067  14.46 miss  1.046    22.2        5.13      9.42
+==============================  ==========  =======  ========  =========  =====  ==========  =======  ==========  ========  ========
 
 Failed runs
 -----------
@@ -77,16 +77,11 @@ Failed runs
 ======================  =====  ===================================================================================================================================================================================
 Case                    Bench  Reason
 ======================  =====  ===================================================================================================================================================================================
-slow_cold               tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 13.68 mW to 13.57 mW between its two windows, more than 0.5%, so the bias has not settled
-fast_cold               tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 16.69 mW to 16.29 mW between its two windows, more than 0.5%, so the bias has not settled
-fast_hbt_slow_passives  tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 18.34 mW to 16.7 mW between its two windows, more than 0.5%, so the bias has not settled
-typical_cold_low        tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 13.87 mW to 13.69 mW between its two windows, more than 0.5%, so the bias has not settled
-fast_cold_low           tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 14.06 mW to 13.82 mW between its two windows, more than 0.5%, so the bias has not settled
-slow_cold_coil_tc       tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 13.66 mW to 13.57 mW between its two windows, more than 0.5%, so the bias has not settled
-fast_cold_coil_tc       tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 16.63 mW to 16.29 mW between its two windows, more than 0.5%, so the bias has not settled
-tt_coil_r0              tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 18.84 mW to 18.73 mW between its two windows, more than 0.5%, so the bias has not settled
-slow_cold_coil_r0       tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 14.04 mW to 13.64 mW between its two windows, more than 0.5%, so the bias has not settled
-fast_cold_coil_r0       tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 18.3 mW to 16.64 mW between its two windows, more than 0.5%, so the bias has not settled
+slow_cold               tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 13.38 mW to 13.53 mW between its two windows, more than 0.5%, so the bias has not settled
+fast_hbt_slow_passives  tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 15.45 mW to 15.74 mW between its two windows, more than 0.5%, so the bias has not settled
+typical_cold_low        tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 13.52 mW to 13.61 mW between its two windows, more than 0.5%, so the bias has not settled
+slow_cold_coil_tc       tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 13.39 mW to 13.54 mW between its two windows, more than 0.5%, so the bias has not settled
+slow_cold_coil_r0       tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 13.28 mW to 13.49 mW between its two windows, more than 0.5%, so the bias has not settled
 ======================  =====  ===================================================================================================================================================================================
 
 S21 spread
@@ -95,9 +90,9 @@ S21 spread
 ==================================================================  ===========  ======================================  ==============================  ====
 Cases                                                               Spread (dB)  Lowest                                  Highest                         Note
 ==================================================================  ===========  ======================================  ==============================  ====
-locked corners                                                      3.03         slow_hot_fast_passives (16.20)          tt (19.23)
-locked corners and crossings, coils nominal or with aluminium's tc  5.07 miss    slow_hot_fast_passives_coil_tc (16.01)  fast_hbt_slow_passives (21.09)
-every case, coils at R0 too                                         5.07 miss    slow_hot_fast_passives_coil_tc (16.01)  fast_hbt_slow_passives (21.09)
+locked corners                                                      4.77 miss    slow_hot_fast_passives (14.59)          fast_cold (19.36)
+locked corners and crossings, coils nominal or with aluminium's tc  6.88 miss    slow_hot_fast_passives_coil_tc (14.22)  fast_hbt_slow_passives (21.10)
+every case, coils at R0 too                                         6.88 miss    slow_hot_fast_passives_coil_tc (14.22)  fast_hbt_slow_passives (21.10)
 ==================================================================  ===========  ======================================  ==============================  ====
 
 The limit is 4 dB.
@@ -111,27 +106,27 @@ to the second. The process letter goes with the HBT corner, because the design h
 ============================  ========================================================  ===============  ============
 Cause                         Pair                                                      S21 change (dB)  Largest (dB)
 ============================  ========================================================  ===============  ============
-HBT                           slow_hot_fast_passives to fast_hot_low                    +2.20            2.20
-passives                      slow_hot to slow_hot_fast_passives                        -1.77            2.11
-                              fast_cold to fast_hbt_slow_passives                       +2.11
-                              slow_hot_coil_tc to slow_hot_fast_passives_coil_tc        -1.69
-                              slow_hot_coil_r0 to slow_hot_fast_passives_coil_r0        -1.76
-supply                        slow_hot to slow_hot_high                                 +0.21            0.21
-                              fast_cold to fast_cold_low                                +0.01
-temperature                   slow_hot to slow_cold                                     +1.17            1.73
-                              fast_hot_low to fast_cold_low                             +0.59
-                              slow_hot_coil_tc to slow_cold_coil_tc                     +1.73
-                              slow_hot_coil_r0 to slow_cold_coil_r0                     +1.18
-coil temperature coefficient  tt to tt_coil_tc                                          +0.00            0.30
-                              slow_hot to slow_hot_coil_tc                              -0.26
-                              slow_cold to slow_cold_coil_tc                            +0.30
-                              fast_cold to fast_cold_coil_tc                            +0.10
-                              slow_hot_fast_passives to slow_hot_fast_passives_coil_tc  -0.18
-coil DC resistance            tt to tt_coil_r0                                          +0.01            0.02
-                              slow_hot to slow_hot_coil_r0                              -0.02
-                              slow_cold to slow_cold_coil_r0                            +0.00
-                              fast_cold to fast_cold_coil_r0                            +0.01
-                              slow_hot_fast_passives to slow_hot_fast_passives_coil_r0  -0.00
+HBT                           slow_hot_fast_passives to fast_hot_low                    +3.76            3.76
+passives                      slow_hot to slow_hot_fast_passives                        -1.05            1.74
+                              fast_cold to fast_hbt_slow_passives                       +1.74
+                              slow_hot_coil_tc to slow_hot_fast_passives_coil_tc        -0.99
+                              slow_hot_coil_r0 to slow_hot_fast_passives_coil_r0        -1.02
+supply                        slow_hot to slow_hot_high                                 +0.51            0.51
+                              fast_cold to fast_cold_low                                -0.21
+temperature                   slow_hot to slow_cold                                     +1.47            2.37
+                              fast_hot_low to fast_cold_low                             +0.80
+                              slow_hot_coil_tc to slow_cold_coil_tc                     +2.37
+                              slow_hot_coil_r0 to slow_cold_coil_r0                     +1.55
+coil temperature coefficient  tt to tt_coil_tc                                          +0.00            0.47
+                              slow_hot to slow_hot_coil_tc                              -0.43
+                              slow_cold to slow_cold_coil_tc                            +0.47
+                              fast_cold to fast_cold_coil_tc                            +0.33
+                              slow_hot_fast_passives to slow_hot_fast_passives_coil_tc  -0.37
+coil DC resistance            tt to tt_coil_r0                                          -0.02            0.10
+                              slow_hot to slow_hot_coil_r0                              -0.10
+                              slow_cold to slow_cold_coil_r0                            -0.03
+                              fast_cold to fast_cold_coil_r0                            -0.01
+                              slow_hot_fast_passives to slow_hot_fast_passives_coil_r0  -0.08
 ============================  ========================================================  ===============  ============
 
 Mirror currents against the coils' DC resistance

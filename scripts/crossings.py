@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from sidebench import ROOT, Run, heading, paragraph, run_all, table
+from sidebench import ROOT, Run, heading, netlists, paragraph, run_all, table
 
 from euclna import corners
 
@@ -79,14 +79,14 @@ def cell(figures, case, row, form, limit, locked, failed):
     return f"{text} miss" if held and corners.outside(value, limit) else text
 
 
-def write_document(path, cases, conditions, locked, figures, failures, limit_rows, netlists):
+def write_document(path, cases, conditions, locked, figures, failures, limit_rows, simulated):
     lines = [".. Written by make crossings (scripts/crossings.py) from signoff sim runs. Do not edit.", ""]
     lines += [heading("Crossings"), ""]
     coil_cases = [case for case in cases if case not in locked and base_corner(case, locked) != case]
     others = len(cases) - len(locked) - len(coil_cases)
     lines.append(paragraph(
         "The whole-chain benches (sparam, noise, tran) and the stage benches (stage1, stage2) are run at "
-        f"{len(cases)} cases on the {' and '.join(sorted(netlists)) or 'unknown'} netlists, each with ``{COMMAND}``. "
+        f"{len(cases)} cases, each with ``{COMMAND}``. {simulated} "
         f"The cases are {len(locked)} locked corners, {others} crossings of HBT and passive corners with supply "
         "and temperature, and the locked corners again with the coils' resistance following aluminium's "
         "temperature coefficient from 27 C (``_coil_tc``) and with the coils' DC resistance at R0 (``_coil_r0``). "
@@ -209,9 +209,8 @@ def main():
         print(f"crossings: {len(runs)} runs in {seconds / 60:.1f} min")
 
     figures, failures = collect(runs, cases)
-    netlists = set().union(*(run.netlists() for run in runs.values()))
     write_document(arguments.doc, cases, conditions, [case for case in locked if case in cases],
-                   figures, failures, limits(configuration), netlists)
+                   figures, failures, limits(configuration), netlists(runs.values()))
     for case, bench, reason in failures:
         print(f"crossings: {bench} gave no value at {case}: {reason}")
     print(f"crossings: wrote {arguments.doc}")

@@ -5,7 +5,7 @@ import argparse
 import csv
 from pathlib import Path
 
-from sidebench import ROOT, Run, heading, paragraph, run_all, table
+from sidebench import ROOT, Run, heading, netlists, paragraph, run_all, table
 
 from euclna import corners
 
@@ -35,7 +35,6 @@ def read_compression(run, corner):
 
 def write_document(path, locked, runs):
     lines = [".. Written by make p1db (scripts/p1db.py) from signoff sim runs. Do not edit.", ""]
-    kinds = " and ".join(sorted(set().union(*(run.netlists() for run in runs.values())))) or "unknown"
     lines += [heading("Input compression of the whole chain"), ""]
     lines.append(paragraph(
         "The P1dB bench (tb/p1db.sp) drives the whole chain through the bench fixture with a 24.125 GHz tone "
@@ -44,8 +43,8 @@ def write_document(path, locked, runs):
         "over its last 24 periods. The input P1dB is the input level where the gain has fallen 1 dB under the "
         "gain at -40 dBm, interpolated between the two levels around it. The settling column is the largest "
         "gain change between the last 24 periods of a level and the 24 before them, which shows how far the "
-        "bias still moves within a level. The netlists are the "
-        f"{kinds} ones, and each corner is ``{COMMAND}`` with the deck's own step of 1 ps (trap)."))
+        f"bias still moves within a level. Each corner is ``{COMMAND}`` with the deck's own step of 1 ps (trap). "
+        f"{netlists(runs.values())}"))
     lines.append("")
 
     rows = []

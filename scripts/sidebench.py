@@ -1,6 +1,5 @@
 """What the side benches' scripts share: running signoff sim two at a time, and writing RST tables."""
 
-import csv
 import re
 import subprocess
 import sys
@@ -59,13 +58,12 @@ class Run:
         except corners.ValuesError:
             return {}
 
-    def netlists(self):
-        """The kinds of netlist (schematic, extracted) that signoff says the run's values came from."""
-        path = self.out / "spec" / "values.csv"
-        if not path.is_file():
-            return set()
-        with path.open(newline="") as handle:
-            return {record.get("netlist") or "unknown" for record in csv.DictReader(handle)}
+    def schematics(self):
+        """The cells that signoff says it simulated as schematics, or None where its log does not say."""
+        if not self.log.is_file():
+            return None
+        found = re.search(r"Schematic of ([^;]+);", self.log.read_text(errors="replace"))
+        return frozenset(name.strip() for name in found[1].split(",")) if found else None
 
     def problem(self):
         """What signoff said went wrong in a run, or None where it printed only figures."""
@@ -110,6 +108,16 @@ def table(header, rows):
     lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(cells[0], widths)).rstrip(), rule]
     lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells[1:]]
     return "\n".join(lines + [rule]) + "\n"
+
+
+def netlists(runs):
+    """A sentence on the netlists that signoff simulated in these runs."""
+    kinds = {run.schematics() for run in runs}
+    if None in kinds or len(kinds) != 1:
+        return "Signoff did not report the same netlists for every run."
+    cells = sorted(kinds.pop())
+    return (f"Signoff simulates {', '.join(cells)} as {'a schematic' if len(cells) == 1 else 'schematics'} and every "
+            "other cell as extracted from its layout.")
 
 
 def heading(text, mark="="):

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from sidebench import ROOT, Run, heading, paragraph, run_all, table
+from sidebench import ROOT, Run, heading, netlists, paragraph, run_all, table
 
 from euclna import tran_bench, wrdata
 
@@ -113,8 +113,8 @@ def write_document(path, settings, figures, seconds, chosen, notes, kinds):
     lines = [".. Written by make timestep (scripts/timestep.py) from signoff sim runs. Do not edit.", ""]
     lines += [heading("Time step of the large-signal benches"), ""]
     lines.append(paragraph(
-        f"The tran bench (tb/tran.sp) and the P1dB bench (tb/p1db.sp) are run at {CORNER} on the {kinds} "
-        "netlists with the step limit and integration method below and nothing else changed. make timestep "
+        f"The tran bench (tb/tran.sp) and the P1dB bench (tb/p1db.sp) are run at {CORNER} with the step limit "
+        f"and integration method below and nothing else changed. {kinds} make timestep "
         "writes the copies of the decks and the configuration that runs them to build/timestep/, and each run "
         f"is ``signoff sim build/timestep/timestep.toml BENCH --corner {CORNER} --samples 0 -j 1``. A setting is "
         f"chosen when every figure agrees with the next finer setting within {DECIBELS:g} dB or "
@@ -196,8 +196,7 @@ def main():
         seconds[setting] = sum(timed) if all(timed) else None
 
     chosen = choose(SETTINGS, figures)
-    kinds = " and ".join(sorted(set().union(*(run.netlists() for run in runs.values())))) or "unknown"
-    write_document(arguments.doc, SETTINGS, figures, seconds, chosen, notes, kinds)
+    write_document(arguments.doc, SETTINGS, figures, seconds, chosen, notes, netlists(runs.values()))
     print(f"timestep: chosen {chosen[0] + ' ' + chosen[1] if chosen else 'none'}; wrote {arguments.doc}")
 
 

@@ -182,3 +182,18 @@ def test_path_lengths(tmp_path):
         wire_inductance.read_paths(path)
     with pytest.raises(ValueError, match="missing"):
         wire_inductance.read_paths(tmp_path / "absent.txt")
+
+
+def test_netlists_from_the_verdict_line(tmp_path):
+    from sidebench import Run, netlists
+    first, second = (Run("tb/p1db.toml", ["p1db"], corner, tmp_path / corner) for corner in ("tt", "fast_cold"))
+    first.log.write_text("Not a sign-off. Schematic of coil, lna_outmatch; runs in build/p1db/tt/spec\n")
+    second.log.write_text("Not a sign-off. Schematic of lna_outmatch, coil; runs in build/p1db/fast_cold/spec\n")
+    assert first.schematics() == {"coil", "lna_outmatch"}
+    assert netlists([first, second]) == ("Signoff simulates coil, lna_outmatch as schematics and every other cell "
+                                         "as extracted from its layout.")
+    second.log.write_text("Not a sign-off. Schematic of coil, lna_stage1, lna_outmatch; runs in x\n")
+    assert netlists([first, second]).startswith("Signoff did not report the same netlists")
+    second.log.write_text("crashed\n")
+    assert second.schematics() is None
+    assert netlists([first, second]).startswith("Signoff did not report the same netlists")
