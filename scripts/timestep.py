@@ -156,7 +156,14 @@ def write_document(path, settings, figures, seconds, chosen, notes, kinds):
         lines.append(table(["Run", "Reason"], notes))
 
     if chosen:
-        lines.append(f"The chosen setting is a step of {chosen[0]} with {chosen[1]}.")
+        lines.append(paragraph(f"The chosen setting is a step of {chosen[0]} with {chosen[1]}."))
+        finer = settings[settings.index(chosen) + 1:]
+        apart = [f"{coarse[0]} against {fine[0]}" for coarse, fine in zip(finer, finer[1:])
+                 if not agree(figures[coarse], figures[fine])]
+        if apart:
+            lines[-1] = paragraph(f"The chosen setting is a step of {chosen[0]} with {chosen[1]}. Note that the finer "
+                                  f"pair ({', '.join(apart)}) does not agree, so the figures still move with the "
+                                  "step below the chosen one.")
     else:
         lines.append("No setting agrees with the next finer one, so no setting is chosen.")
     path.write_text("\n".join(lines).rstrip() + "\n")

@@ -197,3 +197,14 @@ def test_netlists_from_the_verdict_line(tmp_path):
     second.log.write_text("crashed\n")
     assert second.schematics() is None
     assert netlists([first, second]).startswith("Signoff did not report the same netlists")
+
+
+def test_the_document_says_when_a_finer_pair_disagrees(tmp_path):
+    found = {SETTINGS[0]: figures(0.02), SETTINGS[1]: figures(), SETTINGS[2]: figures(1.3)}
+    chosen = timestep.choose(SETTINGS, found)
+    assert chosen == SETTINGS[0]
+    path = tmp_path / "timestep.rst"
+    timestep.write_document(path, SETTINGS, found, {setting: 60.0 for setting in SETTINGS}, chosen, [], "")
+    text = " ".join(path.read_text().split())
+    assert "The chosen setting is a step of 1p with trap." in text
+    assert "finer pair (0.5p against 0.25p) does not agree" in text
