@@ -1,0 +1,210 @@
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import crossings  # noqa: E402
+import stability  # noqa: E402
+import timestep  # noqa: E402
+
+from euclna import corners  # noqa: E402
+
+SETTINGS = [("1p", "trap"), ("0.5p", "trap"), ("0.25p", "trap")]
+
+
+def figures(shift_db=0.0, shift_v=0.0):
+    values = {"gain": 22.6, "vce": 1.30, "gain_small": 22.6, "gain_m25": 21.9, "ip1db": -23.8, "gain_large": 21.9}
+    return {key: value + (shift_v if key == "vce" else shift_db) for key, value in values.items()}
+
+
+def test_coarsest_setting_that_agrees_with_the_next_finer():
+    found = {SETTINGS[0]: figures(0.3), SETTINGS[1]: figures(0.05), SETTINGS[2]: figures()}
+    assert timestep.choose(SETTINGS, found) == SETTINGS[1]
+    # 0.11 dB apart fails, 0.09 dB apart agrees
+    found[SETTINGS[0]] = figures(0.16)
+    assert timestep.choose(SETTINGS, found) == SETTINGS[1]
+    found[SETTINGS[0]] = figures(0.14)
+    assert timestep.choose(SETTINGS, found) == SETTINGS[0]
+
+
+def test_volts_have_their_own_tolerance():
+    found = {SETTINGS[0]: figures(shift_v=0.012), SETTINGS[1]: figures(shift_v=0.001), SETTINGS[2]: figures()}
+    assert timestep.choose(SETTINGS, found) == SETTINGS[1]
+    found[SETTINGS[0]] = figures(shift_v=0.008)
+    assert timestep.choose(SETTINGS, found) == SETTINGS[0]
+
+
+def test_no_setting_without_agreement_or_with_a_missing_figure():
+    found = {SETTINGS[0]: figures(0.5), SETTINGS[1]: figures(0.2), SETTINGS[2]: figures()}
+    assert timestep.choose(SETTINGS, found) is None
+    found = {SETTINGS[0]: figures(), SETTINGS[1]: figures(), SETTINGS[2]: figures()}
+    found[SETTINGS[1]]["ip1db"] = None
+    assert timestep.choose(SETTINGS, found) is None
+
+
+def test_variant_changes_only_the_step_and_method(tmp_path):
+    path = timestep.variant("tran", "0.5p", "gear", tmp_path)
+    original = (ROOT / "tb" / "tran.sp").read_text().splitlines()
+    copy = path.read_text().splitlines()
+    assert copy[0] == original[0]
+    assert copy[1].startswith("* tb/tran.sp at a step of 0.5p") and copy[2] == ".options method=gear"
+    changed = [(old, new) for old, new in zip(original[1:], copy[3:]) if old != new]
+    assert all(old.startswith(".include") or old.split()[0] == "tran" for old, _ in changed)
+    assert [new for old, new in changed if old.split()[0] == "tran"] == ["tran 0.5p 33n"]
+
+
+def test_stability_rows_by_corner_and_inductance():
+    values = {("mu_bench_ground", "tt lvss=0.0"): 1.07, ("mu_bench_ground", "tt lvss=5p"): -1.2,
+              ("mu_bench_ground_ghz", "tt lvss=5p"): 4.6}
+    assert stability.mu_table(values, "mu_bench_ground", ["tt"]) == {("tt", 0.0): 1.07, ("tt", 5.0): -1.2}
+    with pytest.raises(corners.ValuesError, match="no corner"):
+        stability.mu_table({("mu_bench_ground", "tt"): 1.0}, "mu_bench_ground", ["tt"])
+    with pytest.raises(corners.ValuesError, match="no corner"):
+        stability.mu_table({("mu_bench_ground", "hot lvss=5p"): 1.0}, "mu_bench_ground", ["tt"])
+    with pytest.raises(ValueError, match="SPICE number"):
+        stability.mu_table({("mu_bench_ground", "tt lvss=5x"): 1.0}, "mu_bench_ground", ["tt"])
+
+
+def test_locked_limits_and_their_corners():
+    limits = crossings.limits(corners.load_configuration(crossings.CONFIGURATION, ROOT))
+    assert limits["s21"]["min"] == 15 and limits["nf"]["max"] == 5.0
+    assert limits["mu"]["strict"] and limits["power"]["corners"] == ["tt"]
+    assert "s21_highest" not in limits and "ic1" not in limits
+
+
+@pytest.mark.parametrize("case, value, expected", [
+    ("tt", 25.0, "25.0 miss"),
+    ("tt_coil_tc", 25.0, "25.0 miss"),
+    ("slow_hot", 25.0, "25.0"),
+    ("tt", 23.0, "23.0"),
+])
+def test_power_is_held_at_tt_only(case, value, expected):
+    limit = {"max": 24, "corners": ["tt"]}
+    text = crossings.cell({case: {"power": value}}, case, "power", "{:.1f}", limit, ["tt", "slow_hot"], False)
+    assert text == expected
+
+
+def test_a_failed_bench_reads_failed():
+    assert crossings.cell({"tt": {}}, "tt", "s21", "{:.2f}", {"min": 15, "corners": None}, ["tt"], True) == "failed"
+
+
+FIGURES_LINE = "p1db fast_cold: ip1db_dbm=-23.753, gain_small_db=22.575, vce_max_v=1.2809"
+POST_FAILED = ("tran fast_cold: the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved, "
+               "so the bias has not settled; see build/x/post.log")
+NOT_MEASURED = ("row ic1, not measured: 1 of 1 runs gave no value: at tt, ngspice: Error: no such vector ic1; "
+                "see build/y/run.log")
+
+
+@pytest.mark.parametrize("bench, lines, expected", [
+    ("p1db", ["signoff sim ...", FIGURES_LINE, "Not a sign-off."], None),
+    ("tran", ["signoff sim ...", POST_FAILED, "Not a sign-off."],
+     "the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved, so the bias has not settled"),
+    ("stage1", ["signoff sim ...", NOT_MEASURED], "ngspice: Error: no such vector ic1"),
+])
+def test_what_went_wrong_in_a_run(tmp_path, bench, lines, expected):
+    from sidebench import Run
+    run = Run("tb/crossings.toml", [bench], "fast_cold", tmp_path / bench)
+    run.log.write_text("\n".join(lines + ["wall seconds: 12.5"]) + "\n")
+    assert run.problem() == expected
+    assert run.reason() == (expected or "Not a sign-off.")
+    assert run.wall_seconds() == 12.5
+
+
+def test_a_run_that_never_ran_has_a_problem(tmp_path):
+    from sidebench import Run
+    assert Run("tb/crossings.toml", ["sparam"], "tt", tmp_path / "sparam").problem() == "signoff never ran"
+
+
+STAGE = """.subckt lna_stagex b e1 c vcc vss ib
+XQ1[1] mid b e1 vss npn13G2 Nx=1
+XQ1[0] mid b e1 vss npn13G2 Nx=1
+XQ2[1] c bc mid vss npn13G2 Nx=1
+XQ2[0] c bc mid vss npn13G2 Nx=1
+XCB[1] bc vss cap_cmim w=12.9e-6 l=12.9e-6 m=1
+XCB[0] vss bc cap_cmim w=12.9e-6 l=12.9e-6 m=1
+XCV vcc vss cap_cmim w=25e-6 l=25e-6 m=1
+XCN bc mid cap_cmim w=8e-6 l=8e-6 m=1
+C0 mid vss 3f
+.ends
+.subckt lna_bias iref rfb re vss
+XQR iref nb re vss npn13G2 Nx=1
+XCF iref vss cap_cmim w=12e-6 l=12e-6 m=1
+.ends
+"""
+HENRY = {"emitter": 11e-12, "mid": 13e-12, "bypass": 12e-12}
+
+
+def test_wires_go_in_series_at_the_emitter_pin_the_cascode_node_and_each_bypass():
+    import wire_inductance
+    text, bypasses = wire_inductance.add_wires(STAGE, "lna_stagex", HENRY)
+    lines = text.splitlines()
+    assert bypasses == 2
+    assert lines[0] == ".subckt lna_stagex b e1_pin c vcc vss ib"
+    assert "Lwire_e1 e1_pin e1 1.1e-11" in lines
+    assert "XQ1[1] mid b e1 vss npn13G2 Nx=1" in lines
+    assert "XQ2[0] c bc mid_wire vss npn13G2 Nx=1" in lines
+    assert "Lwire_mid mid mid_wire 1.3e-11" in lines
+    assert "XCB[1] bc xcb_1_wire cap_cmim w=12.9e-6 l=12.9e-6 m=1" in lines
+    assert "XCB[0] bc xcb_0_wire cap_cmim w=12.9e-6 l=12.9e-6 m=1" in lines
+    assert {"Lwire_xcb_1 xcb_1_wire vss 1.2e-11", "Lwire_xcb_0 xcb_0_wire vss 1.2e-11"} <= set(lines)
+    # the supply decoupling, the cmim to another node, the wiring capacitance and the bias cell stay as they were
+    for line in ("XCV vcc vss cap_cmim w=25e-6 l=25e-6 m=1", "XCN bc mid cap_cmim w=8e-6 l=8e-6 m=1", "C0 mid vss 3f",
+                 "XCF iref vss cap_cmim w=12e-6 l=12e-6 m=1", ".subckt lna_bias iref rfb re vss"):
+        assert line in lines
+    assert len(lines) == len(STAGE.splitlines()) + 5
+
+
+@pytest.mark.parametrize("edit, complaint", [
+    (lambda text: text.replace("lna_stagex", "lna_other"), "no .subckt lna_stagex"),
+    (lambda text: text.replace(" e1 ", " emitter ").replace(" e1\n", " emitter\n"), "0 emitter pins"),
+    (lambda text: text.replace("XCB[1] bc vss", "XCB[1] bc mid").replace("XCB[0] vss bc", "XCB[0] mid bc"),
+     "no cmim from a cascode base"),
+    (lambda text: text.replace("XQ2[1] c bc mid", "XQ2[1] c bc n1").replace("XQ2[0] c bc mid", "XQ2[0] c bc n1"),
+     "0 cascode nodes"),
+])
+def test_wires_need_the_pin_the_cascode_and_the_bypass(edit, complaint):
+    import wire_inductance
+    with pytest.raises(ValueError, match=complaint):
+        wire_inductance.add_wires(edit(STAGE), "lna_stagex", HENRY)
+
+
+def test_path_lengths(tmp_path):
+    import wire_inductance
+    path = tmp_path / "paths.txt"
+    path.write_text("lna_stage1 emitter_paths n=20 max=16.1 mean=11.0 min=3.4\n"
+                    "lna_stage1 bypass_paths n=20 max=19.1 mean=11.3 min=3.3\n")
+    assert wire_inductance.read_paths(path) == {("lna_stage1", "emitter"): 11.0, ("lna_stage1", "bypass"): 11.3}
+    path.write_text("lna_stage1 emitter_paths n=20 max=16.1 mean=1x1.0 min=3.4\n")
+    with pytest.raises(ValueError, match="line 1 is garbled"):
+        wire_inductance.read_paths(path)
+    with pytest.raises(ValueError, match="missing"):
+        wire_inductance.read_paths(tmp_path / "absent.txt")
+
+
+def test_netlists_from_the_verdict_line(tmp_path):
+    from sidebench import Run, netlists
+    first, second = (Run("tb/p1db.toml", ["p1db"], corner, tmp_path / corner) for corner in ("tt", "fast_cold"))
+    first.log.write_text("Not a sign-off. Schematic of coil, lna_outmatch; runs in build/p1db/tt/spec\n")
+    second.log.write_text("Not a sign-off. Schematic of lna_outmatch, coil; runs in build/p1db/fast_cold/spec\n")
+    assert first.schematics() == {"coil", "lna_outmatch"}
+    assert netlists([first, second]) == ("Signoff simulates coil, lna_outmatch as schematics and every other cell "
+                                         "as extracted from its layout.")
+    second.log.write_text("Not a sign-off. Schematic of coil, lna_stage1, lna_outmatch; runs in x\n")
+    assert netlists([first, second]).startswith("Signoff did not report the same netlists")
+    second.log.write_text("crashed\n")
+    assert second.schematics() is None
+    assert netlists([first, second]).startswith("Signoff did not report the same netlists")
+
+
+def test_the_document_says_when_a_finer_pair_disagrees(tmp_path):
+    found = {SETTINGS[0]: figures(0.02), SETTINGS[1]: figures(), SETTINGS[2]: figures(1.3)}
+    chosen = timestep.choose(SETTINGS, found)
+    assert chosen == SETTINGS[0]
+    path = tmp_path / "timestep.rst"
+    timestep.write_document(path, SETTINGS, found, {setting: 60.0 for setting in SETTINGS}, chosen, [], "")
+    text = " ".join(path.read_text().split())
+    assert "The chosen setting is a step of 1p with trap." in text
+    assert "finer pair (0.5p against 0.25p) does not agree" in text
