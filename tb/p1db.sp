@@ -1,10 +1,10 @@
 euclna input P1dB: a 24.125 GHz tone stepped from -40 dBm, then from -30 to -10 dBm in 1 dB steps
 .include fixture.spice
 
-* The tone starts at 24 ns, a whole number of periods, as in the tran bench.
+* The tone starts at 32 ns, a whole number of periods, as in the tran bench.
 * Every level is held for hold_periods, and the post script measures the last measure_periods of each.
 .param tone = 24.125e9
-.param tone_start = 24n
+.param tone_start = 32n
 .param hold_periods = 96
 .param measure_periods = 24
 .param levels = 22

@@ -5,20 +5,21 @@ euclna transient: power-up, idle power, tone gain and peak Vce
 * periods apart at zero phase, so the second raises the first from -40 dBm to
 * -25 dBm available power without a phase step.
 Rport1 drive1 rfin 50
-Vtone1 tone_mid 0 dc 0 sin(0 6.3246m 24.125g 24n)
-Vtone2 drive1 tone_mid dc 0 sin(0 29.241m 24.125g 29.513n)
+Vtone1 tone_mid 0 dc 0 sin(0 6.3246m 24.125g 32n)
+Vtone2 drive1 tone_mid dc 0 sin(0 29.241m 24.125g 37.513n)
 Rport2 rfout 0 50
 
 .control
 set num_threads=1
 save v(rfout) v(vdd_pad) i(vsupply) v(ib1) v(ib2) v(xdut.b1) v(xdut.e1) v(xdut.x1.mid) v(xdut.c1) v(xdut.e2) v(xdut.x2.e4) v(xdut.c2)
-tran 1p 33n
+tran 1p 41n
 
 * windows of the post script, in seconds. The two idle windows must agree, which shows that the bias has settled.
-echo "idle_early 16e-9 20e-9" > windows.txt
-echo "idle 20e-9 24e-9" >> windows.txt
-echo "small 26e-9 29.5e-9 6.3246e-3" >> windows.txt
-echo "large 30.5e-9 33e-9 35.566e-3" >> windows.txt
+* The self-heating of the first nanoseconds takes until about 24 ns to cool off at the cold corners.
+echo "idle_early 24e-9 28e-9" > windows.txt
+echo "idle 28e-9 32e-9" >> windows.txt
+echo "small 34e-9 37.5e-9 6.3246e-3" >> windows.txt
+echo "large 38.5e-9 41e-9 35.566e-3" >> windows.txt
 
 let vce_q1 = v(xdut.x1.mid) - v(xdut.e1)
 let vce_q2 = v(xdut.c1) - v(xdut.x1.mid)
