@@ -11,9 +11,10 @@ T {Same count as Q1, so both run at 0.2 mA a cell
 and Q1 sees the Cbc Miller of the zopt sweep} 460 -100 0 0 0.2 0.2 {}
 T {0.95 vcc at 0.1 mA: 750 ohm over 14.3 kohm,
 Q1 gets about 0.6 V of Vce at tt} -120 -300 0 0 0.2 0.2 {}
-T {One 0.25 pF cmim beside each group of four cascode
-cells. Each loop stays under 10 pH, so no bypass
-loop resonates below 100 GHz} 60 -400 0 0 0.2 0.2 {}
+T {Eight 0.15 pF cmims around the cascode rows. The
+drawn paths to them are about 11 um (11 pH), and a
+cap this small keeps each loop resonating above
+100 GHz, where 0.25 pF would sit at 95 GHz} 60 -400 0 0 0.2 0.2 {}
 T {Decoupling at the cell, 2 x 0.94 pF} 760 -400 0 0 0.2 0.2 {}
 T {Snubber, 4 pF in series with 12 ohm of rsil.
 The supply bond (0.5 nH) and the decoupling resonate
@@ -48,7 +49,7 @@ C {lab_pin.sym} 0 -170 0 0 {name=l10 lab=b2}
 C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RB2 w=0.5e-6 l=27.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l11 lab=b2}
 C {lab_pin.sym} 0 -70 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=CB2[4:0] model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=CB2[7:0] model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 0 {name=l13 lab=b2}
 C {lab_pin.sym} 200 -170 0 0 {name=l14 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=CV[1:0] model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}

@@ -8,18 +8,20 @@ T {Second stage, degenerated cascode with an LC load (coils at the top level)} 0
 T {Cc 0.49 pF (18 x 18 um): -13 ohm at 24 GHz,
 small beside the input reactance, so it only blocks DC} -120 60 0 0 0.2 0.2 {}
 T {38 cells at 0.2 mA, 7.5 mA from the 0.40 mA reference.
-Le2 is 300 pH, because the transit-time phase keeps the
-stage from the 1 / (omega Le2) limit and the larger coil
-halves how far its gain follows fT over the corners} 340 40 0 0 0.2 0.2 {}
+Le2 (450 pH, at the top level) degenerates the stage, so it
+stays linear at c1's swing and its input resistance, not
+the de-Q alone, sets how much of Q1's current it takes} 340 40 0 0 0.2 0.2 {}
 T {Cascode of 19 cells, half of Q3. Its output
 loss at 24 GHz scales with the cell count
 (5.3 mS for 38 cells, 3.0 mS for 19), and it
 limits the load that c2 can present} 340 -300 0 0 0.2 0.2 {}
 T {Divider at 0.95 vcc, about 0.1 mA,
 puts Q3 near 0.55 V and Q4 near 0.95 V} 560 -460 0 0 0.2 0.2 {}
-T {One 0.25 pF bypass beside each group
-of about ten cascode cells, so every
-bypass loop stays above 100 GHz} 760 -300 0 0 0.2 0.2 {}
+T {Eight 0.125 pF bypass cmims around the
+cascode rows. With about 13.5 pH of drawn
+path each loop resonates near 120 GHz.
+Four of 0.25 pF resonated at 87 GHz and
+took mu under 1 near 100 GHz} 760 -300 0 0 0.2 0.2 {}
 T {De-Q trim across Lc2, no DC, 1.5 kohm.
 It holds S22 over the corners and takes
 a fifth of Q4's current at most, so the
@@ -53,7 +55,7 @@ C {lab_pin.sym} 600 -350 0 0 {name=l12 lab=b4}
 C {sg13g2_pr/rppd.sym} 600 -220 0 0 {name=RD2 w=0.5e-6 l=27.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -250 0 0 {name=l13 lab=b4}
 C {lab_pin.sym} 600 -190 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 -220 0 0 {name=CB[3:0] model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -220 0 0 {name=CB[7:0] model=cap_cmim w=9.1e-6 l=9.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -250 0 0 {name=l15 lab=b4}
 C {lab_pin.sym} 800 -190 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/rppd.sym} 1000 -380 0 0 {name=RQ w=0.5e-6 l=2.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
