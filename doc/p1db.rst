@@ -16,11 +16,11 @@ lna_outmatch as schematics and every other cell as extracted from its layout.
 ======================  ================  ====================  ====================  ==================  =============
 Corner                  Input P1dB (dBm)  Gain at -40 dBm (dB)  Gain at -25 dBm (dB)  Vce at -25 dBm (V)  Settling (dB)
 ======================  ================  ====================  ====================  ==================  =============
-tt                      -24.84            18.20                 17.25                 1.142               0.124
-slow_hot                -16.55            15.57                 15.46                 1.047               0.070
-slow_cold               -25.46 miss       17.01                 15.89                 1.128               0.924
-fast_cold               -31.21 miss       19.21                 14.97                 1.108               0.470
-slow_hot_fast_passives  -16.35            14.55                 14.43                 1.067               0.050
+tt                      -18.51            18.62                 18.43                 1.244               0.419
+slow_hot                -16.61            18.51                 18.41                 1.166               0.099
+slow_cold               -19.93            18.19                 17.94                 1.243               0.525
+fast_cold               -21.27            17.14                 16.80                 1.259               0.341
+slow_hot_fast_passives  -15.97            16.61                 16.53                 1.158               0.059
 ======================  ================  ====================  ====================  ==================  =============
 
 The limit is -25 dBm at every corner, and the goal at fast_cold is -22 dBm or better.
@@ -34,26 +34,26 @@ Gain in dB at each input level. The level is the available power that the DFT of
 ===========  =====  ========  =========  =========  ======================
 Input (dBm)  tt     slow_hot  slow_cold  fast_cold  slow_hot_fast_passives
 ===========  =====  ========  =========  =========  ======================
--40.0        18.20  15.57     17.01      19.21      14.55
--30.0        17.91  15.53     16.70      18.08      14.51
--29.0        17.84  15.53     16.63      17.75      14.50
--28.0        17.74  15.51     16.51      17.33      14.49
--27.0        17.62  15.50     16.36      16.77      14.48
--26.0        17.46  15.48     16.16      16.01      14.46
--25.0        17.25  15.46     15.89      14.97      14.43
--24.0        16.97  15.43     15.50      13.61      14.40
--23.0        16.58  15.39     14.91      11.98      14.37
--22.0        16.03  15.34     14.00      10.28      14.32
--21.0        15.21  15.27     12.59      8.68       14.25
--20.0        14.00  15.19     10.65      7.23       14.17
--19.0        12.36  15.07     8.51       5.88       14.06
--18.0        10.44  14.92     6.48       4.58       13.91
--17.0        8.57   14.71     4.54       3.28       13.72
--16.0        6.88   14.42     2.61       1.93       13.46
--15.0        5.32   13.99     0.44       0.44       13.10
--14.0        3.81   13.34     -2.22      -1.14      12.58
--13.0        2.27   12.31     -5.84      -3.46      11.78
--12.0        0.66   10.79     -10.82     -6.57      10.57
--11.0        -1.14  8.93      -15.65     -10.56     8.91
--10.0        -3.39  7.09      -17.90     -14.86     7.03
+-40.0        18.62  18.51     18.19      17.14      16.61
+-30.0        18.55  18.48     18.09      17.02      16.59
+-29.0        18.55  18.48     18.10      17.01      16.58
+-28.0        18.53  18.47     18.08      16.98      16.57
+-27.0        18.50  18.46     18.04      16.93      16.56
+-26.0        18.47  18.44     18.00      16.88      16.55
+-25.0        18.43  18.41     17.94      16.80      16.53
+-24.0        18.38  18.38     17.87      16.70      16.50
+-23.0        18.32  18.34     17.77      16.56      16.47
+-22.0        18.23  18.28     17.64      16.36      16.43
+-21.0        18.12  18.21     17.47      16.07      16.37
+-20.0        17.97  18.12     17.22      15.62      16.30
+-19.0        17.76  18.01     16.88      14.95      16.20
+-18.0        17.47  17.86     16.39      14.02      16.08
+-17.0        17.06  17.64     15.70      12.83      15.89
+-16.0        16.46  17.34     14.78      11.46      15.62
+-15.0        15.64  16.95     13.62      10.01      15.28
+-14.0        14.62  16.48     12.26      8.59       14.88
+-13.0        13.42  15.88     10.73      7.32       14.41
+-12.0        12.07  15.13     9.12       6.25       13.85
+-11.0        10.61  14.26     7.55       5.35       13.14
+-10.0        9.12   13.32     6.14       4.47       12.32
 ===========  =====  ========  =========  =========  ======================

@@ -26,11 +26,11 @@ Ports and supply on the bench's ground
 ======================  ==================  ==================  ==================  ==================  ==================  ===================  ===================
 Corner                  0 pH                5 pH                10 pH               20 pH               30 pH               40 pH                50 pH
 ======================  ==================  ==================  ==================  ==================  ==================  ===================  ===================
-tt                      0.989 at 85.9 miss  0.972 at 82.8 miss  0.956 at 80.7 miss  0.682 at 23.1 miss  0.109 at 22.6 miss  -0.184 at 22.4 miss  -0.353 at 22.3 miss
-slow_hot                1.027 at 76.4       1.017 at 73.3       1.007 at 71.3       0.953 at 22.1 miss  0.315 at 21.5 miss  -0.034 at 21.2 miss  -0.239 at 21.1 miss
-slow_cold               1.003 at 82.4       0.989 at 78.9 miss  0.977 at 76.4 miss  0.683 at 22.1 miss  0.126 at 21.7 miss  -0.165 at 21.5 miss  -0.335 at 21.4 miss
-fast_cold               0.960 at 93.1 miss  0.936 at 90.2 miss  0.913 at 88.3 miss  0.580 at 24.1 miss  0.018 at 23.7 miss  -0.257 at 23.5 miss  -0.414 at 23.4 miss
-slow_hot_fast_passives  1.039 at 78.0       1.032 at 74.6       1.025 at 72.4       1.014 at 69.3       0.980 at 23.1 miss  0.466 at 22.4 miss   0.095 at 22.1 miss
+tt                      0.985 at 81.8 miss  0.974 at 79.8 miss  0.966 at 78.2 miss  0.592 at 24.1 miss  0.131 at 23.8 miss  -0.113 at 23.7 miss  -0.264 at 23.6 miss
+slow_hot                1.014 at 71.0       1.007 at 68.9       1.002 at 67.0       0.651 at 22.9 miss  0.181 at 22.6 miss  -0.070 at 22.5 miss  -0.225 at 22.4 miss
+slow_cold               0.997 at 77.8 miss  0.988 at 75.3 miss  0.981 at 73.3 miss  0.696 at 23.3 miss  0.231 at 22.9 miss  -0.025 at 22.8 miss  -0.186 at 22.6 miss
+fast_cold               0.962 at 89.3 miss  0.947 at 87.7 miss  0.936 at 86.7 miss  0.715 at 25.3 miss  0.192 at 24.9 miss  -0.080 at 24.7 miss  -0.245 at 24.6 miss
+slow_hot_fast_passives  1.024 at 72.1       1.019 at 69.7       1.015 at 67.6       1.008 at 64.3       0.585 at 23.5 miss  0.139 at 23.2 miss   -0.107 at 23.1 miss
 ======================  ==================  ==================  ==================  ==================  ==================  ===================  ===================
 
 Each entry is the lowest mu and its frequency in GHz, marked miss at 1 or below.
@@ -43,11 +43,11 @@ Ports on vss (probing)
 ======================  ==================  ==================  ==================  ==================  ==================  ==================  ==================
 Corner                  0 pH                5 pH                10 pH               20 pH               30 pH               40 pH               50 pH
 ======================  ==================  ==================  ==================  ==================  ==================  ==================  ==================
-tt                      0.989 at 85.9 miss  0.989 at 85.9 miss  0.989 at 85.9 miss  0.989 at 85.9 miss  0.989 at 85.9 miss  0.989 at 85.9 miss  0.989 at 85.9 miss
-slow_hot                1.027 at 76.4       1.027 at 76.4       1.027 at 76.4       1.027 at 76.4       1.027 at 76.4       1.027 at 76.4       1.027 at 76.4
-slow_cold               1.003 at 82.4       1.003 at 82.4       1.003 at 82.4       1.003 at 82.4       1.003 at 82.4       1.003 at 82.4       1.003 at 82.4
-fast_cold               0.960 at 93.1 miss  0.960 at 93.1 miss  0.960 at 93.1 miss  0.960 at 93.1 miss  0.960 at 93.1 miss  0.960 at 93.1 miss  0.960 at 93.1 miss
-slow_hot_fast_passives  1.039 at 78.0       1.039 at 78.0       1.039 at 78.0       1.039 at 78.0       1.039 at 78.0       1.039 at 78.0       1.039 at 78.0
+tt                      0.985 at 81.8 miss  0.985 at 81.8 miss  0.985 at 81.8 miss  0.985 at 81.8 miss  0.985 at 81.8 miss  0.985 at 81.8 miss  0.985 at 81.8 miss
+slow_hot                1.014 at 71.0       1.014 at 71.0       1.014 at 71.0       1.014 at 71.0       1.014 at 71.0       1.014 at 71.0       1.014 at 71.0
+slow_cold               0.997 at 77.8 miss  0.997 at 77.8 miss  0.997 at 77.8 miss  0.997 at 77.8 miss  0.997 at 77.8 miss  0.997 at 77.8 miss  0.997 at 77.8 miss
+fast_cold               0.962 at 89.3 miss  0.962 at 89.3 miss  0.962 at 89.3 miss  0.962 at 89.3 miss  0.962 at 89.3 miss  0.962 at 89.3 miss  0.962 at 89.3 miss
+slow_hot_fast_passives  1.024 at 72.1       1.024 at 72.1       1.024 at 72.1       1.024 at 72.1       1.024 at 72.1       1.024 at 72.1       1.024 at 72.1
 ======================  ==================  ==================  ==================  ==================  ==================  ==================  ==================
 
 Each entry is the lowest mu and its frequency in GHz, marked miss at 1 or below.
