@@ -8,8 +8,8 @@
 set stage1(Q1) 20
 set stage1(Q1_columns) 5
 set stage1(Q2) 20
-set stage1(CB2) 5
-set stage1(CB2_w) 12.9
+set stage1(CB2) 8
+set stage1(CB2_w) 10
 set stage1(CV) 2
 set stage1(CV_w) 25
 set stage1(CS_w) 52
@@ -30,8 +30,8 @@ set stage2(CC_w) 18
 set stage2(Q3) 38
 set stage2(Q3_columns) 6
 set stage2(Q4) 19
-set stage2(CB) 4
-set stage2(CB_w) 12.9
+set stage2(CB) 8
+set stage2(CB_w) 9.1
 set stage2(CD) 1
 set stage2(CD_w) 36
 set stage2(CS_w) 52
@@ -411,15 +411,22 @@ proc cascode {nlow ncol nup nref ndiode} {
         rect metal3 [expr {$g - 0.3}] [expr {$yb2 - 0.4}] [expr {$g + 0.3}] [expr {$ya2 + 0.4}]
     }
 
-    # posts on the outer base rails, each column up to TopMetal1
-    foreach {y s} [list $yb2 1 $ya2 -1] {
-        set yp [expr {$y - $s * 2.15}]
+    # posts on the outer base rails, each column up to a TopMetal1 bar
+    # The inner rows reach the same bar on TopMetal2, straight over their
+    # pair's collector band, so no inner base has to go round by a strap.
+    foreach {inner outer s} [list $yb1 $yb2 1 $ya1 $ya2 -1] {
+        set yp [expr {$outer - $s * 1.38}]
+        set yi [expr {$inner + $s * 1.38}]
         for {set c 0} {$c < $ncol} {incr c} {
             set x [expr {$c * $dx}]
-            rect metal1 [expr {$x - 0.45}] [expr {$y - $s * 1.7}] [expr {$x + 0.45}] [expr {$y - $s * 2.6}]
             post $x $yp 1 6
+            post $x $yi 1 6
+            foreach y [list $yp $yi] {
+                via 6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+            }
+            rect metal7 [expr {$x - 1.0}] [expr {min($yp, $yi) - 0.95}] [expr {$x + 1.0}] [expr {max($yp, $yi) + 0.95}]
         }
-        rect metal6 -0.85 [expr {$yp - 0.85}] [expr {$xlast + 0.85}] [expr {$yp + 0.85}]
+        rect metal6 -0.95 [expr {$yp - 0.95}] [expr {$xlast + 0.95}] [expr {$yp + 0.95}]
     }
 
     # substrate frame, tied down to Metal5 along its top and bottom
@@ -451,29 +458,103 @@ proc cascode {nlow ncol nup nref ndiode} {
         plate $plate frame $frame emitter_paths $paths ref_paths $ref_paths mid_paths $mid_paths]
 }
 
-# Bypass caps in a row outside the frame, centred on the block, on one Metal5
-# plate. Each top plate reaches down (or up) to the bar of posts on the outer
-# base rail with a TopMetal1 link as wide as the bar allows. Returns the links'
-# x spans and the y of the MIM edge that faces the array.
-proc bypass_row {count side xc yedge s ypost xa xb} {
+# x spans of the TopMetal1 plates of a row of square cmims that starts at x0
+proc plate_spans {count side x0} {
     set size [expr {$side + 1.2}]
-    set step [expr {$size + 1.0}]
-    set x0 [expr {$xc - ($count * $step - 1.0) / 2.0}]
-    set y [expr {$s > 0 ? $yedge : $yedge - $size}]
-    set ymim [expr {$yedge + $s * 0.6}]
-    set links {}
+    set spans {}
     for {set k 0} {$k < $count} {incr k} {
-        set x [expr {$x0 + $k * $step}]
-        cmim $side $x $y
-        set a [expr {max($x + 0.8, $xa)}]
-        set b [expr {min($x + $size - 0.8, $xb)}]
-        if {$b - $a >= 1.7} {
-            rect metal6 $a $ypost $b [expr {$ymim + $s * 0.7}]
-            lappend links [list $a $b]
+        set a [expr {$x0 + $k * ($size + 1.0) + 0.8}]
+        lappend spans [list $a [expr {$a + $size - 1.6}]]
+    }
+    return $spans
+}
+
+proc span_distance {x span} {
+    lassign $span a b
+    return [expr {$x < $a ? $a - $x : ($x > $b ? $x - $b : 0.0)}]
+}
+
+# Bypass path of each cap in a row. An upper device's path to a cap is its
+# rise from the base to the cap's MIM edge plus the run along the bar to the
+# cap's plate. A cap gets the mean over the devices that it is nearest to, or
+# over the devices of its nearest column if it is nearest to none.
+proc cap_paths {devices spans} {
+    set count [llength $spans]
+    for {set k 0} {$k < $count} {incr k} {
+        set served($k) {}
+    }
+    foreach device $devices {
+        lassign $device x rise
+        set best {}
+        for {set k 0} {$k < $count} {incr k} {
+            set d [span_distance $x [lindex $spans $k]]
+            if {$best eq {} || $d < $along - 1e-6} {
+                set best $k
+                set along $d
+            }
+        }
+        lappend served($best) [expr {$rise + $along}]
+    }
+    set paths {}
+    for {set k 0} {$k < $count} {incr k} {
+        set values $served($k)
+        if {![llength $values]} {
+            set nearest {}
+            foreach device $devices {
+                lassign $device x rise
+                set d [span_distance $x [lindex $spans $k]]
+                if {$nearest eq {} || $d < $nearest - 1e-6} {
+                    set nearest $d
+                    set values {}
+                }
+                if {abs($d - $nearest) < 1e-6} {
+                    lappend values [expr {$rise + $d}]
+                }
+            }
+        }
+        lappend paths [mean $values]
+    }
+    return $paths
+}
+
+# Bypass caps in a row above (s = 1) or below (s = -1) the array on one Metal5
+# plate, their MIM edge 1.6 um out from the bar of posts at yp. The TopMetal1
+# bar runs the length of the row, and a link as wide as each top plate joins
+# it. The row slides up to a column pitch either way from the centre, inside
+# xmin and xmax, to where the mean of its caps' paths is shortest. Returns the
+# caps' paths.
+proc bypass_row {count side devices xc xmin xmax yp s} {
+    global dx
+    set size [expr {$side + 1.2}]
+    set width [expr {$count * ($size + 1.0) - 1.0}]
+    set best {}
+    for {set i -126} {$i <= 126} {incr i} {
+        set x0 [snap [expr {$xc - $width / 2.0 + $i * $dx / 126.0}]]
+        if {$x0 < $xmin || $x0 + $width > $xmax} {
+            continue
+        }
+        set score [mean [cap_paths $devices [plate_spans $count $side $x0]]]
+        if {$best eq {} || $score < $best - 1e-6 || (abs($score - $best) < 1e-6 && abs($i) < abs($shift))} {
+            set best $score
+            set shift $i
+            set start $x0
         }
     }
-    rect metal5 $x0 $y [expr {$x0 + $count * $step - 1.0}] [expr {$y + $size}]
-    return [list $links $ymim]
+    if {$best eq {}} {
+        error "bypass_row: $count caps of $side um do not fit between x = $xmin and $xmax"
+    }
+
+    set ymim [expr {$yp + $s * 1.6}]
+    set y [expr {$s > 0 ? $yp + 1.0 : $yp - 1.0 - $size}]
+    set spans [plate_spans $count $side $start]
+    for {set k 0} {$k < $count} {incr k} {
+        cmim $side [expr {$start + $k * ($size + 1.0)}] $y
+        lassign [lindex $spans $k] a b
+        rect metal6 $a $yp $b [expr {$ymim + $s * 0.7}]
+    }
+    rect metal6 [lindex $spans 0 0] [expr {$yp - 0.95}] [lindex $spans end 1] [expr {$yp + 0.95}]
+    rect metal5 $start $y [expr {$start + $width}] [expr {$y + $size}]
+    return [cap_paths $devices $spans]
 }
 
 # Stage cell
@@ -496,45 +577,36 @@ proc stage {cellname p} {
     set yh [expr {$fy2 + 0.8}]
     lassign $centre xc yc
 
-    # bypass caps above and below, each row fed from its outer base rail
+    # columns right of the frame, and the way the de-Q resistor stands
+    set xc1 [expr {$xr + 3.0}]
+    set xc2 [expr {$xr + 6.0}]
+    set x_dc [expr {$xr + 14.0}]
+    set deq_model [dict get $p deq_model]
+    set deq_w [dict get $p deq_w]
+    set deq_l [dict get $p deq_l]
+    set y_dq [lindex $bands end]
+    lassign [head_offsets $deq_model $deq_l] head_a head_b
+    set deq_down [expr {$y_dq - ($head_b - $head_a) < [lindex $bands 0] - 3.5}]
+
+    # bypass caps above and below, each row on the bar of its side's outer base rail
+    # The rows keep between CF's left edge and the supply caps. The lower row
+    # also stops short of the collector spine when the de-Q resistor stands
+    # under it, because its vcc head lies below the frame.
     set nbypass [dict get $p bypass]
     set bw [dict get $p bypass_w]
-    set above [expr {($nbypass + 1) / 2}]
-    set below [expr {$nbypass / 2}]
-    set yp_top [expr {$ya2 + 2.15}]
-    set yp_bot [expr {$yb2 - 2.15}]
-    lassign [bypass_row $above $bw $xc [expr {$yh - 0.3}] 1 $yp_top -0.85 [expr {$xlast + 0.85}]] links_top ymim_top
-    lassign [bypass_row $below $bw $xc [expr {$yl + 0.3}] -1 $yp_bot -0.85 [expr {$xlast + 0.85}]] links_bot ymim_bot
-
-    # bypass path of each upper base: an outer row's base rises straight into
-    # its post; an inner row's runs along its rail to a strap, up the strap
-    # and along the outer rail to a post. Then along the bar to a link and
-    # into the cap.
+    set xmin [expr {$xl - 1.4 - $bias(CF_w) - 1.2}]
     set bypass_paths {}
-    set post_x {}
-    for {set c 0} {$c < $ncol} {incr c} {
-        lappend post_x [expr {$c * $dx}]
-    }
-    foreach cell $upper {
-        lassign $cell x y s
-        set ybase [expr {$y - $s * 1.14}]
-        set top [expr {$y > 0}]
-        if {$y == $ya2 || $y == $yb2} {
-            set lateral 0.0
-            set xp $x
-        } else {
-            set gap [nearest $x $inner_gaps]
-            set xp [nearest $gap $post_x]
-            set lateral [expr {abs($gap - $x) + abs($xp - $gap)}]
+    foreach count [list [expr {($nbypass + 1) / 2}] [expr {$nbypass / 2}]] yp [list [expr {$ya2 + 1.38}] [expr {$yb2 - 1.38}]] s {1 -1} {
+        set ymim [expr {$yp + $s * 1.6}]
+        set devices {}
+        foreach cell $upper {
+            lassign $cell x y r
+            if {($y > 0) == ($s > 0)} {
+                lappend devices [list $x [expr {abs($ymim - ($y - $r * 1.14))}]]
+            }
         }
-        set rise [expr {$top ? $ymim_top - $ybase : $ybase - $ymim_bot}]
-        set along {}
-        foreach link [expr {$top ? $links_top : $links_bot}] {
-            lassign $link a b
-            set d [expr {$xp < $a ? $a - $xp : ($xp > $b ? $xp - $b : 0.0)}]
-            if {$along eq {} || $d < $along} { set along $d }
-        }
-        lappend bypass_paths [expr {$lateral + $along + $rise}]
+        set xmax [expr {$s < 0 && $deq_down ? $xc1 - 0.6 : $x_dc - 2.0}]
+        lappend bypass_paths {*}[bypass_row $count $bw $devices $xc $xmin $xmax $yp $s]
     }
 
     # upper base spine right of the frame, tied to every upper rail
@@ -546,8 +618,6 @@ proc stage {cellname p} {
     rect metal2 [expr {$xb - 0.3}] [expr {$yb2 - 1.68}] [expr {$xb + 0.3}] [expr {$ya2 + 1.68}]
 
     # collector spine on TopMetal1, 6 um or more from the emitter plate
-    set xc1 [expr {$xr + 3.0}]
-    set xc2 [expr {$xr + 6.0}]
     foreach ym $bands {
         rect metal6 -1.0 [expr {$ym - 0.85}] $xc2 [expr {$ym + 0.85}]
     }
@@ -566,7 +636,6 @@ proc stage {cellname p} {
     post $xd $top_vcc
 
     # vss: Metal5 along the frame's top and bottom, a link on the right
-    set x_dc [expr {$xr + 14.0}]
     set x_vss1 [expr {$xr + 10.5}]
     set x_vss2 [expr {$xr + 12.5}]
     rect metal5 $xd [expr {$bottom_vss - 0.36}] $x_vss2 [expr {$bottom_vss + 0.36}]
@@ -577,12 +646,7 @@ proc stage {cellname p} {
     # vcc head would land 3.5 um or more below the lower band stands straight
     # under the spine instead, with its collector head at the upper band, so c1
     # gains only one via stack, and its vcc head clears the spine on TopMetal1.
-    set deq_model [dict get $p deq_model]
-    set deq_w [dict get $p deq_w]
-    set deq_l [dict get $p deq_l]
-    set y_dq [lindex $bands end]
-    lassign [head_offsets $deq_model $deq_l] head_a head_b
-    if {$y_dq - ($head_b - $head_a) < [lindex $bands 0] - 3.5} {
+    if {$deq_down} {
         set x_vp [snap [expr {($xc1 + $xc2) / 2.0}]]
         lassign [column $deq_model $deq_w $deq_l [expr {$x_vp - $deq_w / 2.0}] [expr {$y_dq - $head_b}]] y_vp dq_c
         post $x_vp $dq_c
