@@ -216,12 +216,26 @@ along x, starting from iref on the left. Rb ends under the lower base spine,
 and nb comes back from Rr's far end under the cell. CN and CF stand left of
 the frame, CN's bottom plate joined to the first reference emitter on Metal5.
 
-The bypass caps stand in a row above the array and a row below it (three and
-two in stage 1, two and two in stage 2). Each outer base rail has a post up to
-TopMetal1 in every column, and a TopMetal1 bar over the posts reaches the caps'
-top plates. The collector spine, the divider and the de-Q resistor are on the
-right, then the supply caps: the snubber cap at the bottom, the decoupling
-above it, and the snubber resistor between them.
+The cascode-base bypass is eight cmims in each stage, 10 um square in stage 1
+and 9.1 um in stage 2, four in a row above the array and four in a row below
+it. Each row sits on one Metal5 plate that reaches in over the substrate frame.
+Every outer base rail carries a post up to TopMetal1 in each column, and a
+TopMetal1 bar over the posts runs the length of the cap row, with a link as
+wide as each cap's top plate. The inner rows reach the same bar on TopMetal2.
+A post rises from the inner base rail in every column, and a TopMetal2 strap
+runs from it straight over the pair's collector band to the post on the outer
+rail. The Metal2 straps between the rails join the bases below the band as
+well.
+
+The script slides each cap row by up to a column pitch either way to where the
+mean bypass path of its caps is shortest. Stage 1's lower row has to stop short
+of the collector spine, because RDQ's vcc head lies below the frame there, so
+it sits 4.7 um left of centre and its first cap is 5.7 um from the nearest
+column.
+
+The collector spine, the divider and the de-Q resistor are on the right, then
+the supply caps: the snubber cap at the bottom, the decoupling above it, and
+the snubber resistor between them.
 
 Stage 1's de-Q resistor RDQ (rsil, 1 by 55.9 um) is longer than the array is
 tall. A bend would change its value in LVS, so it stands as one straight bar
@@ -240,8 +254,10 @@ e1, e2              a via stack from each emitter to the TopMetal2 plate
 mid, e4             Metal1 rail over each lower row, Metal3 straps between the
                     columns, Metal3 rails over the upper emitters
 b2, b4              Metal1 rail beside each upper row, Metal2 straps between the
-                    columns, a Metal2 spine on the right, posts and a TopMetal1
-                    bar to the bypass caps
+                    columns, a Metal2 spine on the right, a post in every
+                    column of each upper row, TopMetal2 straps from the inner
+                    rows to a TopMetal1 bar on each outer rail, and links from
+                    the bar to the bypass caps
 c1, c2              a small stack in each column to a TopMetal1 band between
                     each pair of upper rows, and a TopMetal1 spine right of the
                     frame, 6 um or more from the emitter plate
@@ -267,8 +283,8 @@ capacitances are the sums over the net pairs of the extracted netlists under
 ===========  ================  ===========  ===================================
 Cell         Size (um)         Wiring (fF)  Largest nets (fF)
 ===========  ================  ===========  ===================================
-lna_stage1   134.6 x 90.4      272          b2 57, mid 51, e1 33, c1 27, b1 22
-lna_stage2   140.2 x 103.8     337          e4 78, b4 68, e2 55, b3 47, c2 33
+lna_stage1   134.6 x 88.5      288          b2 76, mid 56, e1 34, c1 31, b1 23
+lna_stage2   140.2 x 99.5      355          b4 89, e4 84, e2 56, b3 47, c2 37
 ===========  ================  ===========  ===================================
 
 The couplings that matter for feedback:
@@ -276,23 +292,27 @@ The couplings that matter for feedback:
 =================  ========  =================  ========
 Stage 1            fF        Stage 2            fF
 =================  ========  =================  ========
-c1 to e1           0.65      c2 to e2           0.52
-c1 to mid          6.20      c2 to e4           6.83
-b1 to c1           0.07      b3 to c2           0.07
-b1 to mid          3.27      b3 to e4           6.51
+c1 to e1           0.40      c2 to e2           0.22
+c1 to mid          6.10      c2 to e4           6.72
+b1 to c1           0.06      b3 to c2           0.06
+b1 to mid          3.26      b3 to e4           6.50
 b1 to e1           5.31      b3 to e2           9.98
-c1 to vss          15.5      c2 to vss          20.5
+c1 to b2           8.71      c2 to b4           10.0
+c1 to vss          14.7      c2 to vss          19.6
 =================  ========  =================  ========
 
-c1 carries 27.3 fF of wiring, against 27.9 fF (15.9 fF of it to vss) with the
-short rppd de-Q that stood right of the spine before, because the new head
-sits under the spine and needs no Metal2 run. Magic reports the body of the
-long rsil as a floating net of its own, with 9.9 fF to vss and 0.4 fF to c1,
-which accounts for most of the rise in stage 1's wiring total. That net floats
-in the extracted netlist, so it barely loads c1 there. The kit's rsil model
-carries the body's own capacitance to the substrate, 3.9 fF at each end of
-this bar (0.3 fF for the old rppd), in the schematic and the extracted netlist
-alike. That figure is from an ngspice AC run of the bare device at 1 GHz with
+c1 carries 30.5 fF of wiring, and 8.7 fF of it goes to b2. The TopMetal2
+straps cross the collector band in every column, and the bar on the outer rail
+lies 3.2 um from the band. b2 is held at AC ground by the bypass, so this
+loads c1 just like its capacitance to vss. In a scratch copy of the script
+without the TopMetal2 straps, ``signoff extract signoff/euclna.toml`` gave
+6.4 fF from c1 to b2 and 7.3 fF from c2 to b4, so the straps add about 2.3 fF
+to c1 and 2.7 fF to c2 for their shorter paths. Magic reports the body of the
+long rsil as a floating net of its own, with 9.9 fF to vss and 0.4 fF to c1.
+That net floats in the extracted netlist, so it barely loads c1 there. The
+kit's rsil model carries the body's own capacitance to the substrate, 3.9 fF
+at each end of this bar (0.3 fF for the old rppd), in the schematic and the
+extracted netlist alike. That figure is from an ngspice AC run of the bare device at 1 GHz with
 its far end grounded.
 
 Magic extracts no inductance, so the stability bench has to add the emitter,
@@ -300,21 +320,41 @@ cascode node and bypass wiring. ``make layout`` writes their lengths, computed
 from the drawn coordinates, to ``build/gds/paths.txt``. The emitter path runs
 straight along the plate from the label to each emitter's via. The cascode
 node path runs along the collector rail to the nearest strap and along it to
-the nearest upper row. The bypass path runs from each cascode base along its
-rail (and for an inner row its strap and the outer rail) to a post, along the
-TopMetal1 bar and into the cap's top plate.
+the nearest upper row. The bypass path of a cascode device rises straight
+from its base to the MIM edge of its side's cap row, an inner row's on its
+TopMetal2 strap, and then runs along the bar to the nearest top plate. Each
+cap is given the mean path of the devices that it is nearest to, or of the
+devices of its nearest column if it is nearest to none, and ``paths.txt``
+lists the caps.
 
 ==========================  ===========  ===========  ===========  ===========
 Path (um, max / mean)       Emitter      Reference    Cascode      Bypass
                                          emitter      node
 ==========================  ===========  ===========  ===========  ===========
-lna_stage1 (20 + 20 cells)  16.1 / 11.0  19.2 / 19.2  17.2 / 13.0  19.1 / 11.3
-lna_stage2 (38 + 19 cells)  23.0 / 15.2  22.3 / 22.3  24.0 / 16.7  21.0 / 13.5
+lna_stage1 (20 + 20 cells)  16.1 / 11.0  19.2 / 19.2  17.2 / 13.0  12.2 / 7.6
+lna_stage2 (38 + 19 cells)  23.0 / 15.2  22.3 / 22.3  24.0 / 16.7  11.3 / 8.5
 ==========================  ===========  ===========  ===========  ===========
 
-The outer upper rows reach their caps in 3.3 um, the inner rows in 17 to 21
-um. Two of stage 2's emitter lines pass a plate hole by a corner, which adds
-less than 0.1 um.
+The bypass figures are over the eight caps of each stage. An outer row's base
+lies 1.8 um from the MIM edge and an inner row's 11.3 um. The longest path
+belongs to the first cap of stage 1's lower row, which no column reaches
+directly. Two of stage 2's emitter lines pass a plate hole by a corner, which
+adds less than 0.1 um.
+
+``make stability`` puts about 1 pH per um of these means in series with every
+bypass cmim of the extracted cells (``doc/stability.rst``), and that is why
+the bypass is eight small caps. The earlier 0.25 pF caps resonated at 87 GHz
+with 13.5 pH of path, and above that the common-base device saw an inductive
+base, so mu fell under 1 between 80 and 100 GHz. A 0.15 pF cap with 7.6 pH,
+or a 0.125 pF cap with 8.5 pH, resonates near 150 GHz.
+
+With vss on the bench's ground, mu now stays above 1 at every corner (lowest
+1.006 at 83 GHz, fast_cold). fast_cold still misses with 5 and 10 pH from vss
+to ground (0.993 and 0.985 near 80 GHz), and stage 2's bypass wiring accounts
+for most of that. With its series inductance set to zero in a scratch copy of
+``build/stability/lna_stage2.spice``, ``signoff sim tb/stability.toml
+stability --corner fast_cold --samples 0 --at lvss=0p,5p`` read 1.018 and
+1.005.
 
 ``signoff/euclna.toml`` gives both stage cells their layout, so
 ``signoff sim signoff/euclna.toml sparam --corner CORNER`` and the same for
@@ -325,14 +365,14 @@ tuned on the extracted cells, so the schematic is the one that misses S22.
 ==================================  ========  ========  ========  ======  =======
 Corner                              S21 (dB)  S11 (dB)  S22 (dB)  mu      NF (dB)
 ==================================  ========  ========  ========  ======  =======
-tt                                  18.59     -16.6     -25.6     1.038   2.28
-slow_hot                            18.53     -12.6     -11.8     1.046   3.40
-fast_cold                           17.09     -16.5     -10.5     1.036   1.64
-slow_hot_fast_passives              16.60     -13.5     -15.4     1.047   3.59
-tt, schematic                       16.27     -25.9     -5.6      1.105   2.15
+tt                                  18.36     -16.5     -18.8     1.039   2.30
+slow_hot                            18.08     -12.5     -10.4     1.047   3.43
+fast_cold                           17.13     -16.8     -13.3     1.037   1.65
+slow_hot_fast_passives              16.22     -13.5     -13.0     1.048   3.62
+tt, schematic                       16.26     -25.9     -5.6      1.105   2.15
 ==================================  ========  ========  ========  ======  =======
 
-b1's 22 fF of wiring (the base rails over the p+ grid, the spine and the line
+b1's 23 fF of wiring (the base rails over the p+ grid, the spine and the line
 to Rb) accounts for most of the difference at the input. In a side run on the
 earlier drawing, the stage 1 bench with b1's couplings taken out of the
 extracted netlist read S11 -42 dB instead of -18.6 dB.
