@@ -46,43 +46,30 @@ S21 is at 24.125 GHz, S11 and S22 are the worst over 24.0 to 24.25 GHz, mu is th
 60 GHz, tone is the gain of a -40 dBm tone, Vce the highest of any HBT at a -25 dBm tone, and power
 the idle supply power (limit at tt only).
 
-==============================  ==========  =======  ========  =========  =====  ==========  =======  ==========  ========  ========
-Case                            S21 (dB)    NF (dB)  S11 (dB)  S22 (dB)   mu     Tone (dB)   Vce (V)  Power (mW)  Ic1 (mA)  Ic2 (mA)
-==============================  ==========  =======  ========  =========  =====  ==========  =======  ==========  ========  ========
-tt                              18.27       2.16     -17.0     -13.6      1.072  18.18       1.138    18.7        3.98      7.48
-slow_hot                        15.64       3.47     -13.2     -8.2       1.079  15.56       1.046    22.2        5.14      9.48
-slow_cold                       17.11       2.02     -14.7     -8.9       1.075  failed      failed   failed      3.08      5.79
-fast_cold                       19.36       1.43     -16.9     -20.3      1.072  19.19       1.113    15.9        3.13      5.91
-slow_hot_fast_passives          14.59 miss  3.62     -14.1     -12.6      1.080  14.53 miss  1.067    22.2        5.13      9.43
-fast_hbt_slow_passives          21.10       1.35     -18.0     -11.2      1.068  failed      failed   failed      3.13      5.93
-fast_hot_low                    18.35       2.50     -17.7     -20.8      1.070  18.29       1.105    23.1        5.28      9.91
-slow_hot_high                   16.15       3.37     -14.0     -8.3       1.077  16.07       1.066    25.5        5.17      9.52
-typical_cold_low                18.49       1.70     -17.0     -13.9      1.072  failed      failed   failed      3.08      5.81
-fast_cold_low                   19.15       1.46     -17.0     -20.2      1.072  19.00       1.106    13.7        3.08      5.82
-tt_coil_tc                      18.27       2.16     -17.0     -13.6      1.072  18.18       1.138    18.7        3.98      7.48
-slow_hot_coil_tc                15.21       3.54     -13.3     -7.9 miss  1.085  15.13       1.034    22.2        5.14      9.47
-slow_cold_coil_tc               17.58       1.97     -14.5     -9.2       1.069  failed      failed   failed      3.08      5.79
-fast_cold_coil_tc               19.70       1.39     -16.4     -19.2      1.065  19.53       1.118    16.0        3.13      5.91
-slow_hot_fast_passives_coil_tc  14.22 miss  3.68     -14.2     -11.7      1.087  14.16 miss  1.055    22.2        5.13      9.43
-tt_coil_r0                      18.25       2.16     -17.0     -13.6      1.057  18.16       1.129    18.7        3.98      7.47
-slow_hot_coil_r0                15.54       3.48     -13.2     -8.2       1.065  15.46       1.025    22.2        5.14      9.47
-slow_cold_coil_r0               17.09       2.02     -14.7     -8.9       1.062  failed      failed   failed      3.08      5.79
-fast_cold_coil_r0               19.35       1.43     -17.0     -20.2      1.057  19.19       1.109    15.9        3.13      5.90
-slow_hot_fast_passives_coil_r0  14.52 miss  3.62     -14.1     -12.5      1.067  14.46 miss  1.046    22.2        5.13      9.42
-==============================  ==========  =======  ========  =========  =====  ==========  =======  ==========  ========  ========
-
-Failed runs
------------
-
-======================  =====  ===================================================================================================================================================================================
-Case                    Bench  Reason
-======================  =====  ===================================================================================================================================================================================
-slow_cold               tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 13.38 mW to 13.53 mW between its two windows, more than 0.5%, so the bias has not settled
-fast_hbt_slow_passives  tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 15.45 mW to 15.74 mW between its two windows, more than 0.5%, so the bias has not settled
-typical_cold_low        tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 13.52 mW to 13.61 mW between its two windows, more than 0.5%, so the bias has not settled
-slow_cold_coil_tc       tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 13.39 mW to 13.54 mW between its two windows, more than 0.5%, so the bias has not settled
-slow_cold_coil_r0       tran   the post of bench tran exited with 1: euclna.tran_bench failed: the idle power moved from 13.28 mW to 13.49 mW between its two windows, more than 0.5%, so the bias has not settled
-======================  =====  ===================================================================================================================================================================================
+==============================  ========  =======  ========  ========  =====  =========  =======  ==========  ========  ========
+Case                            S21 (dB)  NF (dB)  S11 (dB)  S22 (dB)  mu     Tone (dB)  Vce (V)  Power (mW)  Ic1 (mA)  Ic2 (mA)
+==============================  ========  =======  ========  ========  =====  =========  =======  ==========  ========  ========
+tt                              18.59     2.28     -16.6     -25.6     1.038  18.60      1.237    18.7        3.98      7.48
+slow_hot                        18.53     3.40     -12.6     -11.8     1.046  18.50      1.163    22.2        5.14      9.48
+slow_cold                       18.21     2.11     -14.3     -13.0     1.043  18.18      1.235    13.5        3.08      5.79
+fast_cold                       17.09     1.64     -16.5     -10.5     1.036  17.13      1.248    15.9        3.13      5.91
+slow_hot_fast_passives          16.60     3.59     -13.5     -15.4     1.047  16.59      1.157    22.2        5.13      9.43
+fast_hbt_slow_passives          19.48     1.50     -17.4     -14.0     1.033  19.48      1.248    15.8        3.13      5.93
+fast_hot_low                    18.11     2.63     -17.0     -12.4     1.035  18.16      1.176    23.0        5.28      9.91
+slow_hot_high                   18.64     3.35     -13.3     -11.6     1.045  18.61      1.177    25.5        5.17      9.52
+typical_cold_low                18.19     1.84     -16.8     -26.2     1.038  18.18      1.249    13.6        3.08      5.81
+fast_cold_low                   17.16     1.65     -16.6     -10.8     1.036  17.20      1.240    13.7        3.08      5.82
+tt_coil_tc                      18.59     2.28     -16.6     -25.6     1.038  18.60      1.237    18.7        3.98      7.48
+slow_hot_coil_tc                18.23     3.45     -12.7     -11.2     1.050  18.19      1.150    22.2        5.14      9.47
+slow_cold_coil_tc               18.55     2.07     -14.1     -13.5     1.039  18.52      1.247    13.5        3.08      5.79
+fast_cold_coil_tc               17.15     1.60     -15.9     -9.4      1.032  17.20      1.252    15.9        3.13      5.91
+slow_hot_fast_passives_coil_tc  16.38     3.63     -13.7     -14.2     1.051  16.37      1.146    22.1        5.13      9.43
+tt_coil_r0                      18.62     2.27     -16.6     -25.3     1.030  18.63      1.224    18.7        3.98      7.47
+slow_hot_coil_r0                18.54     3.39     -12.6     -11.9     1.038  18.52      1.142    22.2        5.14      9.47
+slow_cold_coil_r0               18.22     2.11     -14.3     -12.9     1.034  18.19      1.228    13.5        3.08      5.79
+fast_cold_coil_r0               17.11     1.64     -16.5     -10.5     1.027  17.15      1.237    15.9        3.13      5.90
+slow_hot_fast_passives_coil_r0  16.63     3.58     -13.5     -15.1     1.040  16.63      1.137    22.1        5.13      9.42
+==============================  ========  =======  ========  ========  =====  =========  =======  ==========  ========  ========
 
 S21 spread
 ----------
@@ -90,9 +77,9 @@ S21 spread
 ==================================================================  ===========  ======================================  ==============================  ====
 Cases                                                               Spread (dB)  Lowest                                  Highest                         Note
 ==================================================================  ===========  ======================================  ==============================  ====
-locked corners                                                      4.77 miss    slow_hot_fast_passives (14.59)          fast_cold (19.36)
-locked corners and crossings, coils nominal or with aluminium's tc  6.88 miss    slow_hot_fast_passives_coil_tc (14.22)  fast_hbt_slow_passives (21.10)
-every case, coils at R0 too                                         6.88 miss    slow_hot_fast_passives_coil_tc (14.22)  fast_hbt_slow_passives (21.10)
+locked corners                                                      2.00         slow_hot_fast_passives (16.60)          tt (18.59)
+locked corners and crossings, coils nominal or with aluminium's tc  3.10         slow_hot_fast_passives_coil_tc (16.38)  fast_hbt_slow_passives (19.48)
+every case, coils at R0 too                                         3.10         slow_hot_fast_passives_coil_tc (16.38)  fast_hbt_slow_passives (19.48)
 ==================================================================  ===========  ======================================  ==============================  ====
 
 The limit is 4 dB.
@@ -106,27 +93,27 @@ to the second. The process letter goes with the HBT corner, because the design h
 ============================  ========================================================  ===============  ============
 Cause                         Pair                                                      S21 change (dB)  Largest (dB)
 ============================  ========================================================  ===============  ============
-HBT                           slow_hot_fast_passives to fast_hot_low                    +3.76            3.76
-passives                      slow_hot to slow_hot_fast_passives                        -1.05            1.74
-                              fast_cold to fast_hbt_slow_passives                       +1.74
-                              slow_hot_coil_tc to slow_hot_fast_passives_coil_tc        -0.99
-                              slow_hot_coil_r0 to slow_hot_fast_passives_coil_r0        -1.02
-supply                        slow_hot to slow_hot_high                                 +0.51            0.51
-                              fast_cold to fast_cold_low                                -0.21
-temperature                   slow_hot to slow_cold                                     +1.47            2.37
-                              fast_hot_low to fast_cold_low                             +0.80
-                              slow_hot_coil_tc to slow_cold_coil_tc                     +2.37
-                              slow_hot_coil_r0 to slow_cold_coil_r0                     +1.55
-coil temperature coefficient  tt to tt_coil_tc                                          +0.00            0.47
-                              slow_hot to slow_hot_coil_tc                              -0.43
-                              slow_cold to slow_cold_coil_tc                            +0.47
-                              fast_cold to fast_cold_coil_tc                            +0.33
-                              slow_hot_fast_passives to slow_hot_fast_passives_coil_tc  -0.37
-coil DC resistance            tt to tt_coil_r0                                          -0.02            0.10
-                              slow_hot to slow_hot_coil_r0                              -0.10
-                              slow_cold to slow_cold_coil_r0                            -0.03
-                              fast_cold to fast_cold_coil_r0                            -0.01
-                              slow_hot_fast_passives to slow_hot_fast_passives_coil_r0  -0.08
+HBT                           slow_hot_fast_passives to fast_hot_low                    +1.51            1.51
+passives                      slow_hot to slow_hot_fast_passives                        -1.93            2.39
+                              fast_cold to fast_hbt_slow_passives                       +2.39
+                              slow_hot_coil_tc to slow_hot_fast_passives_coil_tc        -1.85
+                              slow_hot_coil_r0 to slow_hot_fast_passives_coil_r0        -1.91
+supply                        slow_hot to slow_hot_high                                 +0.11            0.11
+                              fast_cold to fast_cold_low                                +0.08
+temperature                   slow_hot to slow_cold                                     -0.31            0.94
+                              fast_hot_low to fast_cold_low                             -0.94
+                              slow_hot_coil_tc to slow_cold_coil_tc                     +0.32
+                              slow_hot_coil_r0 to slow_cold_coil_r0                     -0.32
+coil temperature coefficient  tt to tt_coil_tc                                          +0.00            0.34
+                              slow_hot to slow_hot_coil_tc                              -0.30
+                              slow_cold to slow_cold_coil_tc                            +0.34
+                              fast_cold to fast_cold_coil_tc                            +0.06
+                              slow_hot_fast_passives to slow_hot_fast_passives_coil_tc  -0.22
+coil DC resistance            tt to tt_coil_r0                                          +0.02            0.03
+                              slow_hot to slow_hot_coil_r0                              +0.02
+                              slow_cold to slow_cold_coil_r0                            +0.01
+                              fast_cold to fast_cold_coil_r0                            +0.02
+                              slow_hot_fast_passives to slow_hot_fast_passives_coil_r0  +0.03
 ============================  ========================================================  ===============  ============
 
 Mirror currents against the coils' DC resistance
