@@ -65,6 +65,8 @@ crossings: netlists layout
 # The stability bench takes the extracted stage cells and adds the wiring that Magic can't extract
 STABILITY_NETLISTS := build/stability/lna_stage1.spice build/stability/lna_stage2.spice
 
+.SECONDARY: build/extracted/lna_stage1.spice build/extracted/lna_stage2.spice
+
 build/extracted/%.spice: $(GDS_DIR)/%.gds $(NETLIST_DIR)/%.spice
 	signoff extract signoff/euclna.toml $*
 

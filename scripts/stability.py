@@ -62,7 +62,8 @@ def write_document(path, locked, tables, command, wiring):
         "The stability bench runs Edwards-Sinsky mu from 1 to 100 GHz (2001 points, logarithmic) on the "
         "stage cells as signoff extracts them from the layout, with the wiring that Magic does not extract added "
         "in series at about 1 pH per um of the mean drawn path (build/gds/paths.txt): at the emitter pin, "
-        "between the lower HBTs' collectors and the cascode's emitters, and in every cmim of the cascode-base "
+        "between the lower HBTs' collectors and each cascode emitter (one wire a device, because each has its "
+        "own strap), and in every cmim of the cascode-base "
         "bypass. The ports, the supply and the references return to the bench's ground, and an inductance Lvss "
         "from the macro's vss to that ground is swept. In the probing case the ports return to vss instead. "
         f"The runs are ``{command}``."))
@@ -71,7 +72,7 @@ def write_document(path, locked, tables, command, wiring):
     for cell, kinds in wiring.items():
         rows.append([cell] + [", ".join(f"{value * 1e12:.1f}" for value in sorted(kinds.get(kind, ()))) or "none"
                               for kind in ("emitter", "cascode node", "bypass")])
-    lines.append(table(["Cell", "Emitter (pH)", "Cascode node (pH)", "Each bypass cmim (pH)"], rows))
+    lines.append(table(["Cell", "Emitter (pH)", "Each cascode emitter (pH)", "Each bypass cmim (pH)"], rows))
     for bench, (row, label) in CASES.items():
         mu, where = tables[bench]
         lines += [heading(label, "-"), ""]

@@ -35,8 +35,8 @@ def label(instance):
 
 
 def add_wires(text, cell, henry):
-    """The cell with henry["emitter"] at its emitter pin, henry["mid"] between the lower HBTs' collectors and the
-    cascode's emitters, and henry["bypass"] in series with every cmim from a cascode base to vss."""
+    """The cell with henry["emitter"] at its emitter pin, henry["mid"] between the lower HBTs' collectors and each
+    cascode emitter, and henry["bypass"] in series with every cmim from a cascode base to vss."""
     lines = text.splitlines()
     start = next((index for index, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{cell}\s", line)), None)
     if start is None:
@@ -55,7 +55,8 @@ def add_wires(text, cell, henry):
     words[emitters[0]] = f"{pin}_pin"
     added = [f"Lwire_{pin} {pin}_pin {pin} {henry['emitter']:.4g}"]
 
-    # cascode node: the cascode's emitters move to a node of their own
+    # cascode node: each cascode emitter reaches the node through a wire of its own, because every upper
+    # device has its own strap to the lower rows and the straps are in parallel
     devices = {index: DEVICE.match(line) for index, line in enumerate(body)}
     devices = {index: device for index, device in devices.items() if device}
     collectors = {device[2] for device in devices.values()}
@@ -65,8 +66,9 @@ def add_wires(text, cell, henry):
         raise ValueError(f".subckt {cell} has {len(nodes)} cascode nodes, not one")
     node = nodes.pop()
     for index, device in cascodes.items():
-        body[index] = f"{device[1]} {device[2]} {device[3]} {node}_wire {device[5]} {device[6]}"
-    added.append(f"Lwire_{label(node)} {node} {node}_wire {henry['mid']:.4g}")
+        wire = f"{label(device[1])}_wire"
+        body[index] = f"{device[1]} {device[2]} {device[3]} {wire} {device[5]} {device[6]}"
+        added.append(f"Lwire_{label(device[1])} {wire} {node} {henry['mid']:.4g}")
 
     # cascode-base bypass: each cmim to vss gets its own wire
     bases = {device[3] for device in cascodes.values()}

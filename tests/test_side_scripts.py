@@ -53,7 +53,7 @@ def test_variant_changes_only_the_step_and_method(tmp_path):
     assert copy[1].startswith("* tb/tran.sp at a step of 0.5p") and copy[2] == ".options method=gear"
     changed = [(old, new) for old, new in zip(original[1:], copy[3:]) if old != new]
     assert all(old.startswith(".include") or old.split()[0] == "tran" for old, _ in changed)
-    assert [new for old, new in changed if old.split()[0] == "tran"] == ["tran 0.5p 33n"]
+    assert [new for old, new in changed if old.split()[0] == "tran"] == ["tran 0.5p 41n"]
 
 
 def test_stability_rows_by_corner_and_inductance():
@@ -145,8 +145,9 @@ def test_wires_go_in_series_at_the_emitter_pin_the_cascode_node_and_each_bypass(
     assert lines[0] == ".subckt lna_stagex b e1_pin c vcc vss ib"
     assert "Lwire_e1 e1_pin e1 1.1e-11" in lines
     assert "XQ1[1] mid b e1 vss npn13G2 Nx=1" in lines
-    assert "XQ2[0] c bc mid_wire vss npn13G2 Nx=1" in lines
-    assert "Lwire_mid mid mid_wire 1.3e-11" in lines
+    assert "XQ2[0] c bc xq2_0_wire vss npn13G2 Nx=1" in lines
+    assert "XQ2[1] c bc xq2_1_wire vss npn13G2 Nx=1" in lines
+    assert {"Lwire_xq2_0 xq2_0_wire mid 1.3e-11", "Lwire_xq2_1 xq2_1_wire mid 1.3e-11"} <= set(lines)
     assert "XCB[1] bc xcb_1_wire cap_cmim w=12.9e-6 l=12.9e-6 m=1" in lines
     assert "XCB[0] bc xcb_0_wire cap_cmim w=12.9e-6 l=12.9e-6 m=1" in lines
     assert {"Lwire_xcb_1 xcb_1_wire vss 1.2e-11", "Lwire_xcb_0 xcb_0_wire vss 1.2e-11"} <= set(lines)
@@ -154,7 +155,7 @@ def test_wires_go_in_series_at_the_emitter_pin_the_cascode_node_and_each_bypass(
     for line in ("XCV vcc vss cap_cmim w=25e-6 l=25e-6 m=1", "XCN bc mid cap_cmim w=8e-6 l=8e-6 m=1", "C0 mid vss 3f",
                  "XCF iref vss cap_cmim w=12e-6 l=12e-6 m=1", ".subckt lna_bias iref rfb re vss"):
         assert line in lines
-    assert len(lines) == len(STAGE.splitlines()) + 5
+    assert len(lines) == len(STAGE.splitlines()) + 6
 
 
 @pytest.mark.parametrize("edit, complaint", [
