@@ -11,7 +11,7 @@ from euclna import corners, stability
 
 CONFIGURATION = "tb/stability.toml"
 LIMITS = "signoff/euclna.limits.toml"
-INDUCTANCES_PH = (0, 5, 10, 20, 30, 40, 50)
+INDUCTANCES_PH = (0, 5, 10, 12, 15, 20, 30, 40, 50)
 CASES = {
     "stability": ("mu_bench_ground", "Ports and supply on the bench's ground"),
     "stability_probe": ("mu_probed", "Ports on vss (probing)"),
