@@ -91,9 +91,12 @@ def tran_figures(run):
     return {"gain": figures["gain_db"], "gain_large": large, "vce": figures["vce_max_v"]}
 
 
-def agree(first, second):
-    """Whether every figure agrees within its tolerance; a figure missing on either side never agrees."""
-    for _, key, _, unit in FIGURES:
+def agree(first, second, bench=None):
+    """Whether every figure (of one bench, or of both) agrees within its tolerance; a figure missing on
+    either side never agrees."""
+    for owner, key, _, unit in FIGURES:
+        if bench is not None and owner != bench:
+            continue
         if first.get(key) is None or second.get(key) is None:
             return False
         if abs(first[key] - second[key]) > (VOLTS if unit == "V" else DECIBELS):
@@ -101,10 +104,10 @@ def agree(first, second):
     return True
 
 
-def choose(settings, figures):
-    """The coarsest setting whose figures agree with the next finer one, or None."""
+def choose(settings, figures, bench):
+    """The coarsest setting whose figures of the bench agree with the next finer one's, or None."""
     for coarse, fine in zip(settings, settings[1:]):
-        if agree(figures[coarse], figures[fine]):
+        if agree(figures[coarse], figures[fine], bench):
             return coarse
     return None
 
@@ -116,9 +119,9 @@ def write_document(path, settings, figures, seconds, chosen, notes, kinds):
         f"The tran bench (tb/tran.sp) and the P1dB bench (tb/p1db.sp) are run at {CORNER} with the step limit "
         f"and integration method below and nothing else changed. {kinds} make timestep "
         "writes the copies of the decks and the configuration that runs them to build/timestep/, and each run "
-        f"is ``signoff sim build/timestep/timestep.toml BENCH --corner {CORNER} --samples 0 -j 1``. A setting is "
-        f"chosen when every figure agrees with the next finer setting within {DECIBELS:g} dB or "
-        f"{VOLTS * 1e3:g} mV, and the coarsest such setting wins. The tran figures are read from its run folder "
+        f"is ``signoff sim build/timestep/timestep.toml BENCH --corner {CORNER} --samples 0 -j 1``. Each bench "
+        f"gets its own setting: the coarsest one at which every figure of that bench agrees with the next finer "
+        f"setting within {DECIBELS:g} dB or {VOLTS * 1e3:g} mV. The tran figures are read from its run folder "
         "by the bench's own code without the idle-power check, which judges the bias and not the step."))
     lines.append("")
 
@@ -155,17 +158,22 @@ def write_document(path, settings, figures, seconds, chosen, notes, kinds):
         lines += [heading("Runs that failed their own checks", "-"), ""]
         lines.append(table(["Run", "Reason"], notes))
 
-    if chosen:
-        lines.append(paragraph(f"The chosen setting is a step of {chosen[0]} with {chosen[1]}."))
-        finer = settings[settings.index(chosen) + 1:]
+    for bench, setting in chosen.items():
+        deck = DECKS[bench]
+        if setting is None:
+            lines.append(paragraph(f"For {deck} no setting agrees with the next finer one in every figure, so no "
+                                   "setting is chosen."))
+            lines.append("")
+            continue
+        text = f"For {deck} the chosen setting is a step of {setting[0]} with {setting[1]}."
+        finer = settings[settings.index(setting) + 1:]
         apart = [f"{coarse[0]} against {fine[0]}" for coarse, fine in zip(finer, finer[1:])
-                 if not agree(figures[coarse], figures[fine])]
+                 if not agree(figures[coarse], figures[fine], bench)]
         if apart:
-            lines[-1] = paragraph(f"The chosen setting is a step of {chosen[0]} with {chosen[1]}. Note that the finer "
-                                  f"pair ({', '.join(apart)}) does not agree, so the figures still move with the "
-                                  "step below the chosen one.")
-    else:
-        lines.append("No setting agrees with the next finer one, so no setting is chosen.")
+            text += (f" Note that the finer pair ({', '.join(apart)}) does not agree, so its figures still move "
+                     "with the step below the chosen one.")
+        lines.append(paragraph(text))
+        lines.append("")
     path.write_text("\n".join(lines).rstrip() + "\n")
 
 
@@ -202,9 +210,10 @@ def main():
         timed = [run.wall_seconds() for run in (tran_run, p1db_run)]
         seconds[setting] = sum(timed) if all(timed) else None
 
-    chosen = choose(SETTINGS, figures)
+    chosen = {bench: choose(SETTINGS, figures, bench) for bench in DECKS}
     write_document(arguments.doc, SETTINGS, figures, seconds, chosen, notes, netlists(runs.values()))
-    print(f"timestep: chosen {chosen[0] + ' ' + chosen[1] if chosen else 'none'}; wrote {arguments.doc}")
+    said = ", ".join(f"{bench} {' '.join(setting) if setting else 'none'}" for bench, setting in chosen.items())
+    print(f"timestep: chosen {said}; wrote {arguments.doc}")
 
 
 if __name__ == "__main__":

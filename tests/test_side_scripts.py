@@ -22,27 +22,38 @@ def figures(shift_db=0.0, shift_v=0.0):
 
 def test_coarsest_setting_that_agrees_with_the_next_finer():
     found = {SETTINGS[0]: figures(0.3), SETTINGS[1]: figures(0.05), SETTINGS[2]: figures()}
-    assert timestep.choose(SETTINGS, found) == SETTINGS[1]
+    assert timestep.choose(SETTINGS, found, "p1db") == SETTINGS[1]
     # 0.11 dB apart fails, 0.09 dB apart agrees
     found[SETTINGS[0]] = figures(0.16)
-    assert timestep.choose(SETTINGS, found) == SETTINGS[1]
+    assert timestep.choose(SETTINGS, found, "p1db") == SETTINGS[1]
     found[SETTINGS[0]] = figures(0.14)
-    assert timestep.choose(SETTINGS, found) == SETTINGS[0]
+    assert timestep.choose(SETTINGS, found, "p1db") == SETTINGS[0]
 
 
 def test_volts_have_their_own_tolerance():
     found = {SETTINGS[0]: figures(shift_v=0.012), SETTINGS[1]: figures(shift_v=0.001), SETTINGS[2]: figures()}
-    assert timestep.choose(SETTINGS, found) == SETTINGS[1]
+    assert timestep.choose(SETTINGS, found, "p1db") == SETTINGS[1]
     found[SETTINGS[0]] = figures(shift_v=0.008)
-    assert timestep.choose(SETTINGS, found) == SETTINGS[0]
+    assert timestep.choose(SETTINGS, found, "p1db") == SETTINGS[0]
 
 
 def test_no_setting_without_agreement_or_with_a_missing_figure():
     found = {SETTINGS[0]: figures(0.5), SETTINGS[1]: figures(0.2), SETTINGS[2]: figures()}
-    assert timestep.choose(SETTINGS, found) is None
+    assert timestep.choose(SETTINGS, found, "p1db") is None
     found = {SETTINGS[0]: figures(), SETTINGS[1]: figures(), SETTINGS[2]: figures()}
     found[SETTINGS[1]]["ip1db"] = None
-    assert timestep.choose(SETTINGS, found) is None
+    assert timestep.choose(SETTINGS, found, "p1db") is None
+
+
+def test_each_bench_chooses_on_its_own_figures():
+    # the P1dB bench's ip1db moves by 0.2 dB at every halving, the tran bench's figures agree at once
+    found = {SETTINGS[0]: figures(), SETTINGS[1]: figures(), SETTINGS[2]: figures()}
+    found[SETTINGS[0]]["ip1db"] += 0.4
+    found[SETTINGS[1]]["ip1db"] += 0.2
+    assert timestep.choose(SETTINGS, found, "tran") == SETTINGS[0]
+    assert timestep.choose(SETTINGS, found, "p1db") is None
+    found[SETTINGS[0]]["gain_large"] += 0.2
+    assert timestep.choose(SETTINGS, found, "tran") == SETTINGS[1]
 
 
 def test_variant_changes_only_the_step_and_method(tmp_path):
@@ -202,10 +213,14 @@ def test_netlists_from_the_verdict_line(tmp_path):
 
 def test_the_document_says_when_a_finer_pair_disagrees(tmp_path):
     found = {SETTINGS[0]: figures(0.02), SETTINGS[1]: figures(), SETTINGS[2]: figures(1.3)}
-    chosen = timestep.choose(SETTINGS, found)
-    assert chosen == SETTINGS[0]
+    chosen = {bench: timestep.choose(SETTINGS, found, bench) for bench in timestep.DECKS}
+    assert chosen == {"tran": SETTINGS[0], "p1db": SETTINGS[0]}
+    found[SETTINGS[0]]["ip1db"] += 0.5
+    chosen["p1db"] = timestep.choose(SETTINGS, found, "p1db")
+    assert chosen["p1db"] is None
     path = tmp_path / "timestep.rst"
     timestep.write_document(path, SETTINGS, found, {setting: 60.0 for setting in SETTINGS}, chosen, [], "")
     text = " ".join(path.read_text().split())
-    assert "The chosen setting is a step of 1p with trap." in text
+    assert "For tb/tran.sp the chosen setting is a step of 1p with trap." in text
     assert "finer pair (0.5p against 0.25p) does not agree" in text
+    assert "For tb/p1db.sp no setting agrees with the next finer one in every figure" in text
