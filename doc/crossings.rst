@@ -49,26 +49,26 @@ the idle supply power (limit at tt only).
 ==============================  ========  =======  ========  ========  =====  =========  =======  ==========  ========  ========
 Case                            S21 (dB)  NF (dB)  S11 (dB)  S22 (dB)  mu     Tone (dB)  Vce (V)  Power (mW)  Ic1 (mA)  Ic2 (mA)
 ==============================  ========  =======  ========  ========  =====  =========  =======  ==========  ========  ========
-tt                              18.59     2.28     -16.6     -25.6     1.038  18.60      1.237    18.7        3.98      7.48
-slow_hot                        18.53     3.40     -12.6     -11.8     1.046  18.50      1.163    22.2        5.14      9.48
-slow_cold                       18.21     2.11     -14.3     -13.0     1.043  18.18      1.235    13.5        3.08      5.79
-fast_cold                       17.09     1.64     -16.5     -10.5     1.036  17.13      1.248    15.9        3.13      5.91
-slow_hot_fast_passives          16.60     3.59     -13.5     -15.4     1.047  16.59      1.157    22.2        5.13      9.43
-fast_hbt_slow_passives          19.48     1.50     -17.4     -14.0     1.033  19.48      1.248    15.8        3.13      5.93
-fast_hot_low                    18.11     2.63     -17.0     -12.4     1.035  18.16      1.176    23.0        5.28      9.91
-slow_hot_high                   18.64     3.35     -13.3     -11.6     1.045  18.61      1.177    25.5        5.17      9.52
-typical_cold_low                18.19     1.84     -16.8     -26.2     1.038  18.18      1.249    13.6        3.08      5.81
-fast_cold_low                   17.16     1.65     -16.6     -10.8     1.036  17.20      1.240    13.7        3.08      5.82
-tt_coil_tc                      18.59     2.28     -16.6     -25.6     1.038  18.60      1.237    18.7        3.98      7.48
-slow_hot_coil_tc                18.23     3.45     -12.7     -11.2     1.050  18.19      1.150    22.2        5.14      9.47
-slow_cold_coil_tc               18.55     2.07     -14.1     -13.5     1.039  18.52      1.247    13.5        3.08      5.79
-fast_cold_coil_tc               17.15     1.60     -15.9     -9.4      1.032  17.20      1.252    15.9        3.13      5.91
-slow_hot_fast_passives_coil_tc  16.38     3.63     -13.7     -14.2     1.051  16.37      1.146    22.1        5.13      9.43
-tt_coil_r0                      18.62     2.27     -16.6     -25.3     1.030  18.63      1.224    18.7        3.98      7.47
-slow_hot_coil_r0                18.54     3.39     -12.6     -11.9     1.038  18.52      1.142    22.2        5.14      9.47
-slow_cold_coil_r0               18.22     2.11     -14.3     -12.9     1.034  18.19      1.228    13.5        3.08      5.79
-fast_cold_coil_r0               17.11     1.64     -16.5     -10.5     1.027  17.15      1.237    15.9        3.13      5.90
-slow_hot_fast_passives_coil_r0  16.63     3.58     -13.5     -15.1     1.040  16.63      1.137    22.1        5.13      9.42
+tt                              18.05     2.30     -16.5     -18.0     1.198  18.04      1.203    18.7        3.98      7.48
+slow_hot                        17.77     3.44     -12.5     -13.9     1.205  17.73      1.136    22.2        5.14      9.48
+slow_cold                       17.46     2.13     -14.3     -14.0     1.206  17.42      1.211    13.5        3.08      5.79
+fast_cold                       17.01     1.66     -16.8     -13.9     1.189  17.03      1.221    15.9        3.13      5.91
+slow_hot_fast_passives          16.11     3.63     -13.4     -19.2     1.189  16.09      1.119    22.2        5.13      9.43
+fast_hbt_slow_passives          18.96     1.51     -17.7     -11.7     1.206  18.95      1.226    15.8        3.13      5.93
+fast_hot_low                    17.95     2.65     -17.1     -16.6     1.188  17.98      1.141    23.0        5.28      9.91
+slow_hot_high                   17.91     3.38     -13.2     -13.4     1.205  17.88      1.151    25.5        5.17      9.52
+typical_cold_low                17.64     1.87     -16.8     -18.2     1.198  17.62      1.218    13.6        3.08      5.81
+fast_cold_low                   17.05     1.67     -16.9     -14.4     1.189  17.07      1.211    13.7        3.08      5.82
+tt_coil_tc                      18.05     2.30     -16.5     -18.0     1.198  18.04      1.203    18.7        3.98      7.48
+slow_hot_coil_tc                17.45     3.48     -12.6     -13.5     1.222  17.40      1.123    22.2        5.14      9.47
+slow_cold_coil_tc               17.82     2.09     -14.0     -13.9     1.196  17.78      1.221    13.5        3.08      5.79
+fast_cold_coil_tc               17.14     1.62     -16.2     -12.3     1.184  17.16      1.226    15.9        3.13      5.91
+slow_hot_fast_passives_coil_tc  15.86     3.67     -13.6     -17.1     1.199  15.83      1.109    22.1        5.13      9.43
+tt_coil_r0                      18.07     2.30     -16.5     -18.0     1.298  18.07      1.190    18.7        3.98      7.47
+slow_hot_coil_r0                17.78     3.43     -12.6     -14.1     1.325  17.74      1.115    22.2        5.14      9.47
+slow_cold_coil_r0               17.47     2.13     -14.3     -14.0     1.332  17.43      1.204    13.5        3.08      5.79
+fast_cold_coil_r0               17.02     1.65     -16.8     -13.9     1.270  17.05      1.210    15.9        3.13      5.90
+slow_hot_fast_passives_coil_r0  16.14     3.61     -13.5     -18.9     1.270  16.13      1.098    22.1        5.13      9.42
 ==============================  ========  =======  ========  ========  =====  =========  =======  ==========  ========  ========
 
 S21 spread
@@ -77,9 +77,9 @@ S21 spread
 ==================================================================  ===========  ======================================  ==============================  ====
 Cases                                                               Spread (dB)  Lowest                                  Highest                         Note
 ==================================================================  ===========  ======================================  ==============================  ====
-locked corners                                                      2.00         slow_hot_fast_passives (16.60)          tt (18.59)
-locked corners and crossings, coils nominal or with aluminium's tc  3.10         slow_hot_fast_passives_coil_tc (16.38)  fast_hbt_slow_passives (19.48)
-every case, coils at R0 too                                         3.10         slow_hot_fast_passives_coil_tc (16.38)  fast_hbt_slow_passives (19.48)
+locked corners                                                      1.94         slow_hot_fast_passives (16.11)          tt (18.05)
+locked corners and crossings, coils nominal or with aluminium's tc  3.09         slow_hot_fast_passives_coil_tc (15.86)  fast_hbt_slow_passives (18.96)
+every case, coils at R0 too                                         3.09         slow_hot_fast_passives_coil_tc (15.86)  fast_hbt_slow_passives (18.96)
 ==================================================================  ===========  ======================================  ==============================  ====
 
 The limit is 4 dB.
@@ -93,26 +93,26 @@ to the second. The process letter goes with the HBT corner, because the design h
 ============================  ========================================================  ===============  ============
 Cause                         Pair                                                      S21 change (dB)  Largest (dB)
 ============================  ========================================================  ===============  ============
-HBT                           slow_hot_fast_passives to fast_hot_low                    +1.51            1.51
-passives                      slow_hot to slow_hot_fast_passives                        -1.93            2.39
-                              fast_cold to fast_hbt_slow_passives                       +2.39
-                              slow_hot_coil_tc to slow_hot_fast_passives_coil_tc        -1.85
-                              slow_hot_coil_r0 to slow_hot_fast_passives_coil_r0        -1.91
-supply                        slow_hot to slow_hot_high                                 +0.11            0.11
-                              fast_cold to fast_cold_low                                +0.08
-temperature                   slow_hot to slow_cold                                     -0.31            0.94
-                              fast_hot_low to fast_cold_low                             -0.94
-                              slow_hot_coil_tc to slow_cold_coil_tc                     +0.32
-                              slow_hot_coil_r0 to slow_cold_coil_r0                     -0.32
-coil temperature coefficient  tt to tt_coil_tc                                          +0.00            0.34
-                              slow_hot to slow_hot_coil_tc                              -0.30
-                              slow_cold to slow_cold_coil_tc                            +0.34
-                              fast_cold to fast_cold_coil_tc                            +0.06
-                              slow_hot_fast_passives to slow_hot_fast_passives_coil_tc  -0.22
+HBT                           slow_hot_fast_passives to fast_hot_low                    +1.84            1.84
+passives                      slow_hot to slow_hot_fast_passives                        -1.66            1.95
+                              fast_cold to fast_hbt_slow_passives                       +1.95
+                              slow_hot_coil_tc to slow_hot_fast_passives_coil_tc        -1.59
+                              slow_hot_coil_r0 to slow_hot_fast_passives_coil_r0        -1.64
+supply                        slow_hot to slow_hot_high                                 +0.14            0.14
+                              fast_cold to fast_cold_low                                +0.04
+temperature                   slow_hot to slow_cold                                     -0.31            0.90
+                              fast_hot_low to fast_cold_low                             -0.90
+                              slow_hot_coil_tc to slow_cold_coil_tc                     +0.37
+                              slow_hot_coil_r0 to slow_cold_coil_r0                     -0.31
+coil temperature coefficient  tt to tt_coil_tc                                          +0.00            0.35
+                              slow_hot to slow_hot_coil_tc                              -0.32
+                              slow_cold to slow_cold_coil_tc                            +0.35
+                              fast_cold to fast_cold_coil_tc                            +0.13
+                              slow_hot_fast_passives to slow_hot_fast_passives_coil_tc  -0.25
 coil DC resistance            tt to tt_coil_r0                                          +0.02            0.03
-                              slow_hot to slow_hot_coil_r0                              +0.02
+                              slow_hot to slow_hot_coil_r0                              +0.01
                               slow_cold to slow_cold_coil_r0                            +0.01
-                              fast_cold to fast_cold_coil_r0                            +0.02
+                              fast_cold to fast_cold_coil_r0                            +0.01
                               slow_hot_fast_passives to slow_hot_fast_passives_coil_r0  +0.03
 ============================  ========================================================  ===============  ============
 

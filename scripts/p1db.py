@@ -38,7 +38,7 @@ def write_document(path, locked, runs):
     lines += [heading("Input compression of the whole chain"), ""]
     lines.append(paragraph(
         "The P1dB bench (tb/p1db.sp) drives the whole chain through the bench fixture with a 24.125 GHz tone "
-        "from 24 ns, as the tran bench does. The tone is held at -40 dBm and then at -30 to -10 dBm in 1 dB "
+        "from 32 ns, as the tran bench does. The tone is held at -40 dBm and then at -30 to -10 dBm in 1 dB "
         "steps, each level for 96 periods, and the gain of each level comes from a DFT of the input and output "
         "over its last 24 periods. The input P1dB is the input level where the gain has fallen 1 dB under the "
         "gain at -40 dBm, interpolated between the two levels around it. The settling column is the largest "
