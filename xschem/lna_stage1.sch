@@ -12,9 +12,9 @@ and Q1 sees the Cbc Miller of the zopt sweep} 460 -100 0 0 0.2 0.2 {}
 T {0.95 vcc at 0.1 mA: 750 ohm over 14.3 kohm,
 Q1 gets about 0.6 V of Vce at tt} -120 -300 0 0 0.2 0.2 {}
 T {Eight 0.15 pF cmims around the cascode rows. The
-drawn paths to them are about 11 um (11 pH), and a
-cap this small keeps each loop resonating above
-100 GHz, where 0.25 pF would sit at 95 GHz} 60 -400 0 0 0.2 0.2 {}
+drawn paths to them average 7.6 um (about 7.6 pH), and
+a cap this small keeps each loop resonating near
+150 GHz, above the stability bench's 100 GHz} 60 -400 0 0 0.2 0.2 {}
 T {Decoupling at the cell, 2 x 0.94 pF} 760 -400 0 0 0.2 0.2 {}
 T {Snubber, 4 pF in series with 12 ohm of rsil.
 The supply bond (0.5 nH) and the decoupling resonate

@@ -18,8 +18,8 @@ limits the load that c2 can present} 340 -300 0 0 0.2 0.2 {}
 T {Divider at 0.95 vcc, about 0.1 mA,
 puts Q3 near 0.55 V and Q4 near 0.95 V} 560 -460 0 0 0.2 0.2 {}
 T {Eight 0.125 pF bypass cmims around the
-cascode rows. With about 13.5 pH of drawn
-path each loop resonates near 120 GHz.
+cascode rows. With about 8.5 pH of drawn
+path each loop resonates near 150 GHz.
 Four of 0.25 pF resonated at 87 GHz and
 took mu under 1 near 100 GHz} 760 -300 0 0 0.2 0.2 {}
 T {De-Q trim across Lc2, no DC, 1.5 kohm.
