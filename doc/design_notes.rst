@@ -4,9 +4,11 @@ Design notes
 euclna is two npn13G2 cascode stages between 50 ohm ports. Stage 1 is matched
 for noise and power at once by inductive emitter degeneration. Stage 2 is
 degenerated too, so its gain is set by a coil and not by a resistor, and an
-L-section brings its collector to 50 ohm. Every figure below is from the
-schematic netlists that ``make netlists`` writes, and names the command that
-made it.
+L-section brings its collector to 50 ohm. Each stage has its own supply pin
+(vcc1, vcc2) and the macro's ground is vss. Every figure below names the
+command that made it and says whether the stage cells were the schematic or
+the cells as extracted from the layout. The coils and lna_outmatch are not
+drawn, so they are always the SPICE model and the schematic.
 
 Stage 1
 -------
@@ -37,33 +39,80 @@ Le1 ends up at 80 pH rather than 70 pH. The Miller capacitance of Cbc sits
 across the whole base-emitter branch, so the resistance that Le1 reflects into
 the base is lower than omega_T Le1 (36 ohm at 70 pH). We take 80 pH, which
 gives 41 ohm, and trade the rest for noise and gain. Lb1 (420 pH) and Cin
-(0.39 pF) cancel the reactance.
+(0.39 pF, a 16 um cmim) cancel the reactance.
 
-The cascode has the same 20 cells as Q1, so both run at the same density. Its
-base sits at 0.95 vcc on an rppd divider (750 ohm over 14.3 kohm, 0.1 mA), and
-its bypass is five 0.25 pF cmims, one beside each group of four cascode cells.
-The mirror is ``lna_bias`` with Rb1 = 6.2 kohm and Rr = 10 Rb1. Its per-cell
-emitter ballast is 20 x 0.81 ohm = 16.2 ohm, the DC resistance of the 80 pH
-coil times N1.
+The cascode Q2 has the same 20 cells as Q1, so both run at the same density.
+Its base sits at 0.95 vcc1 on an rppd divider (750 ohm over 14.3 kohm,
+0.1 mA), which leaves Q1 about 0.6 V of Vce at tt and 0.45 V at slow_cold. Its
+bypass is eight 0.15 pF cmims in two rows beside the cascode rows (see the
+layout and the design failures for why eight small caps).
+
+c1 carries Lc1 (230 pH) to vcc1 and a de-Q resistor RDQ of 400 ohm in rsil.
+Stage 2 is a current amplifier of about fT / f, so the resistance at c1 decides
+how hard Q3 is driven and where the whole chain compresses. RDQ holds that
+resistance near 100 ohm. rsil rises about 30% from 27 C to 125 C, which offsets
+the fall of fT there, and Lc1 puts the c1 tank a little above the band, where
+its slope works against fT over the corners too. Together they halved the
+S21 spread (see the design failures).
+
+The mirror is ``lna_bias``: two reference cells at the RF density,
+Rb1 = 6.2 kohm and Rr = 10 Rb1, so both base-current drops are equal. The
+reference emitters return to e1, the stage's own emitter pin, so the drop of
+Le1 is common to both sides of the mirror and its DC resistance does not set
+Ic1. CN (0.1 pF) holds the reference base still against e1 at RF, and the
+start-up diode QD lets the reference base follow iref at power-up. vcc1 is
+decoupled in the cell by 1.9 pF, with a snubber of 4 pF in series with 12 ohm
+of rsil across it.
 
 Stage 2
 -------
 
 Q3 is 38 cells at 0.2 mA each (7.5 mA from the 0.40 mA reference through the
-two-cell mirror) and Q4 is 19 cells. The cascode output loss at 24 GHz grows
-with its cell count (5.3 mS for 38 cells, 3.0 mS for 19), and with 38 cells it
-held the stage gain near 1.66 with S22 matched. Le2 is 300 pH. With the
+two-cell mirror, Rb2 = 3.2 kohm, Rr = 19 Rb2) and Q4 is 19 cells. The cascode
+output loss at 24 GHz grows with its cell count (5.3 mS for 38 cells, 3.0 mS
+for 19), and it limits the load that c2 can present. Le2 is 450 pH. With the
 transit-time phase of the model (about 60 degrees at 24 GHz) the input of Q3
-looks like 30 - j78 ohm in series form through Cc, not omega_T Le2, and the
-larger coil halves how far the whole chain's gain follows fT over the corners.
-The de-Q rppd across Lc2 (0.8 kohm) is a trim only. Moving it by 10% moves S21
-by 0.05 dB at tt (``signoff sim signoff/euclna.toml sparam --corner tt`` with
-the netlist edited by hand, not kept).
+is not omega_T Le2, and the larger coil makes the stage linear at c1's swing
+and lowers how far the whole chain's gain follows fT. Cc (0.49 pF) only blocks
+DC. The cascode base sits at 0.95 vcc2 on a divider like stage 1's, which puts
+Q3 near 0.55 V and Q4 near 0.95 V, and its bypass is eight 0.125 pF cmims.
 
-lna_outmatch is a series cmim of 92 fF from c2 to rfout and a 500 pH shunt coil
-at rfout. With Lc2 (225 pH) at c2 as the shunt arm, 50 ohm is lifted to about
-120 ohm, and Q4 sees about 87 ohm with the loss of Lc2. The shunt coil also
-gives rfout a DC path to ground.
+c2 carries Lc2 (320 pH) to vcc2 and a de-Q trim RQ of 1.5 kohm in rppd, which
+holds S22 over the corners and takes a fifth of Q4's current at most. vcc2 is
+decoupled by 1.95 pF with the same snubber as stage 1.
+
+lna_outmatch is a series cmim of 63 fF from c2 to rfout and a 900 pH shunt
+coil at rfout, with Lc2 at c2 as the L-section's shunt arm. The shunt coil also
+gives rfout a DC path to vss. Its return is damped by 20 ohm of rppd with 3 pF
+across it, because the two-section coil has almost no loss below 15 GHz and
+would hold mu near 1 there (finding 24 of the design review). A high-frequency
+load of 50 ohm behind 40 fF from rfout to vss keeps the output resistive above
+60 GHz and costs about 0.3 dB at 24 GHz.
+
+Coils and supplies
+------------------
+
+Every coil is the two-section model of ``models/coil.spice``: L and Q = 15
+exactly at 24.125 GHz, with 0.3 of the loss resistance R0 at DC and the rest in
+a parallel section that acts only at high frequency. Both resistances can
+follow aluminium's temperature coefficient (the parameter ``coil_tc``), which
+``make crossings`` sets. The values are in ``netlist/coils.spice``, which the
+top level and the stage benches read, so a bench can't drift from the circuit.
+
+The benches feed vcc1 and vcc2 each through its own 0.5 nH bond from the same
+supply, and every port, the supply and both references return to the bench's
+ground, which is vss unless ``make stability`` lifts it.
+
+Against the budgets
+-------------------
+
+The budgets aimed at S21 near 21 dB and NF near 2.0 dB at tt. The extracted
+chain gives 18.05 dB and 2.30 dB (whole chain table below). Gain went to
+stability, compression and spread: Le2 went from 300 to 450 pH when 10 pH
+under vss took mu to 0.64, the de-Q at c1 holds c1 near 100 ohm for P1dB at
+fast_cold and for the spread, and the high-frequency load at rfout costs about
+0.3 dB. The extraction adds 0.15 dB of NF at tt (2.30 against 2.15 dB on the
+schematic). S21 still clears its 15 dB limit by 1.1 dB at the worst corner.
 
 Stage benches
 -------------
@@ -94,9 +143,8 @@ gives Ic1 exactly (20 times the 0.199 mA of one Q1 cell at tt).
    * - zin_re_ohm, zin_im_ohm
      - input impedance at rfin at 24.125 GHz
    * - rc1_ohm
-     - parallel resistance of node c1 from a current probe: Lc1, stage 2's
-       input and Q2's own output together, so it reads lower than Lc1 and
-       stage 2 alone
+     - parallel resistance of node c1 from a current probe: Lc1, the de-Q,
+       stage 2's input and Q2's own output together
    * - re_zopt_ohm, im_zopt_ohm, nfmin_db
      - noise parameters at rfin (through Cin and Lb1) with the output at c1,
        fitted by ``euclna.source_pull`` from .noise at 50, 25, 100, 50 + j50
@@ -108,62 +156,74 @@ gives Ic1 exactly (20 times the 0.199 mA of one Q1 cell at tt).
        the de-Q resistor, Lc2 and lna_outmatch into the port
 
 The figures below come from ``signoff sim signoff/euclna.toml stage1 --corner
-CORNER`` and the same for stage2, on the schematic.
+tt,slow_hot,slow_cold,fast_cold,slow_hot_fast_passives --samples 0 -j 2`` and
+the same for stage2, on the extracted stage cells (2026-12-23, circuit of
+commit b27b768). The last row is the tt runs with ``--schematic``.
 
-======================  ========  ========  ========  ==========  =========  =============  ==========  ========  ========  ==========
-Corner                  Ic1 (mA)  Vce1 (V)  S11 (dB)  Gain1 (dB)  rc1 (ohm)  Re Zopt (ohm)  NFmin (dB)  Ic2 (mA)  Vce3 (V)  Gain2 (dB)
-======================  ========  ========  ========  ==========  =========  =============  ==========  ========  ========  ==========
-tt                      3.98      0.61      -21.1     18.82       89         63.8           1.81        7.48      0.57      1.20
-slow_hot                5.14      0.57      -14.8     17.22       84         56.3           2.96        9.48      0.51      1.68
-slow_cold               3.08      0.45      -17.2     18.57       89         60.8           1.69        5.79      0.42      1.57
-fast_cold               3.13      0.66      -17.2     19.11       91         71.2           1.15        5.91      0.63      0.06
-slow_hot_fast_passives  5.13      0.57      -15.9     16.29       75         55.8           3.03        9.43      0.52      0.97
-======================  ========  ========  ========  ==========  =========  =============  ==========  ========  ========  ==========
+======================  ========  ========  ========  ==========  =========  =============  ==========  ========  ========  ==========  ===========
+Corner                  Ic1 (mA)  Vce1 (V)  S11 (dB)  Gain1 (dB)  rc1 (ohm)  Re Zopt (ohm)  NFmin (dB)  Ic2 (mA)  Vce3 (V)  Gain2 (dB)  rload (ohm)
+======================  ========  ========  ========  ==========  =========  =============  ==========  ========  ========  ==========  ===========
+tt                      3.98      0.61      -16.5     19.96       104        58.2           2.00        7.48      0.57      -0.58       137
+slow_hot                5.14      0.57      -12.5     19.12       109        52.5           3.17        9.48      0.51      -0.21       122
+slow_cold               3.08      0.45      -14.3     19.20       99         55.5           1.89        5.79      0.42      -0.41       126
+fast_cold               3.13      0.66      -16.8     19.31       94         63.5           1.31        5.91      0.63      -1.42       150
+slow_hot_fast_passives  5.13      0.57      -13.5     17.92       93         52.1           3.24        9.43      0.52      -0.46       135
+tt, schematic           3.98      0.61      -25.9     16.08       96         71.6           1.75        7.48      0.57      0.33        140
+======================  ========  ========  ========  ==========  =========  =============  ==========  ========  ========  ==========  ===========
 
-The resistance at c1 stays at 75 ohm or more, above the 64 ohm that keeps
-stage 2's noise small. Re[Zopt] at rfin lies from 56 to 71 ohm, so the 50 ohm
-port is slightly off the noise optimum. At tt the 50 ohm termination of the
-source pull reads 1.85 dB with the output at c1, 0.04 dB over NFmin. The
-resistance at c2 reads 103 to 128 ohm (116 ohm at tt), and the lowest Vce4 is
-0.86 V at slow_hot_fast_passives.
+The resistance at c1 stays at 93 ohm or more. Re[Zopt] at rfin lies from 52
+to 64 ohm on the extracted cells, so the 50 ohm port is slightly off the noise
+optimum. Vce1 is 0.45 V at slow_cold, above the 0.40 V that finding 18 of the
+design review asks for. Stage 2's voltage gain from c1 to rfout is near 0 dB,
+because c1 is near 100 ohm and rfout is 50 ohm; its power gain is the rest of
+the chain's.
 
-Both benches also run in the layout configuration on the extracted cells,
+Both benches also run in the layout configuration ``signoff/lna_core.toml``,
 where only the two stage cells are listed, and each has a row there
 (stage1_match and stage2_gain). ``tb/chain.spice`` therefore includes the coil
 model and lna_outmatch itself, and signoff drops those copies where they are
 listed cells. The inner probes ``xdut.x1.mid`` and ``xdut.x2.e4`` need those
 nets labelled in the layout, which they are. A missing label stops the bench
-with an ngspice error, so the bench fails rather than passing unseen. On the
-extracted cells, ``signoff sim signoff/lna_core.toml stage1 --corner tt``
-reads S11 -16.6 dB, a stage gain of 20.0 dB, rc1 105 ohm, Re[Zopt] 58 ohm and
-NFmin 1.98 dB, and the stage2 bench reads a gain of -0.05 dB. The same runs
-with ``--schematic`` (no wire estimates) read -25.9 dB, 16.1 dB, 96 ohm,
-72 ohm, 1.75 dB and 0.46 dB.
+with an ngspice error, so the bench fails rather than passing unseen.
 
 Whole chain
 -----------
 
-``signoff run signoff/euclna.toml`` on the schematic gives:
+``signoff run signoff/euclna.toml`` (2026-12-23, circuit of commit b27b768,
+SIGNOFF OPEN) on the extracted stage cells gives:
 
-==========  ========  =======  ========  ========  =====  ==========  ===========
-Corner      S21 (dB)  NF (dB)  S11 (dB)  S22 (dB)  mu     tone (dB)   Vce max (V)
-==========  ========  =======  ========  ========  =====  ==========  ===========
-tt          22.63     1.64     -20.9     -16.2     1.15   22.65       1.20
-slow_hot    20.26     2.75     -14.5     -12.3     1.16   20.25       1.07
-slow_cold   21.77     1.54     -16.7     -13.7     1.15   21.78       1.19
-fast_cold   23.49     1.05     -18.9     -14.6     1.14   23.52       1.30
-==========  ========  =======  ========  ========  =====  ==========  ===========
+======================  ========  =======  ========  ========  =====  =========  ===========
+Corner                  S21 (dB)  NF (dB)  S11 (dB)  S22 (dB)  mu     Tone (dB)  Vce max (V)
+======================  ========  =======  ========  ========  =====  =========  ===========
+tt                      18.05     2.30     -16.5     -18.0     1.198  18.04      1.20
+slow_hot                17.77     3.44     -12.5     -13.9     1.205  17.73      1.14
+slow_cold               17.46     2.13     -14.3     -14.0     1.206  17.42      1.21
+fast_cold               17.01     1.66     -16.8     -13.9     1.189  17.03      1.22
+slow_hot_fast_passives  16.11     3.63     -13.4     -19.2     1.189  16.09      1.12
+tt, schematic           16.11     2.15     -25.9     -5.8      1.197
+======================  ========  =======  ========  ========  =====  =========  ===========
 
-The S21 spread is 3.23 dB and the supply power at tt is 18.7 mW. Over ten
-mismatch samples at tt S21 lies from 22.43 to 22.78 dB.
+The S21 spread is 1.94 dB and the supply power at tt is 18.7 mW. Over ten
+mismatch samples at tt S21 lies from 17.83 to 18.18 dB. The last row is
+``signoff sim signoff/euclna.toml sparam --corner tt --samples 0
+--schematic`` and the same for noise. The coils are tuned on the extracted
+cells, so the schematic is the one that misses S22: the extracted wiring at c2
+(37 fF) is part of the output match.
 
-The amplifier is close to unilateral (S12 near -56 dB in band), so mu is about
-1 / abs(S22). Below 15 GHz the 5 ohm series resistance of the 500 pH output
-coil sets abs(S22) and mu sits near 1.22. Near 60 GHz the output is almost
-reactive and mu falls to 1.14. A stronger de-Q across Lc2 (about 400 ohm)
-raises the lowest mu to 1.21 at a cost of 0.6 dB of S21 (same kind of hand-edited
-run, not kept). It is left for the stability work, because it also makes gain
-follow rppd more closely.
+The tran bench judges the idle power in a window from 28 to 32 ns and reads a
+second window from 24 to 28 ns; the run fails unless the two agree within
+0.5%, and every corner passed. The tones start at 32 ns, after the bias and
+the self-heating of power-up have settled.
+
+``make p1db`` reads the transistor chain's input P1dB at -18.48 (tt), -16.02
+(slow_hot), -19.81 (slow_cold), -21.33 (fast_cold) and -15.26 dBm
+(slow_hot_fast_passives), so fast_cold meets the -22 dBm goal and every corner
+the -25 dBm limit. That run uses 1 ps, and the P1dB still moves with the step
+(see the time-step table).
+
+The amplifier is close to unilateral in band, so mu is about 1 / abs(S22)
+there. Below 15 GHz the damped return of the output coil sets abs(S22), and
+mu's lowest point sits near 10 to 12 GHz at 1.19 to 1.21.
 
 Layout
 ------
@@ -341,41 +401,26 @@ belongs to the first cap of stage 1's lower row, which no column reaches
 directly. Two of stage 2's emitter lines pass a plate hole by a corner, which
 adds less than 0.1 um.
 
-``make stability`` puts about 1 pH per um of these means in series with every
-bypass cmim of the extracted cells (``doc/stability.rst``), and that is why
-the bypass is eight small caps. The earlier 0.25 pF caps resonated at 87 GHz
-with 13.5 pH of path, and above that the common-base device saw an inductive
-base, so mu fell under 1 between 80 and 100 GHz. A 0.15 pF cap with 7.6 pH,
-or a 0.125 pF cap with 8.5 pH, resonates near 150 GHz.
+The matching rules of the architecture ask for emitter paths under 10 um. The
+compact blocks bring the means to 11.0 um (stage 1) and 15.2 um (stage 2), with
+the longest at 16.1 and 23.0 um, and the paths are symmetric about the label at
+the plate's centre. Twenty one-emitter cells of 6.3 by 6.7 um cover 844 um2,
+while a disc of 10 um radius holds 314 um2, so no placement of these cells
+brings every emitter within 10 um of one landing point. Multi-emitter npn13G2
+cells, which would shrink the block, were not tried. The item stays open in
+``signoff/pending`` (emitter_paths).
 
-With vss on the bench's ground, mu now stays above 1 at every corner (lowest
-1.006 at 83 GHz, fast_cold). fast_cold still misses with 5 and 10 pH from vss
-to ground (0.993 and 0.985 near 80 GHz), and stage 2's bypass wiring accounts
-for most of that. With its series inductance set to zero in a scratch copy of
-``build/stability/lna_stage2.spice``, ``signoff sim tb/stability.toml
-stability --corner fast_cold --samples 0 --at lvss=0p,5p`` read 1.018 and
-1.005.
+``make stability`` puts about 1 pH per um of these means in series with the
+emitter pin, with each cascode device's emitter and with every bypass cmim of
+the extracted cells (``doc/stability.rst``), and that is why the bypass is
+eight small caps. The earlier 0.25 pF caps resonated at 87 GHz with 13.5 pH of
+path, and above that the common-base device saw an inductive base, so mu fell
+under 1 between 80 and 100 GHz. A 0.15 pF cap with 7.6 pH, or a 0.125 pF cap
+with 8.5 pH, resonates near 150 GHz.
 
-``signoff/euclna.toml`` gives both stage cells their layout, so
-``signoff sim signoff/euclna.toml sparam --corner CORNER`` and the same for
-noise run on the extracted cells. They give the rows below. The last row is
-the tt runs with ``--schematic``, which has no wire estimates. The coils are
-tuned on the extracted cells, so the schematic is the one that misses S22.
-
-==================================  ========  ========  ========  ======  =======
-Corner                              S21 (dB)  S11 (dB)  S22 (dB)  mu      NF (dB)
-==================================  ========  ========  ========  ======  =======
-tt                                  18.36     -16.5     -18.8     1.039   2.30
-slow_hot                            18.08     -12.5     -10.4     1.047   3.43
-fast_cold                           17.13     -16.8     -13.3     1.037   1.65
-slow_hot_fast_passives              16.22     -13.5     -13.0     1.048   3.62
-tt, schematic                       16.26     -25.9     -5.6      1.105   2.15
-==================================  ========  ========  ========  ======  =======
-
-b1's 23 fF of wiring (the base rails over the p+ grid, the spine and the line
-to Rb) accounts for most of the difference at the input. In a side run on the
-earlier drawing, the stage 1 bench with b1's couplings taken out of the
-extracted netlist read S11 -42 dB instead of -18.6 dB.
+``signoff/euclna.toml`` gives both stage cells their layout, so every bench of
+the locked configuration runs on the extracted cells; the whole chain table
+above is that run.
 
 Design failures
 ---------------
@@ -507,3 +552,101 @@ Collector band next to the cascode node
   of the band, a 1.7 um band, 0.6 um joins and the upper emitter rails moved to
   the base side of the pads brought c2 to e4 to 6.8 fF and c2 to vss from 25.1
   to 19.9 fF, and the whole chain's mu at tt from 1.062 to 1.069.
+
+Output match tuned with the shared supply inside it
+  With one vcc node for both stages, Lc1 and Lc2 closed a loop through the
+  decoupling around stage 2 (finding 22 of the design review), and the output
+  match had been tuned with that loop in it. Once vcc1 and vcc2 were split,
+  each on its own bond, S22 read about -6 dB. The L-section was retuned for
+  the separate supplies (now 63 fF and 900 pH) and Lc2 with it.
+
+Supply bond resonance
+  Each 0.5 nH bond resonates with its stage's decoupling near 5 GHz. Undamped,
+  that resonance turned the input negative once vss had a few pH to the bench's
+  ground. A snubber of 4 pF in series with 12 ohm of rsil across each stage's
+  decoupling damps it.
+
+mu of 0.64 with 10 pH under vss
+  The first ``make stability`` run on the separate supplies found mu at 0.64
+  with 10 pH from vss to the bench's ground. The inductance is shared by the
+  input loop and the stages' returns, so it feeds the output back to the input
+  with a loop gain that grows with the chain's gain. Le2 went from 300 to
+  450 pH, which takes gain out of stage 2, and the output was matched again.
+  With the later changes below, mu holds 1.19 up to 15 pH.
+
+Compression in stage 2
+  With only Lc1 and stage 2's input at c1, stage 2 took nearly all of Q1's
+  signal current and compressed first, and the transistor chain's input P1dB
+  at fast_cold fell short of the -22 dBm goal. A de-Q resistor at c1 (first rppd, now 400 ohm of
+  rsil) holds c1 near 100 ohm and sets how hard Q3 is driven.
+
+Reference base without its bypass
+  CN, the cmim from the mirror's reference base to e1, was taken out because it
+  slowed the start-up and seemed to do nothing at 24 GHz. ``make p1db`` then
+  read -27.6 dBm at fast_cold, against -18.6 dBm with it: without CN the
+  reference cells rectify the swing on e1, their Vbe falls and the mirror
+  starves the RF device. CN came back.
+
+Inrush at power-up
+  With CN back, Rr and CN charged the reference base in about 8 ns while iref
+  and the RF base rose in about 3 ns, so the RF device turned on before its
+  reference and drew up to 170 mA in the tran bench. The start-up diode QD
+  (collector and base on iref, emitter on the reference base) conducts only
+  then, about 40 mV across it in operation, and lets the reference base follow
+  iref. The tail current settles by 24 ns.
+
+S21 spread of 4.77 dB on the extracted cells
+  The first whole-chain run on the extracted cells spread S21 by 4.77 dB over
+  the five corners. The de-Q at c1 went from rppd to rsil, whose rise with
+  temperature offsets the fall of fT at 125 C, and Lc1 went to 230 pH, which
+  puts the c1 tank a little above the band, where its slope works against fT.
+  The spread came to 1.94 dB over the corners (whole chain table above).
+
+Bypass caps resonating at 87 GHz
+  Four 0.25 pF caps a stage with the drawn bypass path (13.5 pH) resonated at
+  87 GHz, and the common-base device saw an inductive base above that, so mu
+  fell under 1 between 80 and 100 GHz in ``make stability``. Eight caps of
+  0.15 pF (stage 1) and 0.125 pF (stage 2), each with its own short path,
+  resonate near 150 GHz.
+
+mu under 1 near 80 GHz
+  Above 60 GHz the output is almost reactive, and the cascode bases' wiring,
+  which Magic does not extract, took mu to 1.006 at 83 GHz at fast_cold on the
+  bench's ground and under 1 with 5 pH under vss. A high-frequency load of
+  50 ohm behind 40 fF at rfout, with the L-section retuned, brought mu over
+  the whole 1 to 100 GHz range to 1.19 or more.
+
+Idle power read while the bias still moved
+  With the earlier, shorter start the two idle windows differed by more than
+  0.5% at some corners: the self-heating of the power-up current was still
+  cooling off. The windows moved to 24 to 28 and 28 to 32 ns, and the
+  tones to 32 ns, in both the tran bench and the P1dB bench.
+
+Time steps that disagree below 0.5 ps
+  On an earlier circuit, ``make timestep`` read the gain at -25 dBm within
+  0.02 dB between 1 and 0.5 ps but 0.9 dB lower at 0.25 ps, with P1dB at
+  -31 dBm. That circuit changed (reference bypass, start-up diode, de-Q at c1)
+  before the cause was traced. On the current circuit the gains and Vce agree
+  within 0.1 dB and 10 mV from 1 ps, so the tran bench keeps 1 ps, but the
+  P1dB of ``make p1db`` still moves by 0.20 and 0.34 dB at each halving
+  (-21.33, -21.53 and -21.87 dBm at fast_cold). Beyond -22 dBm the output
+  power falls with the drive and the finer steps read it lower, so the heavy
+  compression is where the step matters. No step is chosen for ``make p1db``
+  yet; ``signoff/pending`` lists it.
+
+Side bench tables
+-----------------
+
+``make crossings``, ``make stability``, ``make p1db`` and ``make timestep`` run
+outside CI on the extracted stage cells and write the tables that follow, misses
+included, to ``doc/crossings.rst``, ``doc/stability.rst``, ``doc/p1db.rst`` and
+``doc/timestep.rst``. Each table says how it was run. They are generated files:
+their scripts in ``scripts/`` write them, and they are included here unedited.
+
+.. include:: crossings.rst
+
+.. include:: stability.rst
+
+.. include:: p1db.rst
+
+.. include:: timestep.rst
