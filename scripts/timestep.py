@@ -91,11 +91,11 @@ def tran_figures(run):
     return {"gain": figures["gain_db"], "gain_large": large, "vce": figures["vce_max_v"]}
 
 
-def agree(first, second, bench=None):
-    """Whether every figure (of one bench, or of both) agrees within its tolerance; a figure missing on
-    either side never agrees."""
+def agree(first, second, bench):
+    """Whether every figure of the bench agrees within its tolerance; a figure missing on either side never
+    agrees."""
     for owner, key, _, unit in FIGURES:
-        if bench is not None and owner != bench:
+        if owner != bench:
             continue
         if first.get(key) is None or second.get(key) is None:
             return False
