@@ -43,7 +43,8 @@ gives 41 ohm, and trade the rest for noise and gain. Lb1 (420 pH) and Cin
 
 The cascode Q2 has the same 20 cells as Q1, so both run at the same density.
 Its base sits at 0.95 vcc1 on an rppd divider (750 ohm over 14.3 kohm,
-0.1 mA), which leaves Q1 about 0.6 V of Vce at tt and 0.45 V at slow_cold. Its
+0.1 mA), which leaves Q1 0.61 V of Vce at tt and 0.45 V at slow_cold (stage1
+bench, extracted, table below). Its
 bypass is eight 0.15 pF cmims in two rows beside the cascode rows (see the
 layout and the design failures for why eight small caps).
 
@@ -70,15 +71,17 @@ Stage 2
 Q3 is 38 cells at 0.2 mA each (7.5 mA from the 0.40 mA reference through the
 two-cell mirror, Rb2 = 3.2 kohm, Rr = 19 Rb2) and Q4 is 19 cells. The cascode
 output loss at 24 GHz grows with its cell count (5.3 mS for 38 cells, 3.0 mS
-for 19), and it limits the load that c2 can present. Le2 is 450 pH. With the
+for 19, from the first sizing of stage 2 on the schematic, a run that was not
+kept), and it limits the load that c2 can present. Le2 is 450 pH. With the
 transit-time phase of the model (about 60 degrees at 24 GHz) the input of Q3
 is not omega_T Le2, and the larger coil makes the stage linear at c1's swing
 and lowers how far the whole chain's gain follows fT. Cc (0.49 pF) only blocks
-DC. The cascode base sits at 0.95 vcc2 on a divider like stage 1's, which puts
-Q3 near 0.55 V and Q4 near 0.95 V, and its bypass is eight 0.125 pF cmims.
+DC. The cascode base sits at 0.95 vcc2 on a divider like stage 1's, which gives
+Q3 0.57 V and Q4 0.91 V of Vce at tt (stage2 bench, extracted), and its bypass
+is eight 0.125 pF cmims.
 
 c2 carries Lc2 (320 pH) to vcc2 and a de-Q trim RQ of 1.5 kohm in rppd, which
-holds S22 over the corners and takes a fifth of Q4's current at most. vcc2 is
+holds S22 over the corners. vcc2 is
 decoupled by 1.95 pF with the same snubber as stage 1.
 
 lna_outmatch is a series cmim of 63 fF from c2 to rfout and a 900 pH shunt
@@ -87,7 +90,8 @@ gives rfout a DC path to vss. Its return is damped by 20 ohm of rppd with 3 pF
 across it, because the two-section coil has almost no loss below 15 GHz and
 would hold mu near 1 there (finding 24 of the design review). A high-frequency
 load of 50 ohm behind 40 fF from rfout to vss keeps the output resistive above
-60 GHz and costs about 0.3 dB at 24 GHz.
+60 GHz and costs about 0.3 dB of S21 at 24 GHz (sparam bench at tt on the
+extracted cells, against a scratch copy without it that was not kept).
 
 Coils and supplies
 ------------------
@@ -111,7 +115,7 @@ chain gives 18.05 dB and 2.30 dB (whole chain table below). Gain went to
 stability, compression and spread: Le2 went from 300 to 450 pH when 10 pH
 under vss took mu to 0.64, the de-Q at c1 holds c1 near 100 ohm for P1dB at
 fast_cold and for the spread, and the high-frequency load at rfout costs about
-0.3 dB. The extraction adds 0.15 dB of NF at tt (2.30 against 2.15 dB on the
+0.3 dB. The 0.64 comes from a scratch stability deck on the schematic, not kept. The extraction adds 0.15 dB of NF at tt (2.30 against 2.15 dB on the
 schematic). S21 still clears its 15 dB limit by 1.1 dB at the worst corner.
 
 Stage benches
@@ -223,7 +227,8 @@ the -25 dBm limit. That run uses 1 ps, and the P1dB still moves with the step
 
 The amplifier is close to unilateral in band, so mu is about 1 / abs(S22)
 there. Below 15 GHz the damped return of the output coil sets abs(S22), and
-mu's lowest point sits near 10 to 12 GHz at 1.19 to 1.21.
+mu's lowest point sits near 10 to 12 GHz at 1.19 to 1.21 (``make stability``
+at 0 pH, extracted).
 
 Layout
 ------
@@ -557,47 +562,52 @@ Output match tuned with the shared supply inside it
   With one vcc node for both stages, Lc1 and Lc2 closed a loop through the
   decoupling around stage 2 (finding 22 of the design review), and the output
   match had been tuned with that loop in it. Once vcc1 and vcc2 were split,
-  each on its own bond, S22 read about -6 dB. The L-section was retuned for
+  each on its own bond, S22 read about -6 dB at tt (sparam bench, schematic).
+  The L-section was retuned for
   the separate supplies (now 63 fF and 900 pH) and Lc2 with it.
 
 Supply bond resonance
   Each 0.5 nH bond resonates with its stage's decoupling near 5 GHz. Undamped,
   that resonance turned the input negative once vss had a few pH to the bench's
-  ground. A snubber of 4 pF in series with 12 ohm of rsil across each stage's
+  ground (a scratch stability deck on the schematic, not kept). A snubber of 4 pF in series with 12 ohm of rsil across each stage's
   decoupling damps it.
 
 mu of 0.64 with 10 pH under vss
-  The first ``make stability`` run on the separate supplies found mu at 0.64
+  A scratch stability deck on the separate supplies (schematic, not kept, the
+  forerunner of ``make stability``) found mu at 0.64
   with 10 pH from vss to the bench's ground. The inductance is shared by the
   input loop and the stages' returns, so it feeds the output back to the input
   with a loop gain that grows with the chain's gain. Le2 went from 300 to
   450 pH, which takes gain out of stage 2, and the output was matched again.
-  With the later changes below, mu holds 1.19 up to 15 pH.
+  With the later changes below, mu holds 1.19 up to 15 pH (``make stability``,
+  extracted).
 
 Compression in stage 2
   With only Lc1 and stage 2's input at c1, stage 2 took nearly all of Q1's
   signal current and compressed first, and the transistor chain's input P1dB
-  at fast_cold fell short of the -22 dBm goal. A de-Q resistor at c1 (first rppd, now 400 ohm of
+  at fast_cold fell short of the -22 dBm goal (a scratch P1dB deck on the
+  schematic, not kept). A de-Q resistor at c1 (first rppd, now 400 ohm of
   rsil) holds c1 near 100 ohm and sets how hard Q3 is driven.
 
 Reference base without its bypass
   CN, the cmim from the mirror's reference base to e1, was taken out because it
-  slowed the start-up and seemed to do nothing at 24 GHz. ``make p1db`` then
-  read -27.6 dBm at fast_cold, against -18.6 dBm with it: without CN the
+  slowed the start-up and seemed to do nothing at 24 GHz. ``make p1db`` on the
+  extracted cells then read -27.6 dBm at fast_cold, against -18.6 dBm with it
+  (the table of that run was not kept): without CN the
   reference cells rectify the swing on e1, their Vbe falls and the mirror
   starves the RF device. CN came back.
 
 Inrush at power-up
   With CN back, Rr and CN charged the reference base in about 8 ns while iref
   and the RF base rose in about 3 ns, so the RF device turned on before its
-  reference and drew up to 170 mA in the tran bench. The start-up diode QD
+  reference and drew up to 170 mA in the tran bench (extracted cells). The start-up diode QD
   (collector and base on iref, emitter on the reference base) conducts only
   then, about 40 mV across it in operation, and lets the reference base follow
-  iref. The tail current settles by 24 ns.
+  iref. The tail current settles by 24 ns (tran bench, extracted).
 
 S21 spread of 4.77 dB on the extracted cells
-  The first whole-chain run on the extracted cells spread S21 by 4.77 dB over
-  the five corners. The de-Q at c1 went from rppd to rsil, whose rise with
+  The first whole-chain run on the extracted cells (``signoff run
+  signoff/euclna.toml``) spread S21 by 4.77 dB over the five corners. The de-Q at c1 went from rppd to rsil, whose rise with
   temperature offsets the fall of fT at 125 C, and Lc1 went to 230 pH, which
   puts the c1 tank a little above the band, where its slope works against fT.
   The spread came to 1.94 dB over the corners (whole chain table above).
@@ -605,25 +615,26 @@ S21 spread of 4.77 dB on the extracted cells
 Bypass caps resonating at 87 GHz
   Four 0.25 pF caps a stage with the drawn bypass path (13.5 pH) resonated at
   87 GHz, and the common-base device saw an inductive base above that, so mu
-  fell under 1 between 80 and 100 GHz in ``make stability``. Eight caps of
+  fell under 1 between 80 and 100 GHz in ``make stability`` (extracted). Eight caps of
   0.15 pF (stage 1) and 0.125 pF (stage 2), each with its own short path,
   resonate near 150 GHz.
 
 mu under 1 near 80 GHz
   Above 60 GHz the output is almost reactive, and the cascode bases' wiring,
   which Magic does not extract, took mu to 1.006 at 83 GHz at fast_cold on the
-  bench's ground and under 1 with 5 pH under vss. A high-frequency load of
+  bench's ground and under 1 with 5 pH under vss (``make stability``,
+  extracted). A high-frequency load of
   50 ohm behind 40 fF at rfout, with the L-section retuned, brought mu over
   the whole 1 to 100 GHz range to 1.19 or more.
 
 Idle power read while the bias still moved
   With the earlier, shorter start the two idle windows differed by more than
-  0.5% at some corners: the self-heating of the power-up current was still
+  0.5% at some corners (tran bench, extracted): the self-heating of the power-up current was still
   cooling off. The windows moved to 24 to 28 and 28 to 32 ns, and the
   tones to 32 ns, in both the tran bench and the P1dB bench.
 
 Time steps that disagree below 0.5 ps
-  On an earlier circuit, ``make timestep`` read the gain at -25 dBm within
+  On an earlier circuit, ``make timestep`` (extracted) read the gain at -25 dBm within
   0.02 dB between 1 and 0.5 ps but 0.9 dB lower at 0.25 ps, with P1dB at
   -31 dBm. That circuit changed (reference bypass, start-up diode, de-Q at c1)
   before the cause was traced. On the current circuit the gains and Vce agree

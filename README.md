@@ -3,7 +3,7 @@
 euclna is a low-noise amplifier hard macro for the 24.0 to 24.25 GHz band on
 IHP SG13G2, meant for the front of a radar or radio receiver. Two npn13G2
 cascode stages give about 18 dB of gain at 24.125 GHz with a noise figure of
-2.3 dB at the typical corner, from a 1.4 to 1.6 V supply over -40 to 125 C.
+2.3 dB at the typical corner (extracted stage cells, see Results), from a 1.4 to 1.6 V supply over -40 to 125 C.
 
 Stage 1 is matched for noise and power at once. Its emitter count and current
 density put the real part of its optimum source impedance at 50 ohm, its
