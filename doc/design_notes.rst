@@ -19,7 +19,8 @@ array under a cascode array of the same size, so the Miller effect on Cbc is as
 in the cell. The noise parameters come from ``.noise`` at 24.125 GHz with seven
 noiseless source terminations, so the VBIC base shot noise is included, fitted
 to F(Ys) = Fmin + Rn / Gs abs(Ys - Yopt)^2 by linear least squares. fT is
-abs(h21) x 15 GHz. The table lands in ``build/zopt/zopt.txt``.
+abs(h21) x 15 GHz. The arrays are the kit's devices with no wiring, so every
+figure of the sweep is a schematic one. The table lands in ``build/zopt/zopt.txt``.
 
 Fmin is nearly flat above 0.25 mA a cell (0.95 to 0.98 dB) and only 0.06 dB
 worse at 0.2 mA, so the current budget decides. The chosen point:
