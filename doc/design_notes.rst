@@ -187,7 +187,7 @@ Both benches also run in the layout configuration ``signoff/lna_core.toml``,
 where only the two stage cells are listed, and each has a row there
 (stage1_match and stage2_gain). ``tb/chain.spice`` therefore includes the coil
 model and lna_outmatch itself, and signoff drops those copies where they are
-listed cells. The inner probes ``xdut.x1.mid`` and ``xdut.x2.e4`` need those
+listed cells. The inner probes ``xdut.xs1.x1.mid`` and ``xdut.xs2.x2.e4`` need those
 nets labelled in the layout, which they are. A missing label stops the bench
 with an ngspice error, so the bench fails rather than passing unseen.
 

@@ -1,21 +1,26 @@
-* euclna top level: both stage cells, every coil, input and output match
+* euclna top level: the chain and its two halves, cut at c1
+* The cascade model simulates each half on its own, so the cut is drawn here once and the chain is
+* exactly the two halves joined at c1.
 .include coils.spice
 
-.subckt lna rfin rfout vcc1 vcc2 vss ib1 ib2
-
-* input DC block
+* rfin to c1: input DC block, stage 1 and its coils
+.subckt lna_front rfin c1 vcc1 vss ib1
 XCin rfin in1 cap_cmim w=16e-6 l=16e-6 m=1
-
-* stage 1 and its coils
 XLb1 in1 b1 coil l={lb1}
 XLe1 e1 vss coil l={le1}
 XLc1 vcc1 c1 coil l={lc1}
 x1 b1 e1 c1 vcc1 vss ib1 lna_stage1
+.ends lna_front
 
-* stage 2 starts at c1, on its own supply pin
+* c1 to rfout: stage 2 on its own supply pin, its coils and the output match
+.subckt lna_back c1 rfout vcc2 vss ib2
 XLe2 e2 vss coil l={le2}
 XLc2 vcc2 c2 coil l={lc2}
 x2 c1 e2 c2 vcc2 vss ib2 lna_stage2
-
 x3 c2 rfout vss lna_outmatch
+.ends lna_back
+
+.subckt lna rfin rfout vcc1 vcc2 vss ib1 ib2
+xs1 rfin c1 vcc1 vss ib1 lna_front
+xs2 c1 rfout vcc2 vss ib2 lna_back
 .ends lna

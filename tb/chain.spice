@@ -30,4 +30,4 @@ Rload rfout 0 50 noisy=0
 * that missed would sit on a floating node of its own without any error, so each bench checks at the
 * operating point that its probe reads the collector's voltage and stops otherwise.
 Iprobe1 0 xdut.c1 dc 0 ac 0
-Iprobe2 0 xdut.c2 dc 0 ac 0
+Iprobe2 0 xdut.xs2.c2 dc 0 ac 0

@@ -27,7 +27,7 @@ Rport2 rfout 0 50
 
 .control
 set num_threads=1
-save v(rfout) v(drive1) v(ib1) v(ib2) v(xdut.e1) v(xdut.x1.mid) v(xdut.c1) v(xdut.e2) v(xdut.x2.e4) v(xdut.c2)
+save v(rfout) v(drive1) v(ib1) v(ib2) v(xdut.xs1.e1) v(xdut.xs1.x1.mid) v(xdut.c1) v(xdut.xs2.e2) v(xdut.xs2.x2.e4) v(xdut.xs2.c2)
 tran 1p $&tstop
 
 * windows of the post script, in periods of the tone from time zero
@@ -40,10 +40,10 @@ while index < levels
   let index = index + 1
 end
 
-let vce_q1 = v(xdut.x1.mid) - v(xdut.e1)
-let vce_q2 = v(xdut.c1) - v(xdut.x1.mid)
-let vce_q3 = v(xdut.x2.e4) - v(xdut.e2)
-let vce_q4 = v(xdut.c2) - v(xdut.x2.e4)
+let vce_q1 = v(xdut.xs1.x1.mid) - v(xdut.xs1.e1)
+let vce_q2 = v(xdut.c1) - v(xdut.xs1.x1.mid)
+let vce_q3 = v(xdut.xs2.x2.e4) - v(xdut.xs2.e2)
+let vce_q4 = v(xdut.xs2.c2) - v(xdut.xs2.x2.e4)
 let vce_ref1 = v(ib1)
 let vce_ref2 = v(ib2)
 set wr_singlescale

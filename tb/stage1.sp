@@ -14,9 +14,9 @@ if v(xdut.c1) < 0.5
   echo "stage1: the probe at c1 is not on the node (it reads $&v(xdut.c1) V)"
   quit 1
 end
-let ic1_ma = (l.xdut.xle1.la#branch - i(vib1)) * 1000
-let vce1_v = v(xdut.x1.mid) - v(xdut.e1)
-let vce2_v = v(xdut.c1) - v(xdut.x1.mid)
+let ic1_ma = (l.xdut.xs1.xle1.la#branch - i(vib1)) * 1000
+let vce1_v = v(xdut.xs1.x1.mid) - v(xdut.xs1.e1)
+let vce2_v = v(xdut.c1) - v(xdut.xs1.x1.mid)
 echo "ic1_ma = $&ic1_ma"
 echo "vce1_v = $&vce1_v"
 echo "vce2_v = $&vce2_v"

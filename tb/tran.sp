@@ -11,7 +11,7 @@ Rport2 rfout 0 50
 
 .control
 set num_threads=1
-save v(rfout) v(vdd_pad) i(vsupply) v(ib1) v(ib2) v(xdut.b1) v(xdut.e1) v(xdut.x1.mid) v(xdut.c1) v(xdut.e2) v(xdut.x2.e4) v(xdut.c2)
+save v(rfout) v(vdd_pad) i(vsupply) v(ib1) v(ib2) v(xdut.xs1.b1) v(xdut.xs1.e1) v(xdut.xs1.x1.mid) v(xdut.c1) v(xdut.xs2.e2) v(xdut.xs2.x2.e4) v(xdut.xs2.c2)
 tran 1p 41n
 
 * windows of the post script, in seconds. The two idle windows must agree, which shows that the bias has settled.
@@ -21,10 +21,10 @@ echo "idle 28e-9 32e-9" >> windows.txt
 echo "small 34e-9 37.5e-9 6.3246e-3" >> windows.txt
 echo "large 38.5e-9 41e-9 35.566e-3" >> windows.txt
 
-let vce_q1 = v(xdut.x1.mid) - v(xdut.e1)
-let vce_q2 = v(xdut.c1) - v(xdut.x1.mid)
-let vce_q3 = v(xdut.x2.e4) - v(xdut.e2)
-let vce_q4 = v(xdut.c2) - v(xdut.x2.e4)
+let vce_q1 = v(xdut.xs1.x1.mid) - v(xdut.xs1.e1)
+let vce_q2 = v(xdut.c1) - v(xdut.xs1.x1.mid)
+let vce_q3 = v(xdut.xs2.x2.e4) - v(xdut.xs2.e2)
+let vce_q4 = v(xdut.xs2.c2) - v(xdut.xs2.x2.e4)
 
 * The reference cells' collectors sit on the reference pins and their emitters
 * above ground, so the pin voltage bounds their Vce from above.
