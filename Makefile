@@ -17,7 +17,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(abspath build/home)
 endif
 
-.PHONY: all netlists layout layout-png results check test signoff zopt crossings stability p1db timestep clean
+.PHONY: all netlists layout layout-png results check test signoff zopt crossings stability p1db model timestep clean
 
 all: results
 
@@ -78,6 +78,9 @@ stability: netlists $(STABILITY_NETLISTS)
 
 p1db: netlists layout
 	$(PYTHON) scripts/p1db.py
+
+model: netlists layout
+	$(PYTHON) scripts/model.py
 
 timestep: netlists layout
 	$(PYTHON) scripts/timestep.py

@@ -237,26 +237,32 @@ def _rapp_db(log_amplitude, parameters):
 
 
 def fitted_levels(amplitude_in, amplitude_out, compression_db=FIT_COMPRESSION_DB):
-    """Mask of the levels that fit_rapp uses: those up to compression_db of compression, and the first past it.
+    """Mask of the levels that fit_rapp uses: those up to compression_db of compression, and the first past it
+    if its output still rises.
 
     Compression is counted from the gain at the lowest level. The chain's output falls again at heavy drive,
-    which no Rapp curve can follow, so the levels beyond are left out.
+    which no Rapp curve can follow, so the levels beyond are left out, and so is any level whose output is
+    not above the one before.
     """
     gain_db = 20 * np.log10(amplitude_out / amplitude_in)
     past = np.flatnonzero(gain_db <= gain_db[0] - compression_db)
     mask = np.ones(amplitude_in.size, bool)
     if past.size:
         mask[past[0] + 1:] = False
+    falling = np.flatnonzero(np.diff(amplitude_out) <= 0)
+    if falling.size:
+        mask[falling[0] + 1:] = False
     return mask
 
 
-def fit_rapp(amplitude_in, amplitude_out, iterations=FIT_ITERATIONS):
+def fit_rapp(amplitude_in, amplitude_out, iterations=FIT_ITERATIONS, gain=None):
     """Rapp curve through (input, output) amplitudes of a stage in volts, least squares on the output in dB.
 
     Levels up to 3 dB of compression and the first level past it are fitted (fitted_levels), and at least
     three of them are needed, the last compressed by 1 dB or more so that saturation and smoothness are
     both determined. Levenberg-Marquardt works on the logarithms of the parameters, so all stay positive,
-    from the lowest level's gain, 1.2 times the highest fitted output and p = 1.
+    from the lowest level's gain, 1.2 times the highest fitted output and p = 1. A gain that is given
+    (for example that of a small-signal level) is held, and only saturation and smoothness are fitted.
     """
     amplitude_in = np.asarray(amplitude_in, float)
     amplitude_out = np.asarray(amplitude_out, float)
@@ -282,8 +288,20 @@ def fit_rapp(amplitude_in, amplitude_out, iterations=FIT_ITERATIONS):
         raise ValueError(f"the output compresses by only {gain_db[0] - gain_db[-1]:.2f} dB, at least "
                          f"{LEAST_COMPRESSION_DB:g} dB is needed to fit saturation and smoothness")
 
-    parameters = np.log([amplitude_out[0] / amplitude_in[0], 1.2 * amplitude_out[mask].max(), 1.0])
-    output, jacobian = _rapp_db(log_in, parameters)
+    if gain is not None and not (np.isfinite(gain) and gain > 0):
+        raise ValueError(f"a held gain of {gain} is not a positive number")
+    start = amplitude_out[0] / amplitude_in[0] if gain is None else gain
+    free = [gain is None, True, True]
+    held = np.log([start, 1.2 * amplitude_out[mask].max(), 1.0])
+
+    def evaluate(values):
+        full = held.copy()
+        full[free] = values
+        output, jacobian = _rapp_db(log_in, full)
+        return output, jacobian[:, free]
+
+    parameters = held[free]
+    output, jacobian = evaluate(parameters)
     cost = np.sum((output - target) ** 2)
     damping = 1e-3
     for _ in range(iterations):
@@ -298,15 +316,17 @@ def fit_rapp(amplitude_in, amplitude_out, iterations=FIT_ITERATIONS):
         if np.max(np.abs(step)) < FIT_STEP and damping <= 1:
             break
 
+        # A step far out can overflow, which counts as a step that does not lower the error
         trial = parameters + step
-        trial_output, trial_jacobian = _rapp_db(log_in, trial)
-        trial_cost = np.sum((trial_output - target) ** 2)
+        with np.errstate(all="ignore"):
+            trial_output, trial_jacobian = evaluate(trial)
+            trial_cost = np.sum((trial_output - target) ** 2)
 
         # With noisy levels the step stalls near 1e-9 on rounding, where the error no longer changes
         if abs(trial_cost - cost) <= FIT_FLAT * cost and damping <= 1:
             break
 
-        if trial_cost <= cost:
+        if np.isfinite(trial_cost) and trial_cost <= cost:
             parameters, output, jacobian, cost = trial, trial_output, trial_jacobian, trial_cost
             damping = max(damping / 10, 1e-12)
         else:
@@ -316,8 +336,9 @@ def fit_rapp(amplitude_in, amplitude_out, iterations=FIT_ITERATIONS):
     else:
         raise ValueError(f"the Rapp fit does not converge in {iterations} iterations")
 
-    gain, saturation, smoothness = np.exp(parameters)
-    return RappCurve(float(gain), float(saturation), float(smoothness))
+    held[free] = parameters
+    fitted_gain, saturation, smoothness = np.exp(held)
+    return RappCurve(float(fitted_gain if gain is None else gain), float(saturation), float(smoothness))
 
 
 # Cascaded compression

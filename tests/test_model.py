@@ -159,6 +159,18 @@ def test_fit_recovers_its_curve_through_noise():
     assert smoothness == pytest.approx(1.7, rel=0.05)
 
 
+
+def test_fit_with_held_gain_recovers_its_curve():
+    truth = model.RappCurve(8.0, 0.5, 1.7)
+    amplitude, output = drive(truth)
+    assert model.fit_rapp(amplitude, output, gain=8.0) == pytest.approx(truth, rel=1e-6)
+
+
+def test_held_gain_is_kept():
+    # a gain 1 dB high is kept, and saturation and smoothness take up what they can
+    amplitude, output = drive(model.RappCurve(8.0, 0.5, 1.7))
+    assert model.fit_rapp(amplitude, output, gain=8.0 * 10 ** 0.05).gain == 8.0 * 10 ** 0.05
+
 def test_fit_leaves_out_the_fall_at_heavy_drive():
     # the output sinks once past 6 dB of compression, as the chain's does
     truth = model.RappCurve(8.0, 0.5, 1.7)
@@ -166,6 +178,17 @@ def test_fit_leaves_out_the_fall_at_heavy_drive():
     heavy = 20 * np.log10(8 * amplitude / output) > 6
     output[heavy] = output[heavy] / (1 + 20 * (amplitude[heavy] - amplitude[heavy][0]))
     assert output[-1] < output[heavy][0] / 2
+    assert model.fit_rapp(amplitude, output) == pytest.approx(truth, rel=1e-6)
+
+
+
+def test_fit_leaves_out_a_level_whose_output_has_fallen():
+    # the first level past 3 dB of compression already gives less output than the one before
+    truth = model.RappCurve(8.0, 0.5, 1.7)
+    amplitude = np.array([0.002, 0.02, 0.04, 0.06, 0.075, 0.12])
+    output = truth(amplitude)
+    output[-1] = 0.9 * output[-2]
+    assert model.fitted_levels(amplitude, output).tolist() == [True] * 5 + [False]
     assert model.fit_rapp(amplitude, output) == pytest.approx(truth, rel=1e-6)
 
 
@@ -276,6 +299,11 @@ def test_cascade_on_two_grids_raises():
 def test_bad_drive_data_raise(amplitude_in, amplitude_out, complaint):
     with pytest.raises(ValueError, match=complaint):
         model.fit_rapp(amplitude_in, amplitude_out)
+
+
+def test_held_gain_that_is_not_a_gain_raises():
+    with pytest.raises(ValueError, match="held gain of -1"):
+        model.fit_rapp(*drive(model.RappCurve(8.0, 0.5, 1.7)), gain=-1)
 
 
 def test_fit_that_runs_out_of_iterations_raises():
