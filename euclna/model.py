@@ -341,6 +341,31 @@ def fit_rapp(amplitude_in, amplitude_out, iterations=FIT_ITERATIONS, gain=None):
     return RappCurve(float(fitted_gain if gain is None else gain), float(saturation), float(smoothness))
 
 
+class LinearCurve(NamedTuple):
+    """A stage that does not compress by LEAST_COMPRESSION_DB at any level it was driven to: its small-signal
+    gain, trusted up to the highest input amplitude (V) that it saw."""
+    gain: float
+    reach: float
+
+    def __call__(self, amplitude):
+        return self.gain * np.asarray(amplitude, float)
+
+
+def fit_stage(amplitude_in, amplitude_out, gain):
+    """The curve of one stage with its small-signal gain held: a Rapp fit, or a straight line where the stage
+    compresses by less than LEAST_COMPRESSION_DB at every level.
+
+    A straight line holds only as far as the stage was driven, so cascade_p1db refuses a P1dB beyond it.
+    """
+    amplitude_in = np.asarray(amplitude_in, float)
+    amplitude_out = np.asarray(amplitude_out, float)
+    if amplitude_in.size and np.all(amplitude_in > 0) and np.all(amplitude_out > 0):
+        compression_db = 20 * np.log10(gain * amplitude_in / amplitude_out)
+        if np.all(np.isfinite(compression_db)) and compression_db.max() < LEAST_COMPRESSION_DB:
+            return LinearCurve(float(gain), float(amplitude_in.max()))
+    return fit_rapp(amplitude_in, amplitude_out, gain=gain)
+
+
 # Cascaded compression
 
 def emf(dbm, ohms=Z0):
@@ -371,4 +396,14 @@ def cascade_p1db(stages, low_dbm=-70.0, high_dbm=10.0, step_db=0.01, ohms=Z0):
         amplitude = np.asarray(stage(amplitude), float)
         if amplitude.shape != levels.shape or not np.all(np.isfinite(amplitude)) or np.any(amplitude <= 0):
             raise ValueError(f"stage {number} gives no positive, finite amplitude at every drive level")
-    return compression.input_p1db(levels, load_dbm(amplitude, ohms) - levels)
+    p1db = compression.input_p1db(levels, load_dbm(amplitude, ohms) - levels)
+
+    # a straight-line stage must have been driven as far as the cascade's P1dB drives it
+    amplitude = emf(p1db, ohms)
+    for number, stage in enumerate(stages, start=1):
+        reach = getattr(stage, "reach", None)
+        if reach is not None and amplitude > reach * (1 + 1e-9):
+            raise ValueError(f"stage {number} was measured as a straight line up to {reach:.4g} V, but the cascade's "
+                             f"P1dB of {p1db:.2f} dBm drives it to {float(amplitude):.4g} V")
+        amplitude = stage(amplitude)
+    return p1db

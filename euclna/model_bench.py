@@ -1,5 +1,7 @@
 """Command bench of the cascade model: each half of the chain simulated on its own, then cascaded."""
 
+import argparse
+import functools
 import math
 import os
 import subprocess
@@ -21,6 +23,10 @@ LEVELS = {
     "tone1": [-40, -26, -20, -15, -11, -7, -3],
     "tone2": [-40, -24, -20, -17, -14, -11, -8],
 }
+
+# Step limit and integration method of both transients, as make timestep chose them at fast_cold
+STEP = "1p"
+METHOD = "trap"
 
 # Each run in its own folder: the deck's body and the .param lines before it
 RUNS = {
@@ -56,12 +62,14 @@ BAND_TABLE = "model_band.csv"
 STABILITY_TABLE = "model_mu.csv"
 COMPRESSION_TABLE = "model_compression.csv"
 CURVE_TABLE = "model_curve.csv"
+BUDGET_TABLE = "noise_budget.csv"
+FIT_TABLE = "stage_curves.csv"
 CURVE_DBM = (-40.0, 0.0, 0.25)
 
 
 # Simulation
 
-def deck_text(title, body, parameters):
+def deck_text(title, body, parameters, method=None):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -71,18 +79,23 @@ def deck_text(title, body, parameters):
             raise wrdata.SimulatorOutputError(f"{path} is missing")
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".param {name} = {value}" for name, value in parameters.items()]
+    lines += [f".options method={method}"] if method else []
     lines += [f".include {body}", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder):
+def simulate(folder, step=STEP, method=METHOD):
     """Run every deck side by side, one ngspice thread each, and fail on any error of any of them."""
     runs = {}
     for name, (body, parameters) in RUNS.items():
         run = folder / name
         run.mkdir(exist_ok=True)
         deck = run / "run.sp"
-        deck.write_text(deck_text(f"euclna cascade model, {name}", BENCHES / body, parameters))
+        if name in LEVELS:
+            text = deck_text(f"euclna cascade model, {name}", BENCHES / body, {**parameters, "tran_step": step}, method)
+        else:
+            text = deck_text(f"euclna cascade model, {name}", BENCHES / body, parameters)
+        deck.write_text(text)
         log = open(run / "run.log", "w")
         runs[name] = (subprocess.Popen(["ngspice", "-b", deck.name], cwd=run, stdout=log, stderr=subprocess.STDOUT), log)
 
@@ -148,6 +161,64 @@ def chain_noise_figure(folder):
     return frequency, 10 * np.log10(rf.noise_factor(vectors["inoise_spectrum"]))
 
 
+# Noise budget at 24.125 GHz: groups of devices by the start of their flattened names, first match wins
+BUDGET_FILE = "chain/noise_budget.txt"
+BUDGET_PARTS = [
+    ("Cin", "r.xdut.xs1.xcin."),
+    ("stage 1 HBTs", "q.xdut.xs1."),
+    ("stage 1 resistors", ("r.xdut.xs1.x1.", "n.xdut.xs1.x1.")),
+    ("Lb1", "r.xdut.xs1.xlb1."),
+    ("Le1", "r.xdut.xs1.xle1."),
+    ("Lc1", "r.xdut.xs1.xlc1."),
+    ("stage 2 HBTs", "q.xdut.xs2.x2."),
+    ("stage 2 resistors", ("r.xdut.xs2.x2.", "n.xdut.xs2.x2.")),
+    ("Le2 and Lc2", ("r.xdut.xs2.xle2.", "r.xdut.xs2.xlc2.")),
+    ("output match", ("r.xdut.xs2.x3.", "n.xdut.xs2.x3.")),
+    ("references and bond wires", ("r.xref", "rbond")),
+]
+
+
+def read_budget(path):
+    """F - 1 of the chain from 50 ohm and each device's output noise density, from ngspice's print.
+
+    A device's own line is its total, and the lines of its parts carry its name and an underscore.
+    """
+    if not path.is_file():
+        raise wrdata.SimulatorOutputError(f"{path} is missing; the simulation did not write it")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            equals = ""
+        if not equals:
+            raise wrdata.SimulatorOutputError(f"{path} line {number} is garbled: {line[:80]}")
+    if "inoise_spectrum" not in values:
+        raise wrdata.SimulatorOutputError(f"{path} gives no input-referred noise")
+    devices = {name[len("onoise_"):]: value for name, value in values.items()
+               if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = {name: value for name, value in devices.items()
+              if not any(name.startswith(other + "_") for other in devices if len(other) < len(name))}
+    return float(rf.noise_factor(values["inoise_spectrum"])) - 1, totals
+
+
+def noise_budget(path):
+    """{part: its share of F - 1}, the parts of BUDGET_PARTS and "other" for every device left."""
+    excess, totals = read_budget(path)
+    power = sum(value ** 2 for value in totals.values())
+    if not power > 0:
+        raise ValueError(f"{path} gives no output noise")
+    shares = {part: 0.0 for part, _ in BUDGET_PARTS}
+    shares["other"] = 0.0
+    for name, value in totals.items():
+        part = next((part for part, starts in BUDGET_PARTS if name.startswith(starts)), "other")
+        shares[part] += excess * value ** 2 / power
+    return shares
+
+
 # Compression
 
 class Levels:
@@ -179,8 +250,8 @@ def stage_curves(first_run, second_run):
     soft curve buys its fit at the upper levels with a gain above the small-signal one, and the cascade
     then compresses early.
     """
-    return (model.fit_rapp(first_run.emf, first_run.c1, gain=first_run.c1[0] / first_run.emf[0]),
-            model.fit_rapp(second_run.c1, second_run.out, gain=second_run.out[0] / second_run.c1[0]))
+    return (model.fit_stage(first_run.emf, first_run.c1, gain=first_run.c1[0] / first_run.emf[0]),
+            model.fit_stage(second_run.c1, second_run.out, gain=second_run.out[0] / second_run.c1[0]))
 
 
 def fit_drift_db(amplitude_in, amplitude_out, drift):
@@ -222,8 +293,13 @@ def write_tables(folder, frequency, cascade, chain, nf_model_db, nf_chain_db, ru
     (folder / CURVE_TABLE).write_text("\n".join(lines) + "\n")
 
 
-def measure(folder):
-    simulate(folder)
+def measure(folder, step=STEP, method=METHOD):
+    simulate(folder, step, method)
+    return evaluate(folder)
+
+
+def evaluate(folder):
+    """The model's figures from the runs in folder."""
 
     # S-parameters
     stages = read_networks(folder, STAGE_RUNS, STAGE_VECTORS, STAGE_PORTS)
@@ -244,15 +320,27 @@ def measure(folder):
     chain_grid, nf_chain_db = chain_noise_figure(folder)
     model.check_grid(chain_grid, noise_grid, "the chain's noise")
 
+    budget = noise_budget(folder / BUDGET_FILE)
+    lines = ["part,excess_noise_factor"] + [f"{part},{share:.5f}" for part, share in budget.items()]
+    (folder / BUDGET_TABLE).write_text("\n".join(lines) + "\n")
+
     # compression
     runs = {name: Levels(folder / name) for name in LEVELS}
     curves = stage_curves(runs["tone1"], runs["tone2"])
+    lines = ["stage,curve,gain,saturation_v,smoothness,reach_v"]
+    for number, curve in enumerate(curves, start=1):
+        if isinstance(curve, model.LinearCurve):
+            lines.append(f"{number},straight line,{curve.gain:.6g},,,{curve.reach:.6g}")
+        else:
+            lines.append(f"{number},Rapp,{curve.gain:.6g},{curve.saturation:.6g},{curve.smoothness:.6g},")
+    (folder / FIT_TABLE).write_text("\n".join(lines) + "\n")
+
     write_tables(folder, frequency, cascade, chain, nf_model_db, nf_chain_db, runs, curves)
 
     s21 = rf.at(frequency, cascade.s[:, 1, 0], CENTRE)
     reference = rf.at(frequency, chain.s[:, 1, 0], CENTRE)
     first, second = runs["tone1"], runs["tone2"]
-    return {
+    figures = {
         "ip1db_dbm": model.cascade_p1db(curves),
         "s21_error_db": float(model.s21_error_db(np.array([s21]), np.array([reference]))[0]),
         "s21_db": float(rf.decibels(s21)),
@@ -261,13 +349,21 @@ def measure(folder):
         "s11_db": float(rf.decibels(rf.at(frequency, cascade.s[:, 0, 0], CENTRE))),
         "s22_db": float(rf.decibels(rf.at(frequency, cascade.s[:, 1, 1], CENTRE))),
         "mu_min": float(rf.lowest(frequency, rf.mu(cascade.s), *STABILITY_SPAN)),
-        "stage1_ip1db_dbm": model.cascade_p1db(curves[:1]),
-        "stage1_smoothness": curves[0].smoothness,
-        "stage2_smoothness": curves[1].smoothness,
+        "tone_gain_db": float(second.chain_gain_db()[0]),
+        "tone_gain_m20_db": float(second.chain_gain_db()[LEVELS["tone2"].index(-20)]),
         "stage1_drift_db": fit_drift_db(first.emf, first.c1, first.drift1),
         "stage2_drift_db": fit_drift_db(second.c1, second.out, second.drift2),
     }
 
+    # A straight-line stage 1 has no P1dB of its own
+    if isinstance(curves[0], model.RappCurve):
+        figures["stage1_ip1db_dbm"] = model.cascade_p1db(curves[:1])
+    return figures
+
 
 if __name__ == "__main__":
-    post.main("euclna.model_bench", measure)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--step", default=STEP, help="step limit of the transients, as ngspice reads it")
+    parser.add_argument("--method", default=METHOD, choices=["trap", "gear"])
+    arguments = parser.parse_args()
+    post.main("euclna.model_bench", functools.partial(measure, step=arguments.step, method=arguments.method))

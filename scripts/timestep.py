@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""make timestep: the tran and P1dB benches at fast_cold at several time steps, and doc/timestep.rst."""
+"""make timestep: the tran, P1dB and model benches at fast_cold at several time steps, and doc/timestep.rst."""
 
 import argparse
 import math
@@ -15,6 +15,9 @@ CORNER = "fast_cold"
 BASE = "tb/p1db.toml"
 DECKS = {"tran": "tb/tran.sp", "p1db": "tb/p1db.sp"}
 POSTS = {"tran": "python3 -m euclna.tran_bench", "p1db": "python3 -m euclna.p1db"}
+MODEL = "python3 -m euclna.model_bench"
+MODEL_CELLS = '["lna_stage1", "lna_stage2", "lna_outmatch"]'
+BENCHES = {**DECKS, "model": "tb/model_tone.spice"}
 
 # coarse to fine; a setting is chosen when it agrees with the next finer one
 SETTINGS = [("1p", "trap"), ("0.5p", "trap"), ("0.25p", "trap")]
@@ -30,8 +33,15 @@ FIGURES = [
     ("p1db", "gain_m25", "p1db: gain at -25 dBm", "dB"),
     ("p1db", "vce", "p1db: Vce at -25 dBm", "V"),
     ("p1db", "ip1db", "p1db: input P1dB", "dBm"),
+    ("model", "model_gain", "model: chain gain at -40 dBm", "dB"),
+    ("model", "model_gain_m20", "model: chain gain at -20 dBm", "dB"),
+    ("model", "model_stage1", "model: stage 1 input P1dB", "dBm"),
+    ("model", "model_ip1db", "model: input P1dB", "dBm"),
 ]
 P1DB_ROWS = {"gain_small": "gain_small_db", "gain_m25": "gain_m25_db", "vce": "vce_max_v", "ip1db": "ip1db_dbm"}
+MODEL_ROWS = {"model_gain": "tone_gain_db", "model_gain_m20": "tone_gain_m20_db", "model_stage1": "stage1_ip1db_dbm",
+              "model_ip1db": "ip1db_dbm"}
+ROWS = {"p1db": P1DB_ROWS, "model": MODEL_ROWS}
 
 
 def label(step, method):
@@ -56,17 +66,21 @@ def variant(bench, step, method, folder):
 
 
 def write_configuration(folder, settings):
-    lines = ["# Written by make timestep (scripts/timestep.py): the tran and P1dB benches at other steps",
+    lines = ["# Written by make timestep (scripts/timestep.py): the tran, P1dB and model benches at other steps",
              f'include = "{BASE}"', ""]
     for step, method in settings:
-        for bench in DECKS:
-            deck = variant(bench, step, method, folder)
+        for bench in BENCHES:
             name = f"{bench}_{label(step, method)}"
-            lines += ["[[bench]]", f'name = "{name}"', f'deck = "{deck.relative_to(ROOT)}"',
-                      f'post = "{POSTS[bench]}"', "minutes = 60", ""]
-            if bench != "p1db":
+            if bench == "model":
+                lines += ["[[bench]]", f'name = "{name}"', f'command = "{MODEL} --step {step} --method {method}"',
+                          f"cell = {MODEL_CELLS}", "minutes = 60", ""]
+            else:
+                deck = variant(bench, step, method, folder)
+                lines += ["[[bench]]", f'name = "{name}"', f'deck = "{deck.relative_to(ROOT)}"',
+                          f'post = "{POSTS[bench]}"', "minutes = 60", ""]
+            if bench not in ROWS:
                 continue
-            for key, figure in P1DB_ROWS.items():
+            for key, figure in ROWS[bench].items():
                 lines += ["[[spec]]", f'name = "{name}_{key}"', f'figure = "{name}.{figure}"', "stretch = true",
                           f'about = "{figure} at a step of {step} with {method}"', ""]
     path = folder / "timestep.toml"
@@ -116,9 +130,10 @@ def write_document(path, settings, figures, seconds, chosen, notes, kinds):
     lines = [".. Written by make timestep (scripts/timestep.py) from signoff sim runs. Do not edit.", ""]
     lines += [heading("Time step of the large-signal benches"), ""]
     lines.append(paragraph(
-        f"The tran bench (tb/tran.sp) and the P1dB bench (tb/p1db.sp) are run at {CORNER} with the step limit "
-        f"and integration method below and nothing else changed. {kinds} make timestep "
-        "writes the copies of the decks and the configuration that runs them to build/timestep/, and each run "
+        f"The tran bench (tb/tran.sp), the P1dB bench (tb/p1db.sp) and the cascade model's two transients "
+        f"(tb/model_tone.spice) are run at {CORNER} with the step limit and integration method below and nothing "
+        f"else changed. {kinds} make timestep writes the copies of the decks and the configuration that runs "
+        "them to build/timestep/, where the model bench takes the step and method as options, and each run "
         f"is ``signoff sim build/timestep/timestep.toml BENCH --corner {CORNER} --samples 0 -j 1``. Each bench "
         f"gets its own setting: the coarsest one at which every figure of that bench agrees with the next finer "
         f"setting within {DECIBELS:g} dB or {VOLTS * 1e3:g} mV. The tran figures are read from its run folder "
@@ -132,7 +147,7 @@ def write_document(path, settings, figures, seconds, chosen, notes, kinds):
             value = figures[setting].get(key)
             row.append("failed" if value is None else f"{value:.3f}" if unit == "V" else f"{value:.2f}")
         rows.append(row)
-    rows.append(["Wall time of both runs (min)"] + [f"{seconds[setting] / 60:.1f}" if seconds[setting] else "not timed"
+    rows.append(["Wall time of the runs (min)"] + [f"{seconds[setting] / 60:.1f}" if seconds[setting] else "not timed"
                                                     for setting in settings])
     lines.append(table(["Figure"] + [f"{step} {method}" for step, method in settings], rows))
 
@@ -159,7 +174,7 @@ def write_document(path, settings, figures, seconds, chosen, notes, kinds):
         lines.append(table(["Run", "Reason"], notes))
 
     for bench, setting in chosen.items():
-        deck = DECKS[bench]
+        deck = BENCHES[bench]
         if setting is None:
             lines.append(paragraph(f"For {deck} no setting agrees with the next finer one in every figure, so no "
                                    "setting is chosen."))
@@ -181,6 +196,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "timestep")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "timestep.rst")
+    parser.add_argument("--bench", choices=list(BENCHES), action="append",
+                        help="run only this bench (again for more), and read the others' last runs")
     parser.add_argument("--table-only", action="store_true", help="write the document from the last runs")
     arguments = parser.parse_args()
 
@@ -188,29 +205,33 @@ def main():
     configuration = write_configuration(arguments.out, SETTINGS)
     runs = {(setting, bench): Run(configuration.relative_to(ROOT), [f"{bench}_{label(*setting)}"], CORNER,
                                   arguments.out / f"{bench}_{label(*setting)}")
-            for setting in SETTINGS for bench in DECKS}
-    # longest first: the P1dB bench at the finest step
-    order = sorted(runs.items(), key=lambda item: (item[0][1] != "p1db", -SETTINGS.index(item[0][0])))
+            for setting in SETTINGS for bench in BENCHES}
+    # longest first: the finest step, and in each step the P1dB bench, the model, the tran bench
+    longest = ["p1db", "model", "tran"]
+    order = sorted(runs.items(), key=lambda item: (-SETTINGS.index(item[0][0]), longest.index(item[0][1])))
+    selected = [run for (_, bench), run in order if arguments.bench is None or bench in arguments.bench]
     if not arguments.table_only:
-        total = run_all([run for _, run in order])
-        print(f"timestep: {len(runs)} runs in {total / 60:.1f} min")
+        total = run_all(selected)
+        print(f"timestep: {len(selected)} runs in {total / 60:.1f} min")
 
     figures, seconds, notes = {}, {}, []
     for setting in SETTINGS:
-        tran_run, p1db_run = runs[(setting, "tran")], runs[(setting, "p1db")]
+        tran_run = runs[(setting, "tran")]
         figures[setting] = tran_figures(tran_run)
-        values = p1db_run.values()
-        name = p1db_run.benches[0]
-        for key in P1DB_ROWS:
-            if (f"{name}_{key}", CORNER) in values:
-                figures[setting][key] = values[(f"{name}_{key}", CORNER)]
-        for run in (tran_run, p1db_run):
-            if run.problem():
-                notes.append([run.benches[0], run.problem()])
-        timed = [run.wall_seconds() for run in (tran_run, p1db_run)]
+        for bench, rows in ROWS.items():
+            run = runs[(setting, bench)]
+            values = run.values()
+            name = run.benches[0]
+            for key in rows:
+                if (f"{name}_{key}", CORNER) in values:
+                    figures[setting][key] = values[(f"{name}_{key}", CORNER)]
+        for bench in BENCHES:
+            if runs[(setting, bench)].problem():
+                notes.append([runs[(setting, bench)].benches[0], runs[(setting, bench)].problem()])
+        timed = [runs[(setting, bench)].wall_seconds() for bench in BENCHES]
         seconds[setting] = sum(timed) if all(timed) else None
 
-    chosen = {bench: choose(SETTINGS, figures, bench) for bench in DECKS}
+    chosen = {bench: choose(SETTINGS, figures, bench) for bench in BENCHES}
     write_document(arguments.doc, SETTINGS, figures, seconds, chosen, notes, netlists(runs.values()))
     said = ", ".join(f"{bench} {' '.join(setting) if setting else 'none'}" for bench, setting in chosen.items())
     print(f"timestep: chosen {said}; wrote {arguments.doc}")

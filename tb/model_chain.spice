@@ -22,4 +22,8 @@ alter vport1 acmag = 1
 noise v(rfout) vport1 lin 33 22g 26g
 setplot previous
 wrdata noise_chain.txt inoise_spectrum
+
+* every device's share of the output noise at 24.125 GHz, for the noise budget
+noise v(rfout) vport1 lin 1 24.125g 24.125g 1
+print all > noise_budget.txt
 .endc

@@ -1,5 +1,5 @@
 * euclna cascade model: the whole chain with a 24.125 GHz tone stepped through seven levels
-* The levels, level1 to level7 in dBm, come before this file. The first is small-signal and held for
+* The levels, level1 to level7 in dBm, and the step limit tran_step come before this file. The first is small-signal and held for
 * first_periods, every other for hold_periods, and each steps at a whole period, where the sine is zero.
 * After a step near compression the gain takes about 200 periods to settle within 0.1 dB, so the last
 * measure_periods of a level are read, and the window before them shows what settling is left.
@@ -25,10 +25,11 @@ Vlevel level 0 pwl(0 {level1}
 .csparam levels = {levels}
 .csparam measure_periods = {measure_periods}
 .csparam tstop = {tstop}
+.csparam tran_step = {tran_step}
 
 .control
 set num_threads=1
-tran 1p $&tstop
+tran $&tran_step $&tstop
 
 * windows of every level, in periods of the tone from time zero
 echo "periods $&measure_periods" > levels.txt

@@ -301,6 +301,31 @@ def test_bad_drive_data_raise(amplitude_in, amplitude_out, complaint):
         model.fit_rapp(amplitude_in, amplitude_out)
 
 
+def test_stage_without_compression_is_a_straight_line():
+    amplitude = np.array([0.001, 0.01, 0.02, 0.04])
+    curve = model.fit_stage(amplitude, 4.0 * amplitude * np.array([1.0, 0.99, 0.97, 1.1]), gain=4.0)
+    assert curve == model.LinearCurve(4.0, 0.04)
+
+
+def test_compressing_stage_is_a_rapp_curve():
+    truth = model.RappCurve(8.0, 0.5, 1.7)
+    amplitude, output = drive(truth)
+    assert model.fit_stage(amplitude, output, gain=8.0) == pytest.approx(truth, rel=1e-6)
+
+
+def test_straight_line_stage_within_its_reach():
+    # a matched 10 dB line (half the EMF times its gain) ahead of a block of -20 dBm input P1dB: the P1dB
+    # falls by the line's gain, at an EMF of 20 mV, well within the line's reach of 1 V
+    line = model.LinearCurve(10 ** (10 / 20) / 2, reach=1.0)
+    assert model.cascade_p1db([line, rapp_block(10.0, -20.0, 1.0)]) == pytest.approx(-30.0, abs=0.01)
+
+
+def test_straight_line_stage_beyond_its_reach_raises():
+    line = model.LinearCurve(10 ** (10 / 20) / 2, reach=0.001)
+    with pytest.raises(ValueError, match="straight line up to 0.001 V"):
+        model.cascade_p1db([line, rapp_block(10.0, -20.0, 1.0)])
+
+
 def test_held_gain_that_is_not_a_gain_raises():
     with pytest.raises(ValueError, match="held gain of -1"):
         model.fit_rapp(*drive(model.RappCurve(8.0, 0.5, 1.7)), gain=-1)
