@@ -15,6 +15,7 @@ GRID_MATCH = 1e-9
 # Rapp fit
 FIT_COMPRESSION_DB = 3.0
 LEAST_COMPRESSION_DB = 1.0
+REEXPANSION_DB = 0.1
 FIT_ITERATIONS = 200
 FIT_STEP = 1e-8
 FIT_FLAT = 1e-12
@@ -242,7 +243,8 @@ def fitted_levels(amplitude_in, amplitude_out, compression_db=FIT_COMPRESSION_DB
 
     Compression is counted from the gain at the lowest level. The chain's output falls again at heavy drive,
     which no Rapp curve can follow, so the levels beyond are left out, and so is any level whose output is
-    not above the one before.
+    not above the one before. Nor can it follow a gain that rises again, so a level whose gain is more than
+    REEXPANSION_DB over the lowest gain so far ends the range, itself left out.
     """
     gain_db = 20 * np.log10(amplitude_out / amplitude_in)
     past = np.flatnonzero(gain_db <= gain_db[0] - compression_db)
@@ -252,6 +254,9 @@ def fitted_levels(amplitude_in, amplitude_out, compression_db=FIT_COMPRESSION_DB
     falling = np.flatnonzero(np.diff(amplitude_out) <= 0)
     if falling.size:
         mask[falling[0] + 1:] = False
+    expanding = np.flatnonzero(gain_db > np.minimum.accumulate(gain_db) + REEXPANSION_DB)
+    if expanding.size:
+        mask[expanding[0]:] = False
     return mask
 
 

@@ -14,32 +14,34 @@ from sidebench import ROOT, Run, heading, netlists, paragraph, run_all, table
 
 from euclna import corners, model_bench
 
-CONFIGURATION = "signoff/euclna.toml"
+CONFIGURATION = "tb/model.toml"
 P1DB_CONFIGURATION = "tb/p1db.toml"
 LIMITS = "signoff/euclna.limits.toml"
-COMMAND = "signoff sim signoff/euclna.toml model --corner CORNER --samples 0 -j 1"
+COMMAND = "signoff sim tb/model.toml model --corner CORNER --samples 0 -j 1"
 AGREEMENT_DB = 1.0
 BAND = (24.0, 24.25)
 
 FIGURES = [
-    ("s21_db", "S21 (dB)", "{:.2f}"),
-    ("s21_error_db", "S21 error (dB)", "{:.3f}"),
-    ("nf_db", "NF (dB)", "{:.2f}"),
-    ("nf_error_db", "NF error (dB)", "{:.3f}"),
-    ("s11_db", "S11 (dB)", "{:.1f}"),
-    ("s22_db", "S22 (dB)", "{:.1f}"),
-    ("mu_min", "mu", "{:.3f}"),
-    ("ip1db_dbm", "P1dB (dBm)", "{:.2f}"),
+    ("model_s21_db", "S21 (dB)", "{:.2f}"),
+    ("model_s21", "S21 error (dB)", "{:.3f}"),
+    ("model_nf_db", "NF (dB)", "{:.2f}"),
+    ("model_nf_error_db", "NF error (dB)", "{:.3f}"),
+    ("model_s11_db", "S11 (dB)", "{:.1f}"),
+    ("model_s22_db", "S22 (dB)", "{:.1f}"),
+    ("model_mu_min", "mu", "{:.3f}"),
+    ("ip1db", "P1dB (dBm)", "{:.2f}"),
 ]
 
 
-def read_table(run, corner, name):
+def read_table(run, corner, name, text=("run",)):
+    """{column: array} of a table that the model bench left in its run folder, or None; empty cells are NaN."""
     path = run.out / "spec" / "model" / corner / name
     if not path.is_file():
         return None
     with path.open(newline="") as handle:
         rows = list(csv.DictReader(handle))
-    return {key: np.array([row[key] for row in rows], dtype=None if key == "run" else float) for key in rows[0]}
+    return {key: np.array([row[key] for row in rows]) if key in text
+            else np.array([float(row[key]) if row[key] else np.nan for row in rows]) for key in rows[0]}
 
 
 def read_sweep(run, corner):
@@ -135,7 +137,7 @@ def write_document(path, locked, runs, sweeps):
         rows.append(cells)
     lines.append(table(["Corner"] + [label for _, label, _ in FIGURES], rows))
 
-    failures = [corner for corner in locked if ("ip1db_dbm", corner) not in runs[corner].values()]
+    failures = [corner for corner in locked if ("ip1db", corner) not in runs[corner].values()]
     if failures:
         lines += [heading("Failed runs", "-"), ""]
         lines.append(table(["Corner", "Reason"], [[corner, runs[corner].reason()] for corner in failures]))
@@ -149,9 +151,9 @@ def write_document(path, locked, runs, sweeps):
     rows = []
     for corner in locked:
         values = runs[corner].values()
-        modelled = values.get(("ip1db_dbm", corner))
+        modelled = values.get(("ip1db", corner))
         swept = sweeps[corner].values().get(("ip1db_transistors", corner))
-        drifts = [values.get((name, corner)) for name in ("stage1_drift_db", "stage2_drift_db")]
+        drifts = [values.get((name, corner)) for name in ("model_stage1_drift", "model_stage2_drift")]
         if modelled is None or swept is None:
             rows.append([corner, "failed" if modelled is None else f"{modelled:.2f}",
                          "not run" if swept is None else f"{swept:.2f}", "", "", ""])
@@ -162,6 +164,47 @@ def write_document(path, locked, runs, sweeps):
                      *("" if drift is None else f"{drift:.3f}" for drift in drifts)])
     lines.append(table(["Corner", "Model (dBm)", "make p1db (dBm)", "Difference (dB)", "Stage 1 drift (dB)",
                         "Stage 2 drift (dB)"], rows))
+
+    lines += [heading("Stage curves", "-"), ""]
+    lines.append(paragraph(
+        "Stage 1 maps the source EMF to the amplitude at c1 and stage 2 the amplitude at c1 to the one at rfout, "
+        "each fitted with its small-signal gain held. A stage that compresses by less than 1 dB at every level "
+        "is a straight line, trusted up to the largest amplitude it saw."))
+    lines.append("")
+    rows = []
+    for corner in locked:
+        curves = read_table(runs[corner], corner, model_bench.FIT_TABLE, text=("curve",))
+        if curves is None:
+            rows.append([corner, "failed", "", "", "", ""])
+            continue
+        for index, kind in enumerate(curves["curve"]):
+            saturation, smoothness = curves["saturation_v"][index], curves["smoothness"][index]
+            rows.append([corner if index == 0 else "", f"{index + 1}", kind, f"{curves['gain'][index]:.3f}",
+                         "" if np.isnan(saturation) else f"{saturation:.3f}",
+                         "" if np.isnan(smoothness) else f"{smoothness:.2f}"])
+    lines.append(table(["Corner", "Stage", "Curve", "Gain", "Saturation (V)", "Smoothness"], rows))
+
+    lines += [heading("Noise budget", "-"), ""]
+    lines.append(paragraph(
+        "Each part's share of F - 1 of the whole chain from 50 ohm at 24.125 GHz, from the per-device output "
+        "noise of .noise in the model bench's chain run. The shares add up to the chain's F - 1. Stage 1's "
+        "resistors are those inside the stage cell (bias, de-Q and snubber)."))
+    lines.append("")
+    budgets = {corner: read_table(runs[corner], corner, model_bench.BUDGET_TABLE, text=("part",)) for corner in locked}
+    reference = next((budget for budget in budgets.values() if budget is not None), None)
+    if reference is None:
+        lines.append("No corner left a noise budget.")
+    else:
+        rows = []
+        for index, part in enumerate(reference["part"]):
+            rows.append([part] + ["failed" if budgets[corner] is None else f"{budgets[corner]['excess_noise_factor'][index]:.3f}"
+                                  for corner in locked])
+        totals = ["failed" if budgets[corner] is None else f"{budgets[corner]['excess_noise_factor'].sum():.3f}"
+                  for corner in locked]
+        figures = ["" if budgets[corner] is None else f"{10 * np.log10(1 + budgets[corner]['excess_noise_factor'].sum()):.2f}"
+                   for corner in locked]
+        rows += [["F - 1 of the chain"] + totals, ["NF of the chain (dB)"] + figures]
+        lines.append(table(["Part"] + locked, rows))
     path.write_text("\n".join(lines).rstrip() + "\n")
 
 

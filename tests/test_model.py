@@ -301,6 +301,16 @@ def test_bad_drive_data_raise(amplitude_in, amplitude_out, complaint):
         model.fit_rapp(amplitude_in, amplitude_out)
 
 
+def test_fit_stops_where_the_gain_rises_again():
+    # a stage that compresses by 1.5 dB and then expands as its neighbour's input changes
+    amplitude = np.array([0.001, 0.01, 0.02, 0.04, 0.08])
+    gain_db = np.array([0.0, -0.6, -1.5, 0.5, 1.0])
+    output = 4.0 * amplitude * 10 ** (gain_db / 20)
+    assert model.fitted_levels(amplitude, output).tolist() == [True, True, True, False, False]
+    curve = model.fit_rapp(amplitude, output, gain=4.0)
+    assert 20 * np.log10(curve(0.02) / (4.0 * 0.02)) == pytest.approx(-1.5, abs=0.05)
+
+
 def test_stage_without_compression_is_a_straight_line():
     amplitude = np.array([0.001, 0.01, 0.02, 0.04])
     curve = model.fit_stage(amplitude, 4.0 * amplitude * np.array([1.0, 0.99, 0.97, 1.1]), gain=4.0)
