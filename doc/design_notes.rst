@@ -231,6 +231,54 @@ there. Below 15 GHz the damped return of the output coil sets abs(S22), and
 mu's lowest point sits near 10 to 12 GHz at 1.19 to 1.21 (``make stability``
 at 0 pH, extracted).
 
+Cascade model
+-------------
+
+The model (``euclna/model.py``, run by the model bench ``euclna/model_bench.py``)
+treats each stage as a noisy two-port cut at c1. The top level is drawn as its
+two halves, ``lna_front`` (rfin to c1, with Cin, Lb1, Le1, Lc1 and stage 1)
+and ``lna_back`` (c1 to rfout, with Le2, Lc2, stage 2 and the output match),
+and ``lna`` is nothing but the two joined at c1, so the model cuts exactly
+where the chain is joined and counts Lc1 once. At each corner the bench runs
+four ngspice decks side by side, one thread each, on the netlists that
+sign-off hands it (the extracted stage cells):
+
+* ``tb/model_stages.spice`` has both halves, each between noiseless 50 ohm
+  ports behind 1 F DC blocks. Two AC runs give their S-parameters from 1 to
+  60 GHz, and .noise at five source terminations (50, 25, 100, 50 + j50 and
+  50 - j50 ohm near the band) gives their noise parameters at every point
+  from 22 to 26 GHz.
+* ``tb/model_chain.spice`` has the whole chain for reference: its
+  S-parameters, its noise figure, and every device's share of its output
+  noise at 24.125 GHz (the noise budget).
+* ``tb/model_tone.spice`` runs twice, once for each stage, with a 24.125 GHz
+  tone stepped through seven levels from the operating point (1 ps, trap).
+  Stage 1 is read from the source EMF to c1 in its run (-40 to -3 dBm) and
+  stage 2 from c1 to rfout in its own (-40 to -8 dBm), both with the whole
+  chain around them.
+
+S-parameters cascade exactly, NF follows Friis with stage 2's noise factor at
+stage 1's output impedance and stage 1's available gain, and mu comes from the
+cascaded S-parameters. Each stage's curve is a Rapp curve with its small-signal
+gain held at that of the -40 dBm level, fitted on the output in dB up to 3 dB
+of compression plus the first level past it, and the input P1dB is that of the
+two curves in cascade. A stage that never compresses by 1 dB is a straight
+line, trusted only up to the drive it saw. ``make model`` runs the bench at
+every corner and writes the table and curves at the end of these notes and
+the datasheet's plots; each corner takes 132 to 154 s with two corners at a
+time.
+
+On the model's own figures (``make model``, extracted), S21 agrees with the
+whole chain's .ac within 0.007 dB and NF with its .noise within 0.001 dB at
+every corner, and the input P1dB reads -18.76 (tt), -16.12 (slow_hot), -20.59
+(slow_cold), -21.56 (fast_cold) and -15.43 dBm (slow_hot_fast_passives),
+0.10 to 0.78 dB under ``make p1db``. The model reads lower because each of its
+levels is held for 160 periods after a step of 3 to 16 dB, where ``make p1db``
+climbs in 1 dB steps, and the bias still moves within a level (the drift
+columns). Both transients move with the time step at fast_cold, as ``make
+p1db`` does (see the time-step table): the model's P1dB reads -21.56 at 1 ps and
+-21.84 dBm at 0.5 ps.
+
 Layout
 ------
 
@@ -644,14 +692,65 @@ Time steps that disagree below 0.5 ps
   (-21.33, -21.53 and -21.87 dBm at fast_cold). Beyond -22 dBm the output
   power falls with the drive and the finer steps read it lower, so the heavy
   compression is where the step matters. No step is chosen for ``make p1db``
-  yet; ``signoff/pending`` lists it.
+  yet; ``signoff/pending`` lists it. The model's transients behave alike
+  (``make timestep``, fast_cold): its P1dB reads -21.56 and -21.84 dBm at 1
+  and 0.5 ps, and at 0.25 ps stage 2's output already falls at -17 dBm, so
+  its fitted range holds only 0.95 dB of compression and the bench stops.
+  Spectra of c1 and rfout at -17 and -11 dBm hold no tone other than the
+  harmonics at either step (scratch script on the 0.5 and 0.25 ps runs), so
+  the finer step does not show an oscillation; the fundamental itself comes
+  out lower.
+
+Model compressing early with a free gain
+  The first cascade read P1dB at -19.62 dBm at tt against -18.48 dBm from
+  ``make p1db`` (model bench, extracted). The soft Rapp curve of stage 1
+  (smoothness 0.58) bought its fit at the upper levels with a gain 0.2 dB
+  over the small-signal one, so the fitted stage was already compressed at
+  -40 dBm. Each curve now holds the gain of its -40 dBm level, and the P1dB
+  reads -18.76 dBm.
+
+Bias still moving when a level was read
+  Eleven levels held for 72 periods each read the chain's gain at -18 dBm
+  0.4 dB and at -14 dBm 1.3 dB under a run with 400-period holds (scratch
+  decks at tt, extracted, not kept). After a step from -40 to -19 dBm the gain dips by
+  1.7 dB and takes about 200 periods to settle within 0.1 dB. The model now
+  holds each level for 160 periods in one transient per stage, with fewer
+  levels, and prints what the gain still moves over the last 16 periods.
+
+Stage 2's fit running off past saturation
+  With a level whose output had already fallen in the fitted range, the
+  Levenberg-Marquardt fit of stage 2 ran its smoothness towards zero and
+  stopped without a result (model bench, tt). The fitted range now ends
+  before any level whose output is not above the one before, and before a
+  gain that rises again.
+
+Model's chain noise figure 0.7 dB
+  The reference noise figure of the whole chain read 0.71 dB at tt against
+  2.30 dB from the noise bench. The tone source in series with port 1 was
+  written as V = v(drive_ac) + tone, so it doubled the AC drive and .noise
+  referred the noise to twice the EMF. The tone source is now the tone alone,
+  and the two agree within 0.001 dB.
+
+Stage 1 expanding with Le2 shorted
+  Under the planted fault, stage 2's input loads c1 heavily at small signal
+  and less as it saturates, so stage 1's gain to c1 rises by 2.5 dB at heavy
+  drive and the Rapp fit refused the data (model bench, tt and fast_cold, in
+  a copy with the fault's patch). A crash is no catch, so the model now takes
+  a stage that never compresses by 1 dB as a straight line within the drive
+  it saw, and ends a fit where the gain rises again.
+
+A +2 dBm level failing the transient
+  A top level of +2 dBm for stage 1 stopped ngspice with "timestep too small"
+  in a stage-2 HBT (model bench, tt). The top level is -3 dBm, which still
+  takes stage 1 past 3 dB of compression at every corner.
 
 Side bench tables
 -----------------
 
-``make crossings``, ``make stability``, ``make p1db`` and ``make timestep`` run
-outside CI on the extracted stage cells and write the tables that follow, misses
-included, to ``doc/crossings.rst``, ``doc/stability.rst``, ``doc/p1db.rst`` and
+``make crossings``, ``make stability``, ``make p1db``, ``make model`` and
+``make timestep`` run outside CI on the extracted stage cells and write the
+tables that follow, misses included, to ``doc/crossings.rst``,
+``doc/stability.rst``, ``doc/p1db.rst``, ``doc/model.rst`` and
 ``doc/timestep.rst``. Each table says how it was run. They are generated files:
 their scripts in ``scripts/`` write them, and they are included here unedited.
 
@@ -660,5 +759,7 @@ their scripts in ``scripts/`` write them, and they are included here unedited.
 .. include:: stability.rst
 
 .. include:: p1db.rst
+
+.. include:: model.rst
 
 .. include:: timestep.rst

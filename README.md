@@ -12,6 +12,8 @@ series base coil tunes out the rest. Stage 2 is degenerated as well and drives
 an L-section that brings its collector to 50 ohm. A two-cell HBT mirror biases
 each stage from a PTAT reference current, so gm stays flat over temperature.
 Each stage has its own supply pin, and the macro's ground is vss.
+The design has no logic, so it has no RTL bench and no OpenROAD flow.
+The datasheet is `doc/datasheet.rst`.
 
 ```
                        vcc1                                  vcc2
@@ -57,13 +59,14 @@ wants several short down-bonds or a direct die attach.
 
 ## Results
 
-From `signoff run signoff/euclna.toml` on the circuit of commit b27b768, run
-on 2026-12-23 (SIGNOFF OPEN). The two stage cells are extracted from their layout
+From `signoff run signoff/euclna.toml` on the circuit and benches of commit
+d59c888, run on 2026-12-23. The two stage cells are extracted from their layout
 (Magic, capacitance); the coils and lna_outmatch, which are not drawn, are
 simulated from their SPICE and schematic. signoff marks such a mixed run "met
 on the schematic"; every figure below is on the extracted stage cells. S21,
 S11, S22 and mu come from the sparam bench, NF from the noise bench (290 K
-source), and the tone gain and Vce from the tran bench.
+source), the tone gain and Vce from the tran bench, and input P1dB and the
+model's S21 error from the cascade model bench.
 
 | Figure (extracted stage cells) | tt | slow_hot | slow_cold | fast_cold | slow_hot_fast_passives | Limit |
 |---|---|---|---|---|---|---|
@@ -74,6 +77,8 @@ source), and the tone gain and Vce from the tran bench.
 | mu, lowest from 1 to 60 GHz | 1.198 | 1.205 | 1.206 | 1.189 | 1.189 | above 1 |
 | Gain of a -40 dBm tone (dB) | 18.04 | 17.73 | 17.42 | 17.03 | 16.09 | at least 15 |
 | Highest Vce at a -25 dBm tone (V) | 1.20 | 1.14 | 1.21 | 1.22 | 1.12 | at most 1.6 |
+| Input P1dB, cascade model (dBm) | -18.76 | -16.12 | -20.59 | -21.56 | -15.43 | at least -25 |
+| Model S21 against the whole chain (dB) | 0.006 | 0.001 | 0.002 | 0.007 | 0.002 | at most 0.5 |
 | Supply power (mW) | 18.7 | | | | | at most 24 at tt |
 
 The S21 spread over the five corners is 1.94 dB (goal 4 dB), and S21 over ten
@@ -92,9 +97,11 @@ its table in `doc/` says:
 | Input P1dB of the transistor chain at fast_cold, the lowest corner (dBm) | -21.33 (goal -22, limit -25) | `make p1db` |
 | Change of Ic1 and Ic2 between the coils' DC resistance at 0.3 R0 and R0 (%) | 0.17 at most (rule 10) | `make crossings` |
 
-Input P1dB judged by the cascade model and the model's agreement with the
-transistors are not built yet, and `signoff/pending` lists them with all else
-that is open.
+The cascade model (`euclna/model.py`) cuts the chain at c1, simulates each
+half on its own for S-parameters, noise parameters and a stepped-tone
+transient, and cascades them. Its input P1dB lies 0.10 to 0.78 dB under the
+transistor sweep of `make p1db` at every corner (`make model`), within the
+1 dB it is held to. `signoff/pending` lists all that is open.
 
 ![S-parameters and mu at tt](doc/sparam_tt.png)
 ![Noise figure at tt](doc/nf_tt.png)
@@ -109,7 +116,7 @@ failed is on the pending list.
 
 | Configuration | Checks | Verdict now |
 |---|---|---|
-| `signoff/euclna.toml` | every locked row at the five corners on the extracted stage cells, the spread goal, the cascode-bypass fault | SIGNOFF OPEN (ip1db, model_s21 and the fault's mu case pending) |
+| `signoff/euclna.toml` | every locked row at the five corners on the extracted stage cells, the spread goal, the cascode-bypass fault and the Le2 fault | SIGNOFF OPEN (the cascode-bypass fault's mu case, a listed miss) |
 | `signoff/lna_core.toml` | DRC, LVS and capacitance extraction of both stage cells, one row on each from the stage benches, the dropped-via fault | SIGNOFF PASS |
 
 ## Using it
@@ -130,7 +137,7 @@ them. `make zopt` repeats the noise-parameter sweep that sized stage 1, and
 `make CORNER=slow_hot` runs the benches at another corner.
 
 The side benches are not part of `make check`. Each runs at most two
-simulations at once through `signoff sim`, on the extracted stage cells, and
+`signoff sim` runs at once, on the extracted stage cells, and
 writes its tables to `doc/`, which the design notes include.
 
 | Target | Runs | Writes |
@@ -138,7 +145,8 @@ writes its tables to `doc/`, which the design notes include.
 | `make crossings` | sparam, noise, tran and both stage benches at the locked corners, five crossings of HBT and passive corners with supply and temperature, and the locked corners again with the coils at aluminium's temperature coefficient and at a DC resistance of R0; S21's spread and its split by cause; each mirror's current at both DC resistances | doc/crossings.rst |
 | `make stability` | mu from 1 to 100 GHz with the wiring that Magic does not extract added from the drawn path lengths, ports and supply on the bench's ground, and vss lifted off it by 0 to 50 pH; a probing run with the ports on vss | doc/stability.rst |
 | `make p1db` | the whole-chain transient with the tone stepped from -40 to -10 dBm, gain from a DFT over whole periods, at every locked corner | doc/p1db.rst |
-| `make timestep` | the tran and P1dB benches at fast_cold at 1, 0.5 and 0.25 ps (trap); it chose 1 ps for the tran bench, and for `make p1db` no step yet | doc/timestep.rst |
+| `make model` | the cascade model bench at every locked corner (four ngspice runs side by side in each); the model against the whole chain and against `make p1db`, the stage curves, the noise budget and the datasheet's band, mu and compression plots | doc/model.rst, doc/model_*.png |
+| `make timestep` | the tran, P1dB and model benches at fast_cold at 1, 0.5 and 0.25 ps (trap); it chose 1 ps for the tran bench, and for `make p1db` and the model no step yet | doc/timestep.rst |
 
 | Folder | Contents |
 |---|---|
@@ -147,11 +155,12 @@ writes its tables to `doc/`, which the design notes include.
 | netlist/ | the top level lna and the coil values, hand-written SPICE |
 | models/ | the coil model |
 | tb/ | the ngspice benches, their shared fixture and the side benches' configurations |
-| euclna/ | the measurement code that the benches' post scripts run |
+| euclna/ | the measurement code that the benches' post scripts run, and the cascade model and its bench |
 | scripts/ | the side benches, the results table, the layout picture |
 | tests/ | pytest of the measurement code, with its own cases, and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design notes, the design review, the side benches' tables and the plots |
+| doc/ | the datasheet, design notes, the design review, the side benches' tables and the plots |
 
-The plots in `doc/` are written by `make` from the tt runs, and
-`doc/layout.png` by `make layout-png`.
+`doc/sparam_tt.png` and `doc/nf_tt.png` are written by `make` from the tt
+runs, the model's plots by `make model`, and `doc/layout.png` by `make
+layout-png`.
