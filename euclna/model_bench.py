@@ -16,15 +16,16 @@ from .tran_bench import TONE, available_dbm
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "tb"
 
-# Drive levels in dBm of each stage's transient. The first is small-signal and sets the stage's gain, and
-# the others reach past 3 dB of that stage's compression at every corner. Stage 2 compresses first, so its
-# levels are the lower ones.
+# Drive levels in dBm of each stage's transient. The first is small-signal and sets the stage's gain. At
+# every corner the others take each stage past 3 dB of compression or, for stage 2, past the point where its
+# output stops rising. Stage 2 compresses first, so its levels are the lower ones.
 LEVELS = {
     "tone1": [-40, -26, -20, -15, -11, -7, -3],
     "tone2": [-40, -24, -20, -17, -14, -11, -8],
 }
 
-# Step limit and integration method of both transients, as make timestep chose them at fast_cold
+# Step limit and integration method of both transients, the tran bench's setting. make timestep finds the
+# model's P1dB still 0.28 dB apart between 1 and 0.5 ps at fast_cold, so no step is chosen for it yet.
 STEP = "1p"
 METHOD = "trap"
 

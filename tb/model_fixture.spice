@@ -1,12 +1,6 @@
 * euclna cascade model: the whole chain on a steady supply, with a tone behind port 1
 .include ../netlist/lna.spice
-.include bonds.spice
-
-* steady supply and references, so a transient starts from the operating point
-Vsupply vdd_pad 0 dc {vdd}
-Vramp ramp 0 dc 1
-xref1 vdd_pad ib1 ramp ptat_reference
-xref2 vdd_pad ib2 ramp ptat_reference
+.include steady_supply.spice
 
 xdut rfin rfout vcc1 vcc2 0 ib1 ib2 lna
 

@@ -1,15 +1,9 @@
 * euclna cascade model: each half of the chain on its own, S-parameters and noise from 22 to 26 GHz
 .include ../netlist/lna.spice
-.include bonds.spice
+.include steady_supply.spice
 
-* steady supply and references
-Vsupply vdd_pad 0 dc {vdd}
-Vramp ramp 0 dc 1
-xref1 vdd_pad ib1 ramp ptat_reference
-xref2 vdd_pad ib2 ramp ptat_reference
-
-* Every termination is noiseless, so .noise sees only the stage's own noise, and 50 ohm behind a 1 F
-* DC block. Rsrc, Lsrc and Csrc of each input are altered for the noise runs. The 1 Gohm gives a DC path
+* Every termination is noiseless, so .noise sees only the stage's own noise, and each is 50 ohm behind
+* a 1 F DC block. Rsrc, Lsrc and Csrc of each input are altered for the noise runs. The 1 Gohm gives a DC path
 * to a node that only the block would touch.
 
 * stage 1, rfin to c1, with Lc1 at c1
