@@ -276,8 +276,8 @@ every corner, and the input P1dB reads -18.76 (tt), -16.12 (slow_hot), -20.59
 levels is held for 160 periods after a step of 3 to 16 dB, where ``make p1db``
 climbs in 1 dB steps, and the bias still moves within a level (the drift
 columns). Both transients move with the time step at fast_cold, as ``make
-p1db`` does (see the time-step table): the model's P1dB reads -21.56 at 1 ps and
--21.84 dBm at 0.5 ps.
+p1db`` does (see the time-step table and the design failures): the model's
+P1dB reads -21.56 at 1 ps, -21.84 at 0.5 ps and -23.11 dBm at 0.125 ps.
 
 Layout
 ------
@@ -699,7 +699,16 @@ Time steps that disagree below 0.5 ps
   Spectra of c1 and rfout at -17 and -11 dBm hold no tone other than the
   harmonics at either step (scratch script on the 0.5 and 0.25 ps runs), so
   the finer step does not show an oscillation; the fundamental itself comes
-  out lower.
+  out lower. The model bench run with its ``--step`` and ``--method`` options
+  through a scratch configuration that includes ``signoff/euclna.toml`` (not
+  kept) reads -21.54, -21.70 and -23.03 dBm with gear at 1, 0.5 and 0.125 ps,
+  and -23.11 dBm with trap at 0.125 ps; at 0.25 ps the stage-2 fit refuses
+  the data with either method. The chain's gain at -20 dBm still moves by
+  0.2 dB between 0.25 and 0.125 ps with either method, so even 0.125 ps is not
+  converged, and ``.options trtol=1`` or ``reltol=1e-4`` at 1 ps leaves every
+  level within 0.03 dB of the default: the error control does not see what
+  the step limit changes. At 0.125 ps the model bench takes about 13 min a
+  corner, against the 3 min it is allowed.
 
 Model compressing early with a free gain
   The first cascade read P1dB at -19.62 dBm at tt against -18.48 dBm from

@@ -101,7 +101,9 @@ The cascade model (`euclna/model.py`) cuts the chain at c1, simulates each
 half on its own for S-parameters, noise parameters and a stepped-tone
 transient, and cascades them. Its input P1dB lies 0.10 to 0.78 dB under the
 transistor sweep of `make p1db` at every corner (`make model`), within the
-1 dB it is held to. `signoff/pending` lists all that is open.
+1 dB it is held to. Both run at 1 ps, and at fast_cold the large-signal
+figures still fall with finer steps: the model reads -23.11 dBm there at
+0.125 ps, still above the limit. `signoff/pending` lists all that is open.
 
 ![S-parameters and mu at tt](doc/sparam_tt.png)
 ![Noise figure at tt](doc/nf_tt.png)
