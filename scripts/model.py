@@ -10,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
-from sidebench import ROOT, Run, heading, netlists, paragraph, run_all, table
+from sidebench import ROOT, Run, corner_rows, heading, netlists, paragraph, run_all, table
 
 from euclna import corners, model_bench
 
@@ -127,15 +127,7 @@ def write_document(path, locked, runs, sweeps):
         f"{netlists(runs.values())}"))
     lines.append("")
 
-    rows = []
-    for corner in locked:
-        values = runs[corner].values()
-        cells = [corner]
-        for row, _, form in FIGURES:
-            value = values.get((row, corner))
-            cells.append("failed" if value is None else form.format(value))
-        rows.append(cells)
-    lines.append(table(["Corner"] + [label for _, label, _ in FIGURES], rows))
+    lines.append(table(["Corner"] + [label for _, label, _ in FIGURES], corner_rows(locked, runs, FIGURES)))
 
     failures = [corner for corner in locked if ("ip1db", corner) not in runs[corner].values()]
     if failures:

@@ -5,7 +5,7 @@ import argparse
 import csv
 from pathlib import Path
 
-from sidebench import ROOT, Run, heading, netlists, paragraph, run_all, table
+from sidebench import ROOT, Run, corner_rows, heading, netlists, paragraph, run_all, table
 
 from euclna import corners
 
@@ -47,23 +47,14 @@ def write_document(path, locked, runs):
         f"{netlists(runs.values())}"))
     lines.append("")
 
-    rows = []
-    for corner in locked:
-        values = runs[corner].values()
-        cells = [corner]
-        for row, _, form in FIGURES:
-            value = values.get((row, corner))
-            if value is None:
-                cells.append("failed")
-                continue
-            text = form.format(value)
-            if row == "ip1db_transistors" and value < LIMIT_DBM:
-                text += " miss"
-            elif row == "ip1db_transistors" and corner == GOAL_CORNER and value < GOAL_DBM:
-                text += " under goal"
-            cells.append(text)
-        rows.append(cells)
-    lines.append(table(["Corner"] + [label for _, label, _ in FIGURES], rows))
+    def mark(row, corner, value):
+        if row == "ip1db_transistors" and value < LIMIT_DBM:
+            return " miss"
+        if row == "ip1db_transistors" and corner == GOAL_CORNER and value < GOAL_DBM:
+            return " under goal"
+        return ""
+
+    lines.append(table(["Corner"] + [label for _, label, _ in FIGURES], corner_rows(locked, runs, FIGURES, mark)))
     lines.append(paragraph(f"The limit is {LIMIT_DBM:g} dBm at every corner, and the goal at {GOAL_CORNER} is "
                            f"{GOAL_DBM:g} dBm or better."))
     lines.append("")

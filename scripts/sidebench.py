@@ -110,6 +110,23 @@ def table(header, rows):
     return "\n".join(lines + [rule]) + "\n"
 
 
+def corner_rows(locked, runs, figures, mark=None):
+    """A table row a corner: each (row, label, format) figure of its run, "failed" where the run gave none, and
+    what mark(row, corner, value) adds after a value."""
+    rows = []
+    for corner in locked:
+        values = runs[corner].values()
+        cells = [corner]
+        for row, _, form in figures:
+            value = values.get((row, corner))
+            if value is None:
+                cells.append("failed")
+                continue
+            cells.append(form.format(value) + (mark(row, corner, value) if mark else ""))
+        rows.append(cells)
+    return rows
+
+
 def netlists(runs):
     """A sentence on the netlists that signoff simulated in these runs."""
     kinds = {run.schematics() for run in runs}
