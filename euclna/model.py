@@ -123,20 +123,23 @@ def cascade_noise_factor(first_net, first_noise, second_net, second_noise, sourc
 
 
 def fit_noise(frequency, admittances, factors, stage):
-    """NoiseParameters at each frequency from noise factors (linear) at the same source admittances (S).
+    """NoiseParameters at each frequency from noise factors (linear) at source admittances (S).
 
-    factors has one row a frequency and one column a termination.
+    factors has one row a frequency and one column a termination. admittances is either one row that
+    holds at every frequency or a row for each frequency, as a series L or C gives.
     """
     frequency = np.asarray(frequency, float)
-    admittances = np.asarray(admittances, complex)
     factors = np.asarray(factors, float)
-    if factors.shape != (frequency.size, admittances.size):
+    admittances = np.asarray(admittances, complex)
+    if factors.shape != (frequency.size, admittances.shape[-1]) or admittances.ndim > 2 or \
+            (admittances.ndim == 2 and admittances.shape[0] != frequency.size):
         raise ValueError(f"{stage} noise: {factors.shape} noise factors for {frequency.size} frequencies "
-                         f"and {admittances.size} terminations")
+                         f"and admittances of shape {admittances.shape}")
+    admittances = np.broadcast_to(admittances, factors.shape)
     parameters = []
-    for point, row in zip(frequency, factors):
+    for point, row_admittances, row in zip(frequency, admittances, factors):
         try:
-            parameters.append(fit(admittances, row))
+            parameters.append(fit(row_admittances, row))
         except FitError as error:
             raise ValueError(f"{stage} noise at {point / 1e9:.6g} GHz: {error}") from None
     return parameters

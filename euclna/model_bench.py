@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, post, rf, waveform, wrdata
+from . import model, post, rf, source_pull, sparam, waveform, wrdata
 from .p1db import read_windows
 from .tran_bench import TONE, available_dbm
 
@@ -92,11 +92,10 @@ def simulate(folder, step=STEP, method=METHOD):
         run = folder / name
         run.mkdir(exist_ok=True)
         deck = run / "run.sp"
-        if name in LEVELS:
-            text = deck_text(f"euclna cascade model, {name}", BENCHES / body, {**parameters, "tran_step": step}, method)
-        else:
-            text = deck_text(f"euclna cascade model, {name}", BENCHES / body, parameters)
-        deck.write_text(text)
+        transient = name in LEVELS
+        deck.write_text(deck_text(f"euclna cascade model, {name}", BENCHES / body,
+                                  {**parameters, "tran_step": step} if transient else parameters,
+                                  method if transient else None))
         log = open(run / "run.log", "w")
         runs[name] = (subprocess.Popen(["ngspice", "-b", deck.name], cwd=run, stdout=log, stderr=subprocess.STDOUT), log)
 
@@ -114,28 +113,11 @@ def simulate(folder, step=STEP, method=METHOD):
 
 # Small signal
 
-def read_networks(folder, files, columns, ports):
-    runs, sweeps = {name: [] for name in ports}, []
-    for file in files:
-        frequency, vectors = wrdata.read(folder / file, columns)
-        sweeps.append(frequency)
-        for name, names in ports.items():
-            runs[name].append({key: vectors[vector] for key, vector in names.items()})
-    model.check_grid(sweeps[1], sweeps[0], files[1])
-    return {name: rf.network(sweeps[0], pair) for name, pair in runs.items()}
-
-
 def read_terminations(folder):
     index, columns = wrdata.read(folder / TERMINATION_FILE, TERMINATION_COLUMNS, scale="termination", complex_values=False)
     if len(index) != TERMINATIONS:
         raise wrdata.SimulatorOutputError(f"{TERMINATION_FILE} holds {len(index)} terminations, not {TERMINATIONS}")
     return columns
-
-
-def source_impedance(resistance, inductance, capacitance, frequency):
-    """Series R, L and C of each termination (columns) at each frequency (rows)."""
-    omega = 2 * np.pi * np.asarray(frequency, float)[:, None]
-    return resistance + 1j * omega * inductance + 1 / (1j * omega * capacitance)
 
 
 def stage_noise(folder, stage, number, terminations):
@@ -147,14 +129,11 @@ def stage_noise(folder, stage, number, terminations):
             model.check_grid(frequency, grid, f"noise_{stage}_{termination}.txt")
         grid = frequency
         densities.append(vectors["inoise_spectrum"])
-    impedance = source_impedance(terminations[f"resistance{number}"], terminations[f"inductance{number}"],
-                                 terminations[f"capacitance{number}"], grid)
+    # one row a frequency, one column a termination
+    impedance = source_pull.source_impedance(terminations[f"resistance{number}"], terminations[f"inductance{number}"],
+                                             terminations[f"capacitance{number}"], grid[:, None])
     factors = rf.noise_factor(np.column_stack(densities), impedance.real)
-
-    # The fit takes one set of admittances, so each frequency is fitted on its own.
-    parameters = [model.fit_noise([point], 1 / row_impedance, [row], f"stage {number}")[0]
-                  for point, row_impedance, row in zip(grid, impedance, factors)]
-    return grid, parameters
+    return grid, model.fit_noise(grid, 1 / impedance, factors, f"stage {number}")
 
 
 def chain_noise_figure(folder):
@@ -303,8 +282,8 @@ def evaluate(folder):
     """The model's figures from the runs in folder."""
 
     # S-parameters
-    stages = read_networks(folder, STAGE_RUNS, STAGE_VECTORS, STAGE_PORTS)
-    chain = read_networks(folder, CHAIN_RUNS, CHAIN_VECTORS, {"chain": CHAIN_PORTS})["chain"]
+    stages = sparam.read_networks(folder, STAGE_RUNS, STAGE_VECTORS, STAGE_PORTS)
+    chain = sparam.read_networks(folder, CHAIN_RUNS, CHAIN_VECTORS, {"chain": CHAIN_PORTS})["chain"]
     model.check_grid(chain.f, stages["front"].f, "the chain")
     cascade = model.cascade(stages["front"], stages["back"])
     frequency = cascade.f

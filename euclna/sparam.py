@@ -12,15 +12,25 @@ VECTORS = {"drive1": "v(drive1)", "port1": "v(rfin)", "port2": "v(rfout)", "driv
 TOUCHSTONE = "euclna"
 
 
-def read_network(folder):
-    runs, sweeps = [], []
-    for file in RUNS:
-        frequency, vectors = wrdata.read(folder / file, list(VECTORS.values()))
+def read_networks(folder, files, columns, ports):
+    """{name: two-port} from two AC runs, port 1 driven in the first file and port 2 in the second.
+
+    columns are the vectors in each file, and ports maps each two-port's name to the vectors that
+    rf.network takes as drive1, port1, port2 and drive2. One pair of runs can hold several two-ports.
+    """
+    runs, sweeps = {name: [] for name in ports}, []
+    for file in files:
+        frequency, vectors = wrdata.read(folder / file, list(columns))
         sweeps.append(frequency)
-        runs.append({key: vectors[name] for key, name in VECTORS.items()})
+        for name, names in ports.items():
+            runs[name].append({key: vectors[vector] for key, vector in names.items()})
     if len(sweeps[0]) != len(sweeps[1]) or (sweeps[0] != sweeps[1]).any():
-        raise wrdata.SimulatorOutputError(f"{RUNS[0]} and {RUNS[1]} in {folder} are not on the same frequencies")
-    return rf.network(sweeps[0], runs)
+        raise wrdata.SimulatorOutputError(f"{files[0]} and {files[1]} in {folder} are not on the same frequencies")
+    return {name: rf.network(sweeps[0], pair) for name, pair in runs.items()}
+
+
+def read_network(folder):
+    return read_networks(folder, RUNS, VECTORS.values(), {TOUCHSTONE: VECTORS})[TOUCHSTONE]
 
 
 def measure(folder):

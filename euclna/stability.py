@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import post, rf, wrdata
+from . import post, rf, sparam, wrdata
 
 SPAN = (1e9, 100e9)
 
@@ -12,14 +12,8 @@ VECTORS = ("drive_1", "port_1", "port_2", "drive_2")
 
 
 def read_network(folder):
-    runs, sweeps = [], []
-    for file in RUNS:
-        frequency, vectors = wrdata.read(folder / file, list(VECTORS))
-        sweeps.append(frequency)
-        runs.append({name.replace("_", ""): vectors[name] for name in VECTORS})
-    if len(sweeps[0]) != len(sweeps[1]) or (sweeps[0] != sweeps[1]).any():
-        raise wrdata.SimulatorOutputError(f"{RUNS[0]} and {RUNS[1]} in {folder} are not on the same frequencies")
-    return rf.network(sweeps[0], runs)
+    ports = {name.replace("_", ""): name for name in VECTORS}
+    return sparam.read_networks(folder, RUNS, VECTORS, {"amplifier": ports})["amplifier"]
 
 
 def lowest_mu(frequency, s, low=SPAN[0], high=SPAN[1]):

@@ -10,6 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from p1db import read_compression
 from sidebench import ROOT, Run, corner_rows, heading, netlists, paragraph, run_all, table
 
 from euclna import corners, model_bench
@@ -45,13 +46,9 @@ def read_table(run, corner, name, text=("run",)):
 
 
 def read_sweep(run, corner):
-    """[(input dBm, gain dB)] of make p1db's table at a corner, or None."""
-    path = run.out / "spec" / "p1db" / corner / "compression.csv"
-    if not path.is_file():
-        return None
-    with path.open(newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    return np.array([float(row["input_dbm"]) for row in rows]), np.array([float(row["gain_db"]) for row in rows])
+    """(input dBm, gain dB) of make p1db's table at a corner, or None."""
+    rows = read_compression(run, corner)
+    return None if rows is None else tuple(np.array(column) for column in list(zip(*rows))[:2])
 
 
 def mark_band(axes):
