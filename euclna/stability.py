@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import post, rf, sparam, wrdata
+from . import post, rf, sparam
 
 SPAN = (1e9, 100e9)
 
