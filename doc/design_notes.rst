@@ -729,13 +729,13 @@ Bias still moving when a level was read
 Stage 2's fit running off past saturation
   With a level whose output had already fallen in the fitted range, the
   Levenberg-Marquardt fit of stage 2 ran its smoothness towards zero and
-  stopped without a result (model bench, tt). The fitted range now ends
+  stopped without a result (model bench, tt, extracted). The fitted range now ends
   before any level whose output is not above the one before, and before a
   gain that rises again.
 
 Model's chain noise figure 0.7 dB
   The reference noise figure of the whole chain read 0.71 dB at tt against
-  2.30 dB from the noise bench. The tone source in series with port 1 was
+  2.30 dB from the noise bench (model bench and noise bench, extracted). The tone source in series with port 1 was
   written as V = v(drive_ac) + tone, so it doubled the AC drive and .noise
   referred the noise to twice the EMF. The tone source is now the tone alone,
   and the two agree within 0.001 dB.
@@ -744,13 +744,13 @@ Stage 1 expanding with Le2 shorted
   Under the planted fault, stage 2's input loads c1 heavily at small signal
   and less as it saturates, so stage 1's gain to c1 rises by 2.5 dB at heavy
   drive and the Rapp fit refused the data (model bench, tt and fast_cold, in
-  a copy with the fault's patch). A crash is no catch, so the model now takes
+  a copy with the fault's patch, extracted). A crash is no catch, so the model now takes
   a stage that never compresses by 1 dB as a straight line within the drive
   it saw, and ends a fit where the gain rises again.
 
 A +2 dBm level failing the transient
   A top level of +2 dBm for stage 1 stopped ngspice with "timestep too small"
-  in a stage-2 HBT (model bench, tt). The top level is -3 dBm, which still
+  in a stage-2 HBT (model bench, tt, extracted). The top level is -3 dBm, which still
   takes stage 1 past 3 dB of compression at every corner.
 
 Side bench tables

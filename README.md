@@ -103,7 +103,8 @@ transient, and cascades them. Its input P1dB lies 0.10 to 0.78 dB under the
 transistor sweep of `make p1db` at every corner (`make model`), within the
 1 dB it is held to. Both run at 1 ps, and at fast_cold the large-signal
 figures still fall with finer steps: the model reads -23.11 dBm there at
-0.125 ps, still above the limit. `signoff/pending` lists all that is open.
+0.125 ps (model bench with `--step 0.125p` through a scratch configuration,
+extracted stage cells), still above the limit. `signoff/pending` lists all that is open.
 
 ![S-parameters and mu at tt](doc/sparam_tt.png)
 ![Noise figure at tt](doc/nf_tt.png)
