@@ -17,12 +17,12 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(abspath build/home)
 endif
 
-.PHONY: all netlists layout layout-png results check test signoff zopt crossings stability p1db model timestep clean
+.PHONY: all netlists layout paths layout-png results check test signoff zopt crossings stability p1db model timestep clean
 
 all: results
 
 # Every bench at one corner, the results table and the datasheet curves in doc/
-results: netlists
+results: paths
 	for bench in sparam noise tran; do signoff sim signoff/euclna.toml $$bench --corner $(CORNER) || exit 1; done
 	$(PYTHON) scripts/results.py --corner $(CORNER)
 
@@ -48,6 +48,15 @@ $(LAYOUT_GDS) &: layout/lna_core.tcl scripts/gds_extblock.py
 	  $(abspath layout/lna_core.tcl) < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) scripts/gds_extblock.py $(LAYOUT_GDS)
 
+# The signed netlists: each stage cell extracted from its GDS, with the estimated inductance of its
+# drawn paths inserted. They are written again on every call, because a fault's copy patches the
+# layout script and the netlists must follow it.
+STAGES := lna_stage1 lna_stage2
+
+paths: netlists layout
+	for cell in $(STAGES); do signoff extract signoff/euclna.toml $$cell || exit 1; done
+	$(PYTHON) scripts/path_inductance.py $(STAGES:%=build/extracted/%.spice) --paths $(GDS_DIR)/paths.txt --out build/paths
+
 layout-png: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $(GDS_DIR)/lna_core.gds doc/layout.png
 
@@ -59,35 +68,24 @@ zopt:
 	PYTHONPATH=. $(PYTHON) scripts/zopt_sweep.py --out build/zopt
 
 # Side benches, run by hand and recorded in doc/; each runs at most two simulations at once
-crossings: netlists layout
+crossings: paths
 	$(PYTHON) scripts/crossings.py
 
-# The stability bench takes the extracted stage cells and adds the wiring that Magic can't extract
-STABILITY_NETLISTS := build/stability/lna_stage1.spice build/stability/lna_stage2.spice
-
-.SECONDARY: build/extracted/lna_stage1.spice build/extracted/lna_stage2.spice
-
-build/extracted/%.spice: $(GDS_DIR)/%.gds $(NETLIST_DIR)/%.spice
-	signoff extract signoff/euclna.toml $*
-
-build/stability/%.spice: build/extracted/%.spice $(LAYOUT_GDS) scripts/wire_inductance.py
-	$(PYTHON) scripts/wire_inductance.py $< --paths $(GDS_DIR)/paths.txt --out build/stability
-
-stability: netlists $(STABILITY_NETLISTS)
+stability: paths
 	$(PYTHON) scripts/stability.py
 
-p1db: netlists layout
+p1db: paths
 	$(PYTHON) scripts/p1db.py
 
-model: netlists layout
+model: paths
 	$(PYTHON) scripts/model.py
 
-timestep: netlists layout
+timestep: paths
 	$(PYTHON) scripts/timestep.py
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists layout
+signoff: paths
 	for configuration in $(CONFIGURATIONS); do signoff run $$configuration || exit 1; done
 
 check: test signoff

@@ -214,6 +214,13 @@ proc emitter_stack {x y} {
     via 6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
 }
 
+# Metal5 up to the TopMetal2 vss bar
+proc bar_tap {x y} {
+    via 5 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+    rect metal6 [expr {$x - 1.1}] [expr {$y - 1.1}] [expr {$x + 1.1}] [expr {$y + 1.1}]
+    via 6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+}
+
 proc nearest {value candidates} {
     set best {}
     foreach c $candidates {
@@ -522,7 +529,7 @@ proc cap_paths {devices spans} {
 # bar runs the length of the row, and a link as wide as each top plate joins
 # it. The row slides up to a column pitch either way from the centre, inside
 # xmin and xmax, to where the mean of its caps' paths is shortest. Returns the
-# caps' paths.
+# row's x extent and the caps' paths.
 proc bypass_row {count side devices xc xmin xmax yp s} {
     global dx
     set size [expr {$side + 1.2}]
@@ -554,7 +561,7 @@ proc bypass_row {count side devices xc xmin xmax yp s} {
     }
     rect metal6 [lindex $spans 0 0] [expr {$yp - 0.95}] [lindex $spans end 1] [expr {$yp + 0.95}]
     rect metal5 $start $y [expr {$start + $width}] [expr {$y + $size}]
-    return [cap_paths $devices $spans]
+    return [list $start [expr {$start + $width}] [cap_paths $devices $spans]]
 }
 
 # Stage cell
@@ -596,6 +603,7 @@ proc stage {cellname p} {
     set bw [dict get $p bypass_w]
     set xmin [expr {$xl - 1.4 - $bias(CF_w) - 1.2}]
     set bypass_paths {}
+    set bypass_rows {}
     foreach count [list [expr {($nbypass + 1) / 2}] [expr {$nbypass / 2}]] yp [list [expr {$ya2 + 1.38}] [expr {$yb2 - 1.38}]] s {1 -1} {
         set ymim [expr {$yp + $s * 1.6}]
         set devices {}
@@ -606,7 +614,12 @@ proc stage {cellname p} {
             }
         }
         set xmax [expr {$s < 0 && $deq_down ? $xc1 - 0.6 : $x_dc - 2.0}]
-        lappend bypass_paths {*}[bypass_row $count $bw $devices $xc $xmin $xmax $yp $s]
+        if {$count == 0} {
+            continue
+        }
+        lassign [bypass_row $count $bw $devices $xc $xmin $xmax $yp $s] x_start x_end caps
+        lappend bypass_paths {*}$caps
+        lappend bypass_rows [list $x_start $x_end [expr {$s > 0 ? $yh : $yl}]]
     }
 
     # upper base spine right of the frame, tied to every upper rail
@@ -768,6 +781,31 @@ proc stage {cellname p} {
         label_on [dict get $p base] metal2 [expr {$x_spine - 0.5}] [expr {$y_nb - 1.0}] [expr {$x_spine + 0.5}] [expr {$y_nb + 1.0}]
     }
 
+    # vss bar on TopMetal2 beside the frame, over the link
+    # The bypass rows and the substrate frame are the cascodes' AC ground. A
+    # 0.6 um line and the 2 um link alone put 17 to 25 pH between them and the
+    # pin, which made stage 1 oscillate near 105 GHz, so both rows' lines and
+    # the link reach the pin through this bar.
+    set x_bar1 [expr {$xr + 1.0}]
+    set x_bar2 [expr {$xr + 13.0}]
+    rect metal7 $x_bar1 [expr {$yl - 1.2}] $x_bar2 [expr {$yh + 1.2}]
+    set bar_taps {}
+    foreach row $bypass_rows {
+        lassign $row x_start x_end y
+        set taps {}
+        for {set x [snap [expr {max($x_end + 2.5, $x_bar1 + 1.2)}]]} {$x <= $x_bar2 - 1.2} {set x [expr {$x + 4.0}]} {
+            lappend taps $x
+        }
+        if {![llength $taps]} {
+            error "stage: no room for a vss tap between bypass row end $x_end and the bar"
+        }
+        foreach x $taps {
+            bar_tap $x $y
+        }
+        lappend bar_taps [lindex $taps 0]
+    }
+    bar_tap [snap [expr {($x_vss1 + $x_vss2) / 2.0}]] $yc
+
     # ports on the plate, the collector spine, the cascode node and the vss strip
     label_on [dict get $p emitter] metal7 [expr {$xc - 1.0}] [expr {$yc - 1.0}] [expr {$xc + 1.0}] [expr {$yc + 1.0}]
     label_on [dict get $p collector] metal6 $xc1 [expr {($yc - 1.5)}] $xc2 [expr {$yc + 1.5}]
@@ -775,18 +813,50 @@ proc stage {cellname p} {
     label_on [dict get $p node] metal3 [expr {$g0 - 0.3}] [expr {$yb1 + 2.0}] [expr {$g0 + 0.3}] [expr {$yb1 + 3.0}]
     label_on vss metal5 [expr {$x_vss1}] [expr {$yc - 1.0}] [expr {$x_vss2}] [expr {$yc + 1.0}]
 
+    # The bypass rows sit on the substrate frame, which is the cell's local
+    # ground. The frame reaches the vss pin from each row's end along its
+    # Metal5 line to the first tap, then down the bar, which counts as a 2 um
+    # strap narrowed by its width. The rows' paths are in parallel.
+    set ground_paths {}
+    foreach row $bypass_rows tap $bar_taps {
+        lassign $row x_start x_end y
+        lappend ground_paths [expr {abs($tap - $x_end) + abs($y - $yc) * 2.0 / ($x_bar2 - $x_bar1)}]
+    }
+
+    # The plate is shared by every emitter. Its run from the pin out to its
+    # nearest edge, where the coil's lead lands, counts as a strap of 2 um
+    # narrowed by the plate's width.
+    lassign $plate px1 py1 px2 py2
+    set across [expr {min($px2 - $px1, $py2 - $py1)}]
+    set along [expr {max($px2 - $px1, $py2 - $py1)}]
+    set plate_path [expr {$across / 2.0 * 2.0 / $along}]
+
     return [dict create emitter_paths $emitter_paths ref_paths $ref_paths mid_paths $mid_paths \
-        bypass_paths $bypass_paths]
+        bypass_paths $bypass_paths ground_paths $ground_paths plate_path $plate_path]
 }
 
-# Path lengths, measured on the drawn coordinates
+# Path lengths, measured on the drawn coordinates: a summary line of each kind,
+# then one line a path for the netlists with path inductance
 proc report {path cellname paths} {
     set f [open $path a]
-    foreach key {emitter_paths ref_paths mid_paths bypass_paths} {
+    foreach key {emitter_paths ref_paths mid_paths bypass_paths ground_paths} {
         set values [dict get $paths $key]
         if {![llength $values]} { continue }
         puts $f [format "%s %s n=%d max=%.1f mean=%.1f min=%.1f" $cellname $key [llength $values] \
             [tcl::mathfunc::max {*}$values] [mean $values] [tcl::mathfunc::min {*}$values]]
+    }
+    foreach emitter [dict get $paths emitter_paths] collector [dict get $paths mid_paths] {
+        puts $f [format "%s lower emitter=%.2f collector=%.2f" $cellname $emitter $collector]
+    }
+    foreach emitter [dict get $paths ref_paths] {
+        puts $f [format "%s reference emitter=%.2f" $cellname $emitter]
+    }
+    puts $f [format "%s plate emitter=%.2f" $cellname [dict get $paths plate_path]]
+    foreach cap [dict get $paths bypass_paths] {
+        puts $f [format "%s bypass cap=%.2f" $cellname $cap]
+    }
+    foreach ground [dict get $paths ground_paths] {
+        puts $f [format "%s ground frame=%.2f" $cellname $ground]
     }
     close $f
 }

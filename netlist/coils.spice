@@ -8,4 +8,4 @@
 * Le2 degenerates stage 2
 .param le2 = 450p
 * Lc2 tunes c2 with the output L-section
-.param lc2 = 320p
+.param lc2 = 310p

@@ -12,7 +12,7 @@ Vib1 ib1_feed ib1 0
 Vib2 ib2_feed ib2 0
 xref2 vdd_pad ib2_feed ramp ptat_reference
 
-xdut rfin rfout vcc1 vcc2 0 ib1 ib2 lna
+xdut rfin rfout vcc1 vcc2 0 0 ib1 ib2 lna
 
 * input port: noiseless 50 ohm and a series L and C that the source pull alters
 * The 1 Gohm gives rfin a DC path between Csrc and Cin. It moves the source impedance by about 1e-8 of its value.

@@ -5,4 +5,4 @@
 xref1 vdd_pad ib1 ramp ptat_reference
 xref2 vdd_pad ib2 ramp ptat_reference
 
-xdut rfin rfout vcc1 vcc2 0 ib1 ib2 lna
+xdut rfin rfout vcc1 vcc2 0 0 ib1 ib2 lna

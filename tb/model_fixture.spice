@@ -2,7 +2,7 @@
 .include ../netlist/lna.spice
 .include steady_supply.spice
 
-xdut rfin rfout vcc1 vcc2 0 ib1 ib2 lna
+xdut rfin rfout vcc1 vcc2 0 0 ib1 ib2 lna
 
 * noiseless 50 ohm ports
 * Port 1's AC source is in series with the tone, whose amplitude is the available power in dBm on node

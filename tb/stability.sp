@@ -7,7 +7,7 @@ euclna stability: mu from 1 to 100 GHz with the macro's vss on the bench's groun
 
 xref1 vdd_pad ib1 ramp ptat_reference
 xref2 vdd_pad ib2 ramp ptat_reference
-xdut rfin rfout vcc1 vcc2 vss ib1 ib2 lna
+xdut rfin rfout vcc1 vcc2 vss vss ib1 ib2 lna
 Lvss vss 0 {lvss}
 
 .control

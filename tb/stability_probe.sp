@@ -6,7 +6,7 @@ euclna stability when probed: both ports return to vss, which reaches the bench'
 
 xref1 vdd_pad ib1 ramp ptat_reference
 xref2 vdd_pad ib2 ramp ptat_reference
-xdut rfin rfout vcc1 vcc2 vss ib1 ib2 lna
+xdut rfin rfout vcc1 vcc2 vss vss ib1 ib2 lna
 Lvss vss 0 {lvss}
 
 * 50 ohm ports on the probe's ground, which is the macro's vss
