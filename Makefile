@@ -12,17 +12,24 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
+# the modules that requirements.txt provides
+MODULES := numpy, skrf, pytest, matplotlib
+
 # xschem keeps state in HOME, so an empty HOME gets a folder under build/
 ifeq ($(strip $(HOME)),)
 export HOME := $(abspath build/home)
 endif
 
-.PHONY: all netlists layout paths layout-png results check test signoff zopt crossings stability p1db model timestep clean
+.PHONY: all requirements netlists layout paths layout-png results check test signoff zopt crossings stability p1db model timestep clean
 
 all: results
 
+requirements:
+	@$(PYTHON) -c 'import $(MODULES)' 2>/dev/null || $(PYTHON) -m pip install -r requirements.txt
+	@$(PYTHON) -c 'import $(MODULES)'
+
 # Every bench at one corner, the results table and the datasheet curves in doc/
-results: paths
+results: paths requirements
 	for bench in sparam noise tran; do signoff sim signoff/euclna.toml $$bench --corner $(CORNER) || exit 1; done
 	$(PYTHON) scripts/results.py --corner $(CORNER)
 
@@ -53,18 +60,18 @@ $(LAYOUT_GDS) &: layout/lna_core.tcl scripts/gds_extblock.py
 # layout script and the netlists must follow it.
 STAGES := lna_stage1 lna_stage2
 
-paths: netlists layout
+paths: requirements netlists layout
 	for cell in $(STAGES); do signoff extract signoff/euclna.toml $$cell || exit 1; done
 	$(PYTHON) scripts/path_inductance.py $(STAGES:%=build/extracted/%.spice) --paths $(GDS_DIR)/paths.txt --out build/paths
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $(GDS_DIR)/lna_core.gds doc/layout.png
 
-test:
+test: requirements
 	$(PYTHON) -m pytest -q tests
 
 # Stage-1 noise parameters and fT over current density and cell count (tt, 27 C)
-zopt:
+zopt: requirements
 	PYTHONPATH=. $(PYTHON) scripts/zopt_sweep.py --out build/zopt
 
 # Side benches, run by hand and recorded in doc/; each runs at most two simulations at once
