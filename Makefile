@@ -11,6 +11,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/$(PDK)
+KIT_FILES := $(KIT)/libs.tech/xschem/xschemrc $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc \
+  $(KIT)/libs.tech/ngspice/models/cornerHBT.lib
 
 # the modules that requirements.txt provides
 MODULES := numpy, skrf, pytest, matplotlib
@@ -20,9 +23,16 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(abspath build/home)
 endif
 
-.PHONY: all requirements netlists layout paths layout-png results check test signoff zopt crossings stability p1db model timestep clean
+.PHONY: all kit requirements netlists layout paths layout-png results check test signoff zopt crossings stability p1db model timestep clean
 
 all: results
+
+# Stop before any tool runs when PDK_ROOT does not hold the kit, because xschem then fails with a bare error code
+kit:
+	@test -d $(KIT) || { echo "make: the $(PDK) kit is not at $(KIT) (set PDK_ROOT to the folder that holds it)" >&2; exit 1; }
+	@for file in $(KIT_FILES); do \
+	  test -f $$file || { echo "make: the $(PDK) kit at $(KIT) has no $$file" >&2; exit 1; }; \
+	done
 
 requirements:
 	@$(PYTHON) -c 'import $(MODULES)' 2>/dev/null || $(PYTHON) -m pip install -r requirements.txt
@@ -36,7 +46,7 @@ results: paths requirements
 netlists: $(NETLISTS)
 
 # One xschem run a cell, each with the cell as the top subcircuit
-$(NETLIST_DIR)/%.spice: xschem/%.sch xschem/*.sym $(wildcard xschem/*.sch)
+$(NETLIST_DIR)/%.spice: xschem/%.sch xschem/*.sym $(wildcard xschem/*.sch) | kit
 	@mkdir -p $(NETLIST_DIR) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(NETLIST_DIR)) $<
@@ -47,7 +57,7 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/*.sym $(wildcard xschem/*.sch)
 # folder of its own with a fresh HOME, and the GDS gets the EXTBlock layer.
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: layout/lna_core.tcl scripts/gds_extblock.py
+$(LAYOUT_GDS) &: layout/lna_core.tcl scripts/gds_extblock.py | kit
 	@mkdir -p $(GDS_DIR) build/magic/home
 	rm -f $(LAYOUT_GDS)
 	cd build/magic && HOME=$(abspath build/magic/home) LAYOUT_OUT=$(abspath $(GDS_DIR)) \
@@ -60,7 +70,7 @@ $(LAYOUT_GDS) &: layout/lna_core.tcl scripts/gds_extblock.py
 # layout script and the netlists must follow it.
 STAGES := lna_stage1 lna_stage2
 
-paths: requirements netlists layout
+paths: kit requirements netlists layout
 	for cell in $(STAGES); do signoff extract signoff/euclna.toml $$cell || exit 1; done
 	$(PYTHON) scripts/path_inductance.py $(STAGES:%=build/extracted/%.spice) --paths $(GDS_DIR)/paths.txt --out build/paths
 
@@ -71,7 +81,7 @@ test: requirements
 	$(PYTHON) -m pytest -q tests
 
 # Stage-1 noise parameters and fT over current density and cell count (tt, 27 C)
-zopt: requirements
+zopt: kit requirements
 	PYTHONPATH=. $(PYTHON) scripts/zopt_sweep.py --out build/zopt
 
 # Side benches, run by hand and recorded in doc/; each runs at most two simulations at once
