@@ -12,8 +12,10 @@ drop of the emitter coil is common to both sides of the
 mirror and its DC resistance does not set the current} 60 120 0 0 0.2 0.2 {}
 T {Rr = (N / 2) x Rb, so both base-current drops
 are equal and the ratio does not follow beta} 260 -200 0 0 0.2 0.2 {}
-T {Rb: its noise current sees the whole source
-impedance at the RF base, so it stays at 6 kohm or more} 460 -200 0 0 0.2 0.2 {}
+T {Rb: its noise current sees the impedance at the RF base.
+Stage 1 keeps it at 6 kohm or more (6.2 kohm, rb_l 12 um),
+because b1 sees the whole source there. Stage 2 takes
+3.2 kohm (rb_l 6 um), because c1 is only about 110 ohm} 460 -200 0 0 0.2 0.2 {}
 T {Filters the reference node} 660 -120 0 0 0.2 0.2 {}
 T {Holds the reference Vbe still at RF. Without it the
 cells rectify the swing on re, their Vbe falls and the

@@ -25,7 +25,7 @@ amplifier of about fT / f, so c1 decides how hard Q3 is
 driven and where the output compresses. rsil rises 30%
 at 125 C, which offsets the fall of fT there and halves
 the S21 spread over temperature} 460 -300 0 0 0.2 0.2 {}
-T {Rb1 = 6.2 kohm (rb_l 12 um), so its noise stays 0.1 dB.
+T {Rb1 = 6.2 kohm (rb_l 12 um) costs about 0.05 dB of NF at tt.
 Rr = 10 Rb1 = 62.3 kohm (rr_l 122.5 um) for N1 / 2 = 10} -120 330 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -500 0 0 {name=p1 lab=b1}
 C {iopin.sym} 0 -470 0 0 {name=p2 lab=e1}

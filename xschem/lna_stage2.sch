@@ -16,7 +16,7 @@ loss at 24 GHz scales with the cell count
 (5.3 mS for 38 cells, 3.0 mS for 19), and it
 limits the load that c2 can present} 340 -300 0 0 0.2 0.2 {}
 T {Divider at 0.95 vcc, about 0.1 mA,
-puts Q3 near 0.55 V and Q4 near 0.95 V} 560 -460 0 0 0.2 0.2 {}
+puts Q3 near 0.57 V and Q4 near 0.91 V at tt} 560 -460 0 0 0.2 0.2 {}
 T {Eight 0.125 pF bypass cmims around the
 cascode rows. With about 8.5 pH of drawn
 path each loop resonates near 150 GHz.
@@ -29,7 +29,8 @@ output compresses late} 980 -460 0 0 0.2 0.2 {}
 T {Supply decoupling, 1.95 pF} 1180 -460 0 0 0.2 0.2 {}
 T {Snubber, 4 pF in series with 12 ohm
 of rsil, damps the bond resonance} 1380 -460 0 0 0.2 0.2 {}
-T {Rb2 3.2 kohm, Rr = 19 x Rb2 = 60.6 kohm} 160 300 0 0 0.2 0.2 {}
+T {Rb2 = 3.2 kohm (rb_l 6 um) costs under 0.01 dB of NF at tt.
+Rr = 19 Rb2 = 60.6 kohm (rr_l 119 um) for N2 / 2 = 19} 160 300 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -520 0 0 {name=p1 lab=in2}
 C {iopin.sym} -200 -490 0 0 {name=p2 lab=e2}
 C {iopin.sym} -200 -460 0 0 {name=p3 lab=c2}
