@@ -17,6 +17,7 @@ KIT_FILES := $(KIT)/libs.tech/xschem/xschemrc $(KIT)/libs.tech/magic/ihp-sg13g2.
 
 # the modules that requirements.txt provides
 MODULES := numpy, skrf, pytest, matplotlib
+RESULTS_DIR := build/results
 
 # xschem keeps state in HOME, so an empty HOME gets a folder under build/
 ifeq ($(strip $(HOME)),)
@@ -38,10 +39,16 @@ requirements:
 	@$(PYTHON) -c 'import $(MODULES)' 2>/dev/null || $(PYTHON) -m pip install -r requirements.txt
 	@$(PYTHON) -c 'import $(MODULES)'
 
-# Every bench at one corner, the results table and the datasheet curves in doc/
+# Every bench at one corner, the results table and the datasheet curves in doc/. Each run's log is kept,
+# because its last line says which cells ran from their schematic and the results script labels the
+# figures with it.
 results: paths requirements
-	for bench in sparam noise tran; do signoff sim signoff/euclna.toml $$bench --corner $(CORNER) || exit 1; done
-	$(PYTHON) scripts/results.py --corner $(CORNER)
+	@mkdir -p $(RESULTS_DIR)
+	for bench in sparam noise tran; do \
+	  signoff sim signoff/euclna.toml $$bench --corner $(CORNER) > $(RESULTS_DIR)/$$bench.log 2>&1; status=$$?; \
+	  cat $(RESULTS_DIR)/$$bench.log; test $$status -eq 0 || exit 1; \
+	done
+	$(PYTHON) scripts/results.py --corner $(CORNER) --logs $(RESULTS_DIR)
 
 netlists: $(NETLISTS)
 

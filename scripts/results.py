@@ -3,8 +3,10 @@
 
 import argparse
 import csv
+import re
 import sys
-from pathlib import Path
+import textwrap
+from pathlib import Path, PurePath
 
 import matplotlib
 
@@ -18,7 +20,66 @@ from euclna import rf, wrdata  # noqa: E402
 
 BENCHES = ("sparam", "noise", "tran")
 BAND = (24.0e9, 24.25e9)
-PLOT_NOTE = "schematic, {corner}; made by make from signoff sim"
+CONFIGURATION = "signoff/euclna.toml"
+
+
+class NetlistError(Exception):
+    """A run whose netlists can't be told from what signoff wrote."""
+
+
+# netlists of a run
+def schematic_cells(log):
+    """The cells that signoff sim ran from their schematic, and the folder of the run, from its log."""
+    lines = re.findall(r"(?m)^Not a sign-off\. (.*)$", log)
+    if len(lines) != 1:
+        raise NetlistError(f"the log has {len(lines)} lines that begin 'Not a sign-off.', where one was expected")
+    found = re.fullmatch(r"(?:Schematic of (\w+(?:, \w+)*)|Extracted netlists); runs in (\S+)", lines[0].strip())
+    if not found:
+        raise NetlistError(f"the log's line is not one that names the netlists: {lines[0][:120]}")
+    return (found[1].split(", ") if found[1] else []), Path(found[2])
+
+
+def path_cells(cells):
+    """The cells that a run took from the netlists of make paths, from its cells.spice."""
+    names = []
+    for include in re.findall(r'(?im)^\.include\s+(.*?)\s*$', cells):
+        path = PurePath(include.strip('"'))
+        if path.parts[-3:-1] != ("build", "paths") or path.suffix != ".spice":
+            raise NetlistError(f"the run includes {include}, which make paths did not write")
+        names.append(path.stem)
+    return names
+
+
+def listed(names):
+    return " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
+
+
+def netlist_label(schematic, extracted):
+    """What a figure was simulated on, in words."""
+    if both := sorted(set(schematic) & set(extracted)):
+        raise NetlistError(f"{listed(both)} ran both from the schematic and from make paths")
+    parts = []
+    if extracted:
+        parts.append(f"{listed(extracted)} extracted with drawn-path inductance")
+    if schematic:
+        parts.append(f"{listed(schematic)} from {'their' if len(schematic) > 1 else 'its'} schematic")
+    if not parts:
+        raise NetlistError("the run names no netlist")
+    return "; ".join(parts)
+
+
+def run_netlists(log_path, spec, run):
+    """The label of one bench's run, from its log and its cells.spice; the log must be of the run in spec."""
+    for path in (log_path, run / "cells.spice"):
+        if not path.is_file():
+            raise NetlistError(f"{path} is missing")
+    try:
+        schematic, folder = schematic_cells(log_path.read_text(errors="replace"))
+        if folder.resolve() != spec.resolve():
+            raise NetlistError(f"the log's run is in {folder}, not in {spec}")
+        return netlist_label(schematic, path_cells((run / "cells.spice").read_text(errors="replace")))
+    except NetlistError as error:
+        raise NetlistError(f"{log_path}: {error}") from None
 
 
 def read_rows(sims, corner):
@@ -36,16 +97,25 @@ def read_rows(sims, corner):
     return rows
 
 
-def print_table(rows, corner):
-    print(f"euclna at {corner}, schematic (signoff sim signoff/euclna.toml BENCH --corner {corner})")
-    print(f"{'row':16s} {'value':>10s}  unit  netlist")
+def print_table(rows, corner, labels):
+    print(f"euclna at {corner} (signoff sim {CONFIGURATION} BENCH --corner {corner})")
+    if len(set(labels.values())) == 1:
+        print(f"netlists: {labels[BENCHES[0]]}")
+    else:
+        for bench, label in labels.items():
+            print(f"netlists of {bench}: {label}")
+    print(f"{'row':16s} {'value':>10s}  unit")
     for bench, row in rows:
-        print(f"{row['row']:16s} {float(row['value']):10.3f}  {row['unit']:4s}  {row['netlist']}")
+        print(f"{row['row']:16s} {float(row['value']):10.3f}  {row['unit']}")
 
 
 def mark_band(axes):
     axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85")
     axes.grid(alpha=0.3)
+
+
+def title(what, corner, label, width):
+    return "\n".join([f"euclna {what} at {corner} (make, signoff sim)", *textwrap.wrap(label, width)])
 
 
 def save(figure, output):
@@ -54,7 +124,7 @@ def save(figure, output):
     plt.close(figure)
 
 
-def plot_sparameters(run, corner, output):
+def plot_sparameters(run, corner, label, output):
     network = skrf.Network(str(run / "euclna.s2p"))
     frequency = network.f / 1e9
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
@@ -68,17 +138,17 @@ def plot_sparameters(run, corner, output):
     right.axhline(1.0, color="k", lw=0.8)
     right.set(xlabel="frequency (GHz)", ylabel="mu", ylim=(0, 5))
     right.grid(alpha=0.3)
-    figure.suptitle(f"euclna S-parameters and stability ({PLOT_NOTE.format(corner=corner)})", fontsize=9)
+    figure.suptitle(title("S-parameters and stability", corner, label, 110), fontsize=9)
     save(figure, output)
 
 
-def plot_noise(run, corner, output):
+def plot_noise(run, corner, label, output):
     frequency, vectors = wrdata.read(run / "noise.txt", ["inoise_spectrum"], complex_values=False)
     figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=100)
     axes.plot(frequency / 1e9, rf.noise_figure_db(vectors["inoise_spectrum"]))
     mark_band(axes)
     axes.set(xlabel="frequency (GHz)", ylabel="NF (dB)", ylim=(0, 4))
-    axes.set_title(f"euclna noise figure ({PLOT_NOTE.format(corner=corner)})", fontsize=8)
+    axes.set_title(title("noise figure", corner, label, 70), fontsize=7)
     save(figure, output)
 
 
@@ -86,15 +156,22 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sims", type=Path, default=Path("build/signoff"))
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--logs", type=Path, default=Path("build/results"), help="BENCH.log of each signoff sim")
     parser.add_argument("--plots", type=Path, default=Path("doc"))
     arguments = parser.parse_args()
 
-    rows = read_rows(arguments.sims, arguments.corner)
-    print_table(rows, arguments.corner)
+    specs = {bench: arguments.sims / f"euclna.sim.{bench}" / "spec" for bench in BENCHES}
+    runs = {bench: spec / bench / arguments.corner for bench, spec in specs.items()}
+    try:
+        labels = {bench: run_netlists(arguments.logs / f"{bench}.log", specs[bench], runs[bench]) for bench in BENCHES}
+    except NetlistError as error:
+        raise SystemExit(f"results: {error}")
 
-    runs = {bench: arguments.sims / f"euclna.sim.{bench}" / "spec" / bench / arguments.corner for bench in BENCHES}
-    plot_sparameters(runs["sparam"], arguments.corner, arguments.plots / f"sparam_{arguments.corner}.png")
-    plot_noise(runs["noise"], arguments.corner, arguments.plots / f"nf_{arguments.corner}.png")
+    rows = read_rows(arguments.sims, arguments.corner)
+    print_table(rows, arguments.corner, labels)
+
+    plot_sparameters(runs["sparam"], arguments.corner, labels["sparam"], arguments.plots / f"sparam_{arguments.corner}.png")
+    plot_noise(runs["noise"], arguments.corner, labels["noise"], arguments.plots / f"nf_{arguments.corner}.png")
 
 
 if __name__ == "__main__":
