@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {Output L-section, Lc2 at c2 is its shunt arm} 0 -260 0 0 0.3 0.3 {}
-T {Series cmim 63 fF (6.5 x 6.5 um): blocks DC and
+T {Series cmim 64 fF (6.5 x 6.5 um): blocks DC and
 lifts 50 ohm to the output resistance at c2,
 so S22 is matched} -60 60 0 0 0.2 0.2 {}
 T {Shunt coil 900 pH: DC path from rfout to ground,
 and part of the match} 220 60 0 0 0.2 0.2 {}
-T {High-frequency load, 50 ohm behind 40 fF. Above 60 GHz
+T {High-frequency load, 50 ohm behind 38 fF. Above 60 GHz
 the output is almost reactive, and the cascode bases' wiring
 (which Magic does not extract) took mu under 1 near 80 GHz.
 At 24 GHz it costs about 0.3 dB} 820 160 0 0 0.2 0.2 {}
