@@ -95,6 +95,20 @@ def spread(values):
     return high[1] - low[1], low[0], high[0]
 
 
+def figure(figures, row, cases):
+    """{case: value} of one row over cases, from {case: {row: value}}; every case must hold a finite number."""
+    values, missing = {}, []
+    for case in cases:
+        value = figures.get(case, {}).get(row)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            missing.append(case)
+        else:
+            values[case] = float(value)
+    if missing:
+        raise ValueError(f"no number for {row} at {', '.join(missing)}")
+    return values
+
+
 def cause(first, second):
     """The one cause that two corners differ in, None if they differ in none or in more than one."""
     differing = [name for name, keys in CAUSES.items() if any(first[key] != second[key] for key in keys)]
@@ -113,6 +127,27 @@ def split(values, corners):
         if reason:
             pairs[reason].append((first, second, values[second] - values[first]))
     return pairs
+
+
+def flips(values, corners, keys, where=None):
+    """[(first, second, second's value - first's)] over the pairs of corners that differ in every one of keys and in
+    nothing else, both meeting where {key: value}."""
+    keys = set(keys)
+    names = [name for name in corners if name in values
+             and all(corners[name][key] == wanted for key, wanted in (where or {}).items())]
+    pairs = []
+    for first, second in combinations(names, 2):
+        differing = {key for key in corners[first] if corners[first][key] != corners[second][key]}
+        if differing == keys:
+            pairs.append((first, second, values[second] - values[first]))
+    return pairs
+
+
+def largest_change(pairs):
+    """The (first, second, change) of the largest change in size; ties keep the first."""
+    if not pairs:
+        raise ValueError("no pair to compare")
+    return max(pairs, key=lambda pair: abs(pair[2]))
 
 
 def outside(value, limit):
