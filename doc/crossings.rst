@@ -49,26 +49,26 @@ the idle supply power (limit at tt only).
 ==============================  ========  =======  ========  ========  =====  =========  =======  ==========  ========  ========
 Case                            S21 (dB)  NF (dB)  S11 (dB)  S22 (dB)  mu     Tone (dB)  Vce (V)  Power (mW)  Ic1 (mA)  Ic2 (mA)
 ==============================  ========  =======  ========  ========  =====  =========  =======  ==========  ========  ========
-tt                              18.05     2.30     -16.5     -18.0     1.198  18.04      1.203    18.7        3.98      7.48
-slow_hot                        17.77     3.44     -12.5     -13.9     1.205  17.73      1.136    22.2        5.14      9.48
-slow_cold                       17.46     2.13     -14.3     -14.0     1.206  17.42      1.211    13.5        3.08      5.79
-fast_cold                       17.01     1.66     -16.8     -13.9     1.189  17.03      1.221    15.9        3.13      5.91
-slow_hot_fast_passives          16.11     3.63     -13.4     -19.2     1.189  16.09      1.119    22.2        5.13      9.43
-fast_hbt_slow_passives          18.96     1.51     -17.7     -11.7     1.206  18.95      1.226    15.8        3.13      5.93
-fast_hot_low                    17.95     2.65     -17.1     -16.6     1.188  17.98      1.141    23.0        5.28      9.91
-slow_hot_high                   17.91     3.38     -13.2     -13.4     1.205  17.88      1.151    25.5        5.17      9.52
-typical_cold_low                17.64     1.87     -16.8     -18.2     1.198  17.62      1.218    13.6        3.08      5.81
-fast_cold_low                   17.05     1.67     -16.9     -14.4     1.189  17.07      1.211    13.7        3.08      5.82
-tt_coil_tc                      18.05     2.30     -16.5     -18.0     1.198  18.04      1.203    18.7        3.98      7.48
-slow_hot_coil_tc                17.45     3.48     -12.6     -13.5     1.222  17.40      1.123    22.2        5.14      9.47
-slow_cold_coil_tc               17.82     2.09     -14.0     -13.9     1.196  17.78      1.221    13.5        3.08      5.79
-fast_cold_coil_tc               17.14     1.62     -16.2     -12.3     1.184  17.16      1.226    15.9        3.13      5.91
-slow_hot_fast_passives_coil_tc  15.86     3.67     -13.6     -17.1     1.199  15.83      1.109    22.1        5.13      9.43
-tt_coil_r0                      18.07     2.30     -16.5     -18.0     1.298  18.07      1.190    18.7        3.98      7.47
-slow_hot_coil_r0                17.78     3.43     -12.6     -14.1     1.325  17.74      1.115    22.2        5.14      9.47
-slow_cold_coil_r0               17.47     2.13     -14.3     -14.0     1.332  17.43      1.204    13.5        3.08      5.79
-fast_cold_coil_r0               17.02     1.65     -16.8     -13.9     1.270  17.05      1.210    15.9        3.13      5.90
-slow_hot_fast_passives_coil_r0  16.14     3.61     -13.5     -18.9     1.270  16.13      1.098    22.1        5.13      9.42
+tt                              18.56     2.27     -17.1     -16.8     1.198  18.55      1.222    18.7        3.98      7.48
+slow_hot                        18.29     3.40     -13.1     -12.4     1.205  18.23      1.157    22.2        5.14      9.48
+slow_cold                       17.91     2.11     -15.0     -12.8     1.206  17.86      1.225    13.5        3.08      5.79
+fast_cold                       17.30     1.64     -16.4     -13.6     1.188  17.32      1.228    15.9        3.13      5.91
+slow_hot_fast_passives          16.59     3.59     -14.0     -18.7     1.189  16.56      1.137    22.2        5.13      9.43
+fast_hbt_slow_passives          19.42     1.49     -17.5     -11.3     1.205  19.41      1.233    15.8        3.13      5.93
+fast_hot_low                    18.42     2.61     -17.3     -15.8     1.188  18.46      1.162    23.0        5.28      9.91
+slow_hot_high                   18.48     3.34     -13.9     -12.1     1.205  18.44      1.174    25.5        5.17      9.52
+typical_cold_low                18.07     1.84     -17.3     -17.0     1.198  18.05      1.228    13.6        3.08      5.81
+fast_cold_low                   17.36     1.65     -16.7     -14.1     1.188  17.38      1.219    13.7        3.08      5.82
+tt_coil_tc                      18.56     2.27     -17.1     -16.8     1.198  18.55      1.222    18.7        3.98      7.48
+slow_hot_coil_tc                17.88     3.45     -13.3     -12.0     1.221  17.82      1.140    22.2        5.14      9.47
+slow_cold_coil_tc               18.32     2.06     -14.7     -12.7     1.196  18.28      1.236    13.5        3.08      5.79
+fast_cold_coil_tc               17.44     1.60     -15.9     -12.0     1.183  17.47      1.234    15.9        3.13      5.91
+slow_hot_fast_passives_coil_tc  16.29     3.63     -14.2     -16.6     1.198  16.25      1.125    22.1        5.13      9.43
+tt_coil_r0                      18.58     2.27     -17.1     -16.8     1.296  18.58      1.209    18.7        3.98      7.47
+slow_hot_coil_r0                18.27     3.39     -13.2     -12.4     1.323  18.22      1.135    22.2        5.14      9.47
+slow_cold_coil_r0               17.92     2.11     -15.0     -12.8     1.330  17.87      1.219    13.5        3.08      5.79
+fast_cold_coil_r0               17.32     1.64     -16.4     -13.7     1.268  17.34      1.217    15.9        3.13      5.90
+slow_hot_fast_passives_coil_r0  16.61     3.58     -14.0     -18.5     1.268  16.59      1.117    22.1        5.13      9.42
 ==============================  ========  =======  ========  ========  =====  =========  =======  ==========  ========  ========
 
 S21 spread
@@ -77,9 +77,9 @@ S21 spread
 ==================================================================  ===========  ======================================  ==============================  ====
 Cases                                                               Spread (dB)  Lowest                                  Highest                         Note
 ==================================================================  ===========  ======================================  ==============================  ====
-locked corners                                                      1.94         slow_hot_fast_passives (16.11)          tt (18.05)
-locked corners and crossings, coils nominal or with aluminium's tc  3.09         slow_hot_fast_passives_coil_tc (15.86)  fast_hbt_slow_passives (18.96)
-every case, coils at R0 too                                         3.09         slow_hot_fast_passives_coil_tc (15.86)  fast_hbt_slow_passives (18.96)
+locked corners                                                      1.97         slow_hot_fast_passives (16.59)          tt (18.56)
+locked corners and crossings, coils nominal or with aluminium's tc  3.14         slow_hot_fast_passives_coil_tc (16.29)  fast_hbt_slow_passives (19.42)
+every case, coils at R0 too                                         3.14         slow_hot_fast_passives_coil_tc (16.29)  fast_hbt_slow_passives (19.42)
 ==================================================================  ===========  ======================================  ==============================  ====
 
 The limit is 4 dB.
@@ -93,27 +93,27 @@ to the second. The process letter goes with the HBT corner, because the design h
 ============================  ========================================================  ===============  ============
 Cause                         Pair                                                      S21 change (dB)  Largest (dB)
 ============================  ========================================================  ===============  ============
-HBT                           slow_hot_fast_passives to fast_hot_low                    +1.84            1.84
-passives                      slow_hot to slow_hot_fast_passives                        -1.66            1.95
-                              fast_cold to fast_hbt_slow_passives                       +1.95
-                              slow_hot_coil_tc to slow_hot_fast_passives_coil_tc        -1.59
-                              slow_hot_coil_r0 to slow_hot_fast_passives_coil_r0        -1.64
-supply                        slow_hot to slow_hot_high                                 +0.14            0.14
-                              fast_cold to fast_cold_low                                +0.04
-temperature                   slow_hot to slow_cold                                     -0.31            0.90
-                              fast_hot_low to fast_cold_low                             -0.90
-                              slow_hot_coil_tc to slow_cold_coil_tc                     +0.37
-                              slow_hot_coil_r0 to slow_cold_coil_r0                     -0.31
-coil temperature coefficient  tt to tt_coil_tc                                          +0.00            0.35
-                              slow_hot to slow_hot_coil_tc                              -0.32
-                              slow_cold to slow_cold_coil_tc                            +0.35
+HBT                           slow_hot_fast_passives to fast_hot_low                    +1.83            1.83
+passives                      slow_hot to slow_hot_fast_passives                        -1.70            2.12
+                              fast_cold to fast_hbt_slow_passives                       +2.12
+                              slow_hot_coil_tc to slow_hot_fast_passives_coil_tc        -1.60
+                              slow_hot_coil_r0 to slow_hot_fast_passives_coil_r0        -1.66
+supply                        slow_hot to slow_hot_high                                 +0.19            0.19
+                              fast_cold to fast_cold_low                                +0.06
+temperature                   slow_hot to slow_cold                                     -0.37            1.06
+                              fast_hot_low to fast_cold_low                             -1.06
+                              slow_hot_coil_tc to slow_cold_coil_tc                     +0.44
+                              slow_hot_coil_r0 to slow_cold_coil_r0                     -0.35
+coil temperature coefficient  tt to tt_coil_tc                                          +0.00            0.41
+                              slow_hot to slow_hot_coil_tc                              -0.41
+                              slow_cold to slow_cold_coil_tc                            +0.41
                               fast_cold to fast_cold_coil_tc                            +0.13
-                              slow_hot_fast_passives to slow_hot_fast_passives_coil_tc  -0.25
-coil DC resistance            tt to tt_coil_r0                                          +0.02            0.03
-                              slow_hot to slow_hot_coil_r0                              +0.01
+                              slow_hot_fast_passives to slow_hot_fast_passives_coil_tc  -0.30
+coil DC resistance            tt to tt_coil_r0                                          +0.02            0.02
+                              slow_hot to slow_hot_coil_r0                              -0.01
                               slow_cold to slow_cold_coil_r0                            +0.01
-                              fast_cold to fast_cold_coil_r0                            +0.01
-                              slow_hot_fast_passives to slow_hot_fast_passives_coil_r0  +0.03
+                              fast_cold to fast_cold_coil_r0                            +0.02
+                              slow_hot_fast_passives to slow_hot_fast_passives_coil_r0  +0.02
 ============================  ========================================================  ===============  ============
 
 Mirror currents against the coils' DC resistance
@@ -135,3 +135,101 @@ fast_cold               Ic2      5.912        5.902    -0.17
 slow_hot_fast_passives  Ic1      5.129        5.129    -0.01
 slow_hot_fast_passives  Ic2      9.427        9.419    -0.09
 ======================  =======  ===========  =======  ==========
+
+Corner grid
+-----------
+
+The grid crosses both HBT corners (wcs with process ss, bcs with ff) with both resistor corners,
+both cmim corners, 1.4 and 1.6 V and -40 and 125 C, which makes 32 corners, and adds typical
+process, HBTs and passives at the four supply and temperature ends. The kit's resistor corner sets
+rppd and rsil together. A name gives the corners and the ends in that order, so
+hbt_bcs_res_wcs_cap_bcs_1v4_125c is bcs HBTs, wcs resistors and bcs cmim at 1.4 V and 125 C, and
+m40c stands for -40 C. The sparam and noise benches are run at each of the 36 corners with ``signoff
+sim tb/grid.toml BENCH --corner CASE --samples 0 -j 1``. Signoff simulates coil, lna_outmatch as
+schematics and every other cell as extracted from its layout. The stage cells are read from
+build/paths in every run, which holds the extracted cells with the estimated inductance of their
+drawn paths (make paths).
+
+S21 is at 24.125 GHz, NF at 24.125 GHz, S11 and S22 are the worst over 24.0 to 24.25 GHz and mu is
+the lowest from 1 to 60 GHz. A figure past its limit is marked miss. The last column names the
+earlier case with the same conditions, where there is one.
+
+================================  ========  =======  ========  ========  =====  ======================
+Corner                            S21 (dB)  NF (dB)  S11 (dB)  S22 (dB)  mu     Same as
+================================  ========  =======  ========  ========  =====  ======================
+hbt_wcs_res_wcs_cap_wcs_1v4_m40c  17.91     2.11     -15.0     -12.8     1.206  slow_cold
+hbt_wcs_res_wcs_cap_wcs_1v4_125c  18.29     3.40     -13.1     -12.4     1.205  slow_hot
+hbt_wcs_res_wcs_cap_wcs_1v6_m40c  18.02     2.08     -15.7     -12.7     1.206
+hbt_wcs_res_wcs_cap_wcs_1v6_125c  18.48     3.34     -13.9     -12.1     1.205  slow_hot_high
+hbt_wcs_res_wcs_cap_bcs_1v4_m40c  17.06     2.18     -15.6     -23.4     1.190
+hbt_wcs_res_wcs_cap_bcs_1v4_125c  17.51     3.48     -13.8     -19.1     1.189
+hbt_wcs_res_wcs_cap_bcs_1v6_m40c  17.14     2.15     -16.2     -24.0     1.190
+hbt_wcs_res_wcs_cap_bcs_1v6_125c  17.61     3.43     -14.6     -19.5     1.189
+hbt_wcs_res_bcs_cap_wcs_1v4_m40c  16.78     2.21     -15.2     -13.2     1.206
+hbt_wcs_res_bcs_cap_wcs_1v4_125c  17.38     3.50     -13.3     -12.6     1.205
+hbt_wcs_res_bcs_cap_wcs_1v6_m40c  16.88     2.18     -15.9     -13.2     1.206
+hbt_wcs_res_bcs_cap_wcs_1v6_125c  17.55     3.44     -14.0     -12.5     1.205
+hbt_wcs_res_bcs_cap_bcs_1v4_m40c  15.99     2.29     -15.8     -23.0     1.189
+hbt_wcs_res_bcs_cap_bcs_1v4_125c  16.59     3.59     -14.0     -18.7     1.189  slow_hot_fast_passives
+hbt_wcs_res_bcs_cap_bcs_1v6_m40c  16.08     2.26     -16.5     -24.0     1.189
+hbt_wcs_res_bcs_cap_bcs_1v6_125c  16.69     3.54     -14.8     -19.4     1.189
+hbt_bcs_res_wcs_cap_wcs_1v4_m40c  19.51     1.51     -17.5     -11.5     1.205
+hbt_bcs_res_wcs_cap_wcs_1v4_125c  20.56     2.44     -17.6     -11.8     1.205
+hbt_bcs_res_wcs_cap_wcs_1v6_m40c  19.42     1.49     -17.5     -11.3     1.205  fast_hbt_slow_passives
+hbt_bcs_res_wcs_cap_wcs_1v6_125c  20.35     2.43     -18.1     -11.4     1.204
+hbt_bcs_res_wcs_cap_bcs_1v4_m40c  18.30     1.57     -16.3     -13.3     1.190
+hbt_bcs_res_wcs_cap_bcs_1v4_125c  19.25     2.54     -16.9     -14.9     1.188
+hbt_bcs_res_wcs_cap_bcs_1v6_m40c  18.21     1.56     -16.1     -12.9     1.190
+hbt_bcs_res_wcs_cap_bcs_1v6_125c  19.03     2.52     -17.1     -14.0     1.188
+hbt_bcs_res_bcs_cap_wcs_1v4_m40c  18.46     1.58     -17.9     -12.5     1.205
+hbt_bcs_res_bcs_cap_wcs_1v4_125c  19.68     2.52     -17.9     -12.8     1.205
+hbt_bcs_res_bcs_cap_wcs_1v6_m40c  18.40     1.57     -17.8     -12.2     1.205
+hbt_bcs_res_bcs_cap_wcs_1v6_125c  19.51     2.50     -18.5     -12.4     1.205
+hbt_bcs_res_bcs_cap_bcs_1v4_m40c  17.36     1.65     -16.7     -14.1     1.188  fast_cold_low
+hbt_bcs_res_bcs_cap_bcs_1v4_125c  18.42     2.61     -17.3     -15.8     1.188  fast_hot_low
+hbt_bcs_res_bcs_cap_bcs_1v6_m40c  17.30     1.64     -16.4     -13.6     1.188  fast_cold
+hbt_bcs_res_bcs_cap_bcs_1v6_125c  18.24     2.60     -17.5     -14.9     1.188
+tt_1v4_m40c                       18.07     1.84     -17.3     -17.0     1.198  typical_cold_low
+tt_1v4_125c                       18.98     2.94     -15.7     -16.6     1.197
+tt_1v6_m40c                       18.07     1.82     -17.8     -16.7     1.198
+tt_1v6_125c                       18.93     2.91     -16.5     -16.2     1.197
+================================  ========  =======  ========  ========  =====  ======================
+
+Extremes over the grid and over every case
+------------------------------------------
+
+Every case holds the 20 earlier cases (locked corners, crossings and coil cases) and the 36 grid
+corners. A figure reads failed where a corner gave no value, and the corner column then names the
+corners without one. The S21 spread is the highest S21 less the lowest, and a spread above its goal
+of 4 dB is marked miss too.
+
+================  =========  ====================================================================  ==========  ====================================================================
+Figure            Grid       Grid corner                                                           Every case  Case
+================  =========  ====================================================================  ==========  ====================================================================
+Lowest S21 (dB)   15.99      hbt_wcs_res_bcs_cap_bcs_1v4_m40c                                      15.99       hbt_wcs_res_bcs_cap_bcs_1v4_m40c
+Highest S21 (dB)  20.56      hbt_bcs_res_wcs_cap_wcs_1v4_125c                                      20.56       hbt_bcs_res_wcs_cap_wcs_1v4_125c
+Worst NF (dB)     3.59       hbt_wcs_res_bcs_cap_bcs_1v4_125c                                      3.63        slow_hot_fast_passives_coil_tc
+Worst S11 (dB)    -13.1      hbt_wcs_res_wcs_cap_wcs_1v4_125c                                      -13.1       slow_hot
+Worst S22 (dB)    -11.3      hbt_bcs_res_wcs_cap_wcs_1v6_m40c                                      -11.3       fast_hbt_slow_passives
+Lowest mu         1.188      hbt_bcs_res_bcs_cap_bcs_1v6_125c                                      1.183       fast_cold_coil_tc
+S21 spread (dB)   4.57 miss  hbt_wcs_res_bcs_cap_bcs_1v4_m40c to hbt_bcs_res_wcs_cap_wcs_1v4_125c  4.57 miss   hbt_wcs_res_bcs_cap_bcs_1v4_m40c to hbt_bcs_res_wcs_cap_wcs_1v4_125c
+================  =========  ====================================================================  ==========  ====================================================================
+
+Causes of the grid's spread
+---------------------------
+
+Each line takes the pairs of grid corners that differ in the one cause alone, every other condition
+equal, and gives the largest change of S21 from the first corner to the second. The temperature
+lines hold the HBT corner, and the HBT line flips the process letter with it, because the design has
+no MOS.
+
+=======================  ===================  ================================  ================================  =====
+Cause                    Largest change (dB)  From                              To                                Pairs
+=======================  ===================  ================================  ================================  =====
+rppd and rsil            -1.13                hbt_wcs_res_wcs_cap_wcs_1v4_m40c  hbt_wcs_res_bcs_cap_wcs_1v4_m40c  16
+cmim                     -1.32                hbt_bcs_res_wcs_cap_wcs_1v6_125c  hbt_bcs_res_wcs_cap_bcs_1v6_125c  16
+temperature at bcs HBTs  +1.22                hbt_bcs_res_bcs_cap_wcs_1v4_m40c  hbt_bcs_res_bcs_cap_wcs_1v4_125c  8
+temperature at wcs HBTs  +0.67                hbt_wcs_res_bcs_cap_wcs_1v6_m40c  hbt_wcs_res_bcs_cap_wcs_1v6_125c  8
+HBT with process         +2.30                hbt_wcs_res_bcs_cap_wcs_1v4_125c  hbt_bcs_res_bcs_cap_wcs_1v4_125c  16
+supply                   -0.22                hbt_bcs_res_wcs_cap_bcs_1v4_125c  hbt_bcs_res_wcs_cap_bcs_1v6_125c  18
+=======================  ===================  ================================  ================================  =====
