@@ -67,16 +67,29 @@ def test_variant_changes_only_the_step_and_method(tmp_path):
     assert [new for old, new in changed if old.split()[0] == "tran"] == ["tran 0.5p 41n"]
 
 
-def test_stability_rows_by_corner_and_inductance():
-    values = {("mu_bench_ground", "tt lvss=0.0"): 1.07, ("mu_bench_ground", "tt lvss=5p"): -1.2,
-              ("mu_bench_ground_ghz", "tt lvss=5p"): 4.6}
-    assert stability.mu_table(values, "mu_bench_ground", ["tt"]) == {("tt", 0.0): 1.07, ("tt", 5.0): -1.2}
-    with pytest.raises(corners.ValuesError, match="no corner"):
-        stability.mu_table({("mu_bench_ground", "tt"): 1.0}, "mu_bench_ground", ["tt"])
-    with pytest.raises(corners.ValuesError, match="no corner"):
-        stability.mu_table({("mu_bench_ground", "hot lvss=5p"): 1.0}, "mu_bench_ground", ["tt"])
-    with pytest.raises(ValueError, match="SPICE number"):
-        stability.mu_table({("mu_bench_ground", "tt lvss=5x"): 1.0}, "mu_bench_ground", ["tt"])
+def test_stability_wiring_by_kind(tmp_path):
+    (tmp_path / "lna_stage1.spice").write_text("\n".join([
+        "* path netlist", ".subckt lna_stage1 b1 e1_pin c1 vcc vss_pin ib", "Lpath_plate e1_pin e1 8.2e-13",
+        "Lpath_x39_e x39_e e1 1.6e-11", "Lpath_x39_c x39_c mid 1e-11", "Lpath_x40_e x40_e e1 1.2e-11",
+        "Lpath_x40_c x40_c mid 2e-11", "Lpath_x59_e x59_e e1 1.92e-11", "Lpath_x0_w x0_w vss 7.86e-12",
+        "Lpath_ground vss vss_pin 3.572e-12", "Lpathology is no inductor here", ".ends"]) + "\n")
+    found = stability.wires(tmp_path)["lna_stage1"]
+    assert found == {"plate": [8.2e-13], "lower emitter": [1.6e-11, 1.2e-11], "lower collector": [1e-11, 2e-11],
+                     "reference emitter": [1.92e-11], "bypass": [7.86e-12], "ground": [3.572e-12]}
+    assert stability.wire_cell(found["lower emitter"]) == "12.0 / 14.0 / 16.0 (2)"
+    assert stability.wire_cell(found["plate"]) == "0.8"
+    assert stability.wire_cell([]) == "none"
+
+
+def test_stability_wiring_fails_on_an_unknown_path_or_no_netlist(tmp_path):
+    with pytest.raises(ValueError, match="no stage netlist"):
+        stability.wires(tmp_path)
+    (tmp_path / "lna_stage2.spice").write_text("Lpath_x19_q x19_q e2 1e-11\n")
+    with pytest.raises(ValueError, match="no known kind"):
+        stability.wires(tmp_path)
+    (tmp_path / "lna_stage2.spice").write_text("Lpath_x19_e x19_e e2\n")
+    with pytest.raises(ValueError, match="not one inductor"):
+        stability.wires(tmp_path)
 
 
 def test_locked_limits_and_their_corners():

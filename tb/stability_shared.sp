@@ -1,5 +1,5 @@
-euclna stability: mu from 1 to 100 GHz with the macro's vss on the bench's ground through lvss
-* make stability sweeps lvss with signoff sim --at
+euclna stability, shared ground: vss1 and vss2 joined, reaching the bench's ground through one lvss
+* make stability sweeps lvss with signoff sim --at; the supply and the references return to node 0
 .param lvss = 0
 .include ../netlist/lna.spice
 .include supply.spice
@@ -10,12 +10,13 @@ xref2 vdd_pad ib2 ramp ptat_reference
 xdut rfin rfout vcc1 vcc2 vss vss ib1 ib2 lna
 Lvss vss 0 {lvss}
 
+* The sweep ends a little above 100 GHz so that 24.125 GHz is one of its points (1382 of 2000 steps).
 .control
 set wr_singlescale
 set wr_vecnames
 
 alter vport1 acmag = 2
-ac dec 1000 1g 100g
+ac dec 1000 1g 100.15584g
 let drive_1 = v(drive1)
 let port_1 = v(rfin)
 let port_2 = v(rfout)
@@ -24,7 +25,7 @@ wrdata stability_port1.txt drive_1 port_1 port_2 drive_2
 
 alter vport1 acmag = 0
 alter vport2 acmag = 2
-ac dec 1000 1g 100g
+ac dec 1000 1g 100.15584g
 let drive_1 = v(drive1)
 let port_1 = v(rfin)
 let port_2 = v(rfout)

@@ -1,0 +1,41 @@
+euclna stability: rfin returns to the bench's ground and rfout to vss2, each pin on its own lvss
+* make stability sweeps lvss with signoff sim --at; the supply and the references return to node 0
+.param lvss = 0
+.include ../netlist/lna.spice
+.include supply.spice
+
+xref1 vdd_pad ib1 ramp ptat_reference
+xref2 vdd_pad ib2 ramp ptat_reference
+xdut rfin rfout vcc1 vcc2 vss1 vss2 ib1 ib2 lna
+Lvss1 vss1 0 {lvss}
+Lvss2 vss2 0 {lvss}
+
+* port 1 returns to the bench's ground, port 2 to vss2
+Vport1 drive1 0 dc 0 ac 0
+Rport1 drive1 rfin 50
+Vport2 drive2 vss2 dc 0 ac 0
+Rport2 drive2 rfout 50
+
+* The sweep ends a little above 100 GHz so that 24.125 GHz is one of its points (1382 of 2000 steps).
+.control
+set wr_singlescale
+set wr_vecnames
+
+alter vport1 acmag = 2
+ac dec 1000 1g 100.15584g
+let drive_1 = v(drive1)
+let port_1 = v(rfin)
+let port_2 = v(rfout) - v(vss2)
+let drive_2 = v(drive2) - v(vss2)
+wrdata stability_port1.txt drive_1 port_1 port_2 drive_2
+
+alter vport1 acmag = 0
+alter vport2 acmag = 2
+ac dec 1000 1g 100.15584g
+let drive_1 = v(drive1)
+let port_1 = v(rfin)
+let port_2 = v(rfout) - v(vss2)
+let drive_2 = v(drive2) - v(vss2)
+wrdata stability_port2.txt drive_1 port_1 port_2 drive_2
+.endc
+.end
