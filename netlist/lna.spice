@@ -29,4 +29,10 @@ x3 c2 rfout vss2 lna_outmatch
 xs1 rfin c1 vcc1 vss1 ib1 lna_front
 xs2 c1 rfout vcc2 vss2 ib2 lna_back
 Rsub vss1 vss2 {rsub}
+
+* 500 ohm of rppd between the grounds, placed between the two cells. With each ground on a bond of its own,
+* the two bonds and the cells' capacitance leave a mode near 100 GHz that the substrate alone does not
+* damp (mu 0.57 with 20 pH on each pin, rfout returned to vss2, fast HBTs with slow passives at 125 C).
+* 500 ohm damps it and is a hundred times the bonds' reactance in band, so the grounds stay apart there.
+XRgnd vss1 vss2 vss1 rppd w=2e-6 l=3.6e-6 m=1 b=0
 .ends lna
