@@ -16,11 +16,11 @@ lna_outmatch as schematics and every other cell as extracted from its layout.
 ======================  ================  ====================  ====================  ==================  =============
 Corner                  Input P1dB (dBm)  Gain at -40 dBm (dB)  Gain at -25 dBm (dB)  Vce at -25 dBm (V)  Settling (dB)
 ======================  ================  ====================  ====================  ==================  =============
-tt                      -18.48            18.06                 17.88                 1.210               0.451
-slow_hot                -16.02            17.75                 17.66                 1.138               0.113
-slow_cold               -19.81            17.43                 17.19                 1.218               0.542
-fast_cold               -21.33            17.04                 16.69                 1.232               0.360
-slow_hot_fast_passives  -15.26            16.11                 16.04                 1.120               0.073
+tt                      -19.28            18.57                 18.35                 1.231               0.485
+slow_hot                -16.84            18.25                 18.13                 1.160               0.149
+slow_cold               -20.60            17.88                 17.59                 1.234               0.603
+fast_cold               -21.92            17.34                 16.94                 1.242               0.398
+slow_hot_fast_passives  -15.92            16.58                 16.49                 1.139               0.098
 ======================  ================  ====================  ====================  ==================  =============
 
 The limit is -25 dBm at every corner, and the goal at fast_cold is -22 dBm or better.
@@ -34,26 +34,26 @@ Gain in dB at each input level. The level is the available power that the DFT of
 ===========  =====  ========  =========  =========  ======================
 Input (dBm)  tt     slow_hot  slow_cold  fast_cold  slow_hot_fast_passives
 ===========  =====  ========  =========  =========  ======================
--40.0        18.06  17.75     17.43      17.04      16.11
--30.0        17.99  17.72     17.34      16.91      16.09
--29.0        17.99  17.72     17.34      16.91      16.08
--28.0        17.98  17.71     17.32      16.88      16.08
--27.0        17.95  17.70     17.29      16.83      16.07
--26.0        17.92  17.68     17.24      16.77      16.05
--25.0        17.88  17.66     17.19      16.69      16.04
--24.0        17.83  17.63     17.12      16.59      16.01
--23.0        17.76  17.59     17.02      16.45      15.99
--22.0        17.68  17.54     16.90      16.25      15.95
--21.0        17.57  17.48     16.73      15.95      15.90
--20.0        17.42  17.40     16.50      15.50      15.83
--19.0        17.21  17.30     16.17      14.83      15.75
--18.0        16.93  17.17     15.70      13.87      15.65
--17.0        16.52  17.00     15.02      12.66      15.51
--16.0        15.94  16.75     14.10      11.25      15.32
--15.0        15.14  16.41     12.92      9.75       15.04
--14.0        14.10  15.97     11.52      8.31       14.69
--13.0        12.86  15.42     9.94       7.03       14.26
--12.0        11.45  14.72     8.28       5.95       13.74
--11.0        9.94   13.88     6.70       5.04       13.10
--10.0        8.43   12.95     5.28       4.16       12.33
+-40.0        18.57  18.25     17.88      17.34      16.58
+-30.0        18.48  18.21     17.76      17.19      16.55
+-29.0        18.49  18.21     17.77      17.19      16.55
+-28.0        18.47  18.19     17.74      17.15      16.54
+-27.0        18.44  18.18     17.70      17.10      16.53
+-26.0        18.40  18.16     17.65      17.03      16.51
+-25.0        18.35  18.13     17.59      16.94      16.49
+-24.0        18.29  18.10     17.50      16.81      16.47
+-23.0        18.21  18.05     17.38      16.63      16.43
+-22.0        18.10  17.99     17.22      16.38      16.39
+-21.0        17.96  17.92     17.00      15.98      16.33
+-20.0        17.77  17.82     16.69      15.38      16.25
+-19.0        17.49  17.70     16.24      14.49      16.16
+-18.0        17.10  17.54     15.59      13.30      16.03
+-17.0        16.53  17.31     14.69      11.87      15.86
+-16.0        15.73  16.99     13.51      10.28      15.61
+-15.0        14.68  16.57     12.07      8.68       15.27
+-14.0        13.41  16.04     10.42      7.22       14.86
+-13.0        11.94  15.35     8.67       5.95       14.35
+-12.0        10.34  14.52     6.95       4.88       13.73
+-11.0        8.72   13.59     5.38       3.96       12.96
+-10.0        7.19   12.55     3.98       3.16       12.08
 ===========  =====  ========  =========  =========  ======================
