@@ -5,10 +5,12 @@ euclna is two npn13G2 cascode stages between 50 ohm ports. Stage 1 is matched
 for noise and power at once by inductive emitter degeneration. Stage 2 is
 degenerated too, so its gain is set by a coil and not by a resistor, and an
 L-section brings its collector to 50 ohm. Each stage has its own supply pin
-(vcc1, vcc2) and the macro's ground is vss. Every figure below names the
+(vcc1, vcc2) and its own ground pin (vss1, vss2). Every figure below names the
 command that made it and says whether the stage cells were the schematic or
-the cells as extracted from the layout. The coils and lna_outmatch are not
-drawn, so they are always the SPICE model and the schematic.
+the cells as extracted from the layout. Unless a figure says otherwise, the
+extracted cells carry the estimated inductance of their drawn paths (see the
+layout section), as every signed bench does. The coils and lna_outmatch are
+not drawn, so they are always the SPICE model and the schematic.
 
 Stage 1
 -------
@@ -81,16 +83,16 @@ DC. The cascode base sits at 0.95 vcc2 on a divider like stage 1's, which gives
 Q3 0.57 V and Q4 0.91 V of Vce at tt (stage2 bench, extracted), and its bypass
 is eight 0.125 pF cmims.
 
-c2 carries Lc2 (320 pH) to vcc2 and a de-Q trim RQ of 1.5 kohm in rppd, which
+c2 carries Lc2 (310 pH) to vcc2 and a de-Q trim RQ of 1.5 kohm in rppd, which
 holds S22 over the corners. vcc2 is
 decoupled by 1.95 pF with the same snubber as stage 1.
 
-lna_outmatch is a series cmim of 63 fF from c2 to rfout and a 900 pH shunt
+lna_outmatch is a series cmim of 64 fF from c2 to rfout and a 900 pH shunt
 coil at rfout, with Lc2 at c2 as the L-section's shunt arm. The shunt coil also
-gives rfout a DC path to vss. Its return is damped by 20 ohm of rppd with 3 pF
+gives rfout a DC path to vss2. Its return is damped by 20 ohm of rppd with 3 pF
 across it, because the two-section coil has almost no loss below 15 GHz and
 would hold mu near 1 there (finding 24 of the design review). A high-frequency
-load of 50 ohm behind 40 fF from rfout to vss keeps the output resistive above
+load of 50 ohm behind 38 fF from rfout to vss2 keeps the output resistive above
 60 GHz and costs about 0.3 dB of S21 at 24 GHz (sparam bench at tt on the
 extracted cells, against a scratch copy without it that was not kept).
 
@@ -106,18 +108,38 @@ top level and the stage benches read, so a bench can't drift from the circuit.
 
 The benches feed vcc1 and vcc2 each through its own 0.5 nH bond from the same
 supply, and every port, the supply and both references return to the bench's
-ground, which is vss unless ``make stability`` lifts it.
+ground. vss1 and vss2 sit on that ground too, unless ``make stability`` lifts
+them.
+
+Stage 1, its mirror and Le1 return to vss1, and stage 2, its mirror, Le2 and
+lna_outmatch to vss2. With one vss, the output current's return ran through
+the inductance that stage 1's emitter shares, and 13 pH of it took mu under 1
+at a crossing (finding 27 of the design review). Inside the macro the two
+grounds meet through the substrate and through a damping resistor:
+
+* The substrate between the cells' rings (39 by 54 um and 51 by 68 um, centres
+  133 um apart in the drawn core) is about 7.4 kohm. Each ring spreads into
+  the 50 ohm cm substrate (SG13G2 Process Specification, section Resistances)
+  like a disc of its own area, so R = rho / (4 a1) + rho / (4 a2) -
+  rho / (pi D). The plan had assumed a figure of the order of 20 ohm, which
+  this resistivity does not give.
+* Rgnd, 500 ohm of rppd (2 by 3.6 um, 454 to 547 ohm over the kit's corners),
+  lies between the cells in the top level. With the substrate alone the two
+  ground bonds left a mode near 100 GHz (see the design failures). At 24 GHz
+  Rgnd is about 170 times the reactance of a 20 pH bond, so the grounds stay
+  apart in band.
 
 Against the budgets
 -------------------
 
 The budgets aimed at S21 near 21 dB and NF near 2.0 dB at tt. The extracted
-chain gives 18.05 dB and 2.30 dB (whole chain table below). Gain went to
+chain gives 18.56 dB and 2.27 dB (whole chain table below). Gain went to
 stability, compression and spread: Le2 went from 300 to 450 pH when 10 pH
 under vss took mu to 0.64, the de-Q at c1 holds c1 near 100 ohm for P1dB at
 fast_cold and for the spread, and the high-frequency load at rfout costs about
-0.3 dB. The 0.64 comes from a scratch stability deck on the schematic, not kept. The extraction adds 0.15 dB of NF at tt (2.30 against 2.15 dB on the
-schematic). S21 still clears its 15 dB limit by 1.1 dB at the worst corner.
+0.3 dB. The 0.64 comes from a scratch stability deck on the schematic, not kept. The extraction adds 0.11 dB of NF at tt (2.27 against 2.16 dB on the
+schematic). S21 clears its 15 dB limit by 1.6 dB at the worst locked corner
+and by 1.0 dB over the crossing grid.
 
 Stage benches
 -------------
@@ -162,21 +184,22 @@ gives Ic1 exactly (20 times the 0.199 mA of one Q1 cell at tt).
 
 The figures below come from ``signoff sim signoff/euclna.toml stage1 --corner
 tt,slow_hot,slow_cold,fast_cold,slow_hot_fast_passives --samples 0 -j 2`` and
-the same for stage2, on the extracted stage cells (2026-12-23, circuit of
-commit b27b768). The last row is the tt runs with ``--schematic``.
+the same for stage2, on the extracted stage cells with their paths'
+inductance (2026-12-23, circuit of commit ab835f1). The last row is the tt
+runs with ``--schematic``.
 
 ======================  ========  ========  ========  ==========  =========  =============  ==========  ========  ========  ==========  ===========
 Corner                  Ic1 (mA)  Vce1 (V)  S11 (dB)  Gain1 (dB)  rc1 (ohm)  Re Zopt (ohm)  NFmin (dB)  Ic2 (mA)  Vce3 (V)  Gain2 (dB)  rload (ohm)
 ======================  ========  ========  ========  ==========  =========  =============  ==========  ========  ========  ==========  ===========
-tt                      3.98      0.61      -16.5     19.96       104        58.2           2.00        7.48      0.57      -0.58       137
-slow_hot                5.14      0.57      -12.5     19.12       109        52.5           3.17        9.48      0.51      -0.21       122
-slow_cold               3.08      0.45      -14.3     19.20       99         55.5           1.89        5.79      0.42      -0.41       126
-fast_cold               3.13      0.66      -16.8     19.31       94         63.5           1.31        5.91      0.63      -1.42       150
-slow_hot_fast_passives  5.13      0.57      -13.5     17.92       93         52.1           3.24        9.43      0.52      -0.46       135
-tt, schematic           3.98      0.61      -25.9     16.08       96         71.6           1.75        7.48      0.57      0.33        140
+tt                      3.98      0.61      -17.1     20.64       112        58.1           1.99        7.48      0.57      -0.81       140
+slow_hot                5.14      0.57      -13.1     19.85       118        52.5           3.17        9.48      0.51      -0.41       128
+slow_cold               3.08      0.45      -15.0     19.86       106        55.4           1.88        5.79      0.42      -0.63       130
+fast_cold               3.13      0.66      -16.4     19.72       99         63.3           1.31        5.91      0.63      -1.65       151
+slow_hot_fast_passives  5.13      0.57      -14.0     18.62       101        52.2           3.23        9.43      0.52      -0.70       140
+tt, schematic           3.98      0.61      -25.9     16.12       96         71.6           1.75        7.48      0.57      -0.20       138
 ======================  ========  ========  ========  ==========  =========  =============  ==========  ========  ========  ==========  ===========
 
-The resistance at c1 stays at 93 ohm or more. Re[Zopt] at rfin lies from 52
+The resistance at c1 stays at 99 ohm or more. Re[Zopt] at rfin lies from 52
 to 64 ohm on the extracted cells, so the 50 ohm port is slightly off the noise
 optimum. Vce1 is 0.45 V at slow_cold, above the 0.40 V that finding 18 of the
 design review asks for. Stage 2's voltage gain from c1 to rfout is near 0 dB,
@@ -194,36 +217,36 @@ with an ngspice error, so the bench fails rather than passing unseen.
 Whole chain
 -----------
 
-``signoff run signoff/euclna.toml`` (2026-12-23, circuit of commit b27b768,
-SIGNOFF OPEN) on the extracted stage cells gives:
+``signoff run signoff/euclna.toml`` (2026-12-23, commit ab835f1) on the
+extracted stage cells with their paths' inductance gives:
 
 ======================  ========  =======  ========  ========  =====  =========  ===========
 Corner                  S21 (dB)  NF (dB)  S11 (dB)  S22 (dB)  mu     Tone (dB)  Vce max (V)
 ======================  ========  =======  ========  ========  =====  =========  ===========
-tt                      18.05     2.30     -16.5     -18.0     1.198  18.04      1.20
-slow_hot                17.77     3.44     -12.5     -13.9     1.205  17.73      1.14
-slow_cold               17.46     2.13     -14.3     -14.0     1.206  17.42      1.21
-fast_cold               17.01     1.66     -16.8     -13.9     1.189  17.03      1.22
-slow_hot_fast_passives  16.11     3.63     -13.4     -19.2     1.189  16.09      1.12
-tt, schematic           16.11     2.15     -25.9     -5.8      1.197
+tt                      18.56     2.27     -17.1     -16.8     1.198  18.55      1.22
+slow_hot                18.29     3.40     -13.1     -12.4     1.205  18.23      1.16
+slow_cold               17.91     2.11     -15.0     -12.8     1.206  17.86      1.23
+fast_cold               17.31     1.64     -16.4     -13.6     1.188  17.32      1.23
+slow_hot_fast_passives  16.59     3.59     -14.0     -18.7     1.189  16.56      1.14
+tt, schematic           15.62     2.16     -25.9     -5.1      1.197
 ======================  ========  =======  ========  ========  =====  =========  ===========
 
-The S21 spread is 1.94 dB and the supply power at tt is 18.7 mW. Over ten
-mismatch samples at tt S21 lies from 17.83 to 18.18 dB. The last row is
+The S21 spread is 1.97 dB and the supply power at tt is 18.7 mW. Over ten
+mismatch samples at tt S21 lies from 18.33 to 18.68 dB. The last row is
 ``signoff sim signoff/euclna.toml sparam --corner tt --samples 0
 --schematic`` and the same for noise. The coils are tuned on the extracted
 cells, so the schematic is the one that misses S22: the extracted wiring at c2
-(37 fF) is part of the output match.
+(41 fF) is part of the output match.
 
 The tran bench judges the idle power in a window from 28 to 32 ns and reads a
 second window from 24 to 28 ns; the run fails unless the two agree within
 0.5%, and every corner passed. The tones start at 32 ns, after the bias and
 the self-heating of power-up have settled.
 
-``make p1db`` reads the transistor chain's input P1dB at -18.48 (tt), -16.02
-(slow_hot), -19.81 (slow_cold), -21.33 (fast_cold) and -15.26 dBm
-(slow_hot_fast_passives), so fast_cold meets the -22 dBm goal and every corner
-the -25 dBm limit. That run uses 1 ps, and the P1dB still moves with the step
+``make p1db`` reads the transistor chain's input P1dB at -19.28 (tt), -16.84
+(slow_hot), -20.60 (slow_cold), -21.92 (fast_cold) and -15.92 dBm
+(slow_hot_fast_passives), so every corner meets the -25 dBm limit and
+fast_cold meets the plan's -22 dBm goal, by 0.08 dB. That run uses 1 ps, and the P1dB still moves with the step
 (see the time-step table).
 
 The amplifier is close to unilateral in band, so mu is about 1 / abs(S22)
@@ -252,10 +275,10 @@ sign-off hands it (the extracted stage cells):
   S-parameters, its noise figure, and every device's share of its output
   noise at 24.125 GHz (the noise budget).
 * ``tb/model_tone.spice`` runs twice, once for each stage, with a 24.125 GHz
-  tone stepped through seven levels from the operating point (1 ps, trap).
+  tone stepped through nine levels from the operating point (1 ps, trap).
   Stage 1 is read from the source EMF to c1 in its run (-40 to -3 dBm) and
-  stage 2 from c1 to rfout in its own (-40 to -8 dBm), both with the whole
-  chain around them.
+  stage 2 from c1 to rfout in its own (-40 to -8 dBm, 1 to 2 dB apart on its
+  knee), both with the whole chain around them.
 
 S-parameters cascade exactly, NF follows Friis with stage 2's noise factor at
 stage 1's output impedance and stage 1's available gain, and mu comes from the
@@ -351,6 +374,14 @@ The collector spine, the divider and the de-Q resistor are on the right, then
 the supply caps: the snubber cap at the bottom, the decoupling above it, and
 the snubber resistor between them.
 
+The bypass rows sit on the substrate frame, which is the cascodes' AC ground.
+The vss pin is on a Metal5 link right of the frame, and a 12 um TopMetal2 bar
+runs over the link from the frame's bottom line to its top line. Via stacks
+join the bar to each bypass row's Metal5 line just past the row's end (at a
+4 um pitch, so the TopMetal1 pads keep 1.8 um apart) and to the link at the
+pin. Without the bar the frame reached the pin only through a 0.6 um line and
+the 2 um link (see the design failures).
+
 Stage 1's de-Q resistor RDQ (rsil, 1 by 55.9 um) is longer than the array is
 tall. A bend would change its value in LVS, so it stands as one straight bar
 under the collector spine. Its c1 head sits at the upper band, where one via
@@ -381,8 +412,8 @@ iref, nb            a Metal3 strap (iref) and a Metal2 strap (nb) left of the
                     reference pair and the diode, led out to the bias caps and
                     resistors
 vss                 substrate frame, Metal5 along its top and bottom, a Metal5
-                    link on the right and the bottom plates of the bypass,
-                    decoupling and CF caps, all one plate
+                    link on the right under a 12 um TopMetal2 bar, and the
+                    bottom plates of the bypass, decoupling and CF caps
 ==================  ============================================================
 
 Measured
@@ -392,13 +423,13 @@ Measured
 rows at every corner and the dropped-via fault (SIGNOFF PASS). The sizes are
 the cells' bounding boxes in the GDS that ``make layout`` writes, and the
 capacitances are the sums over the net pairs of the extracted netlists under
-``build/signoff/lna_core/netlists/``.
+``build/extracted/`` (``make paths``).
 
 ===========  ================  ===========  ===================================
 Cell         Size (um)         Wiring (fF)  Largest nets (fF)
 ===========  ================  ===========  ===================================
-lna_stage1   134.6 x 88.5      288          b2 76, mid 56, e1 34, c1 31, b1 23
-lna_stage2   140.2 x 99.5      355          b4 89, e4 84, e2 56, b3 47, c2 37
+lna_stage1   134.6 x 88.5      296          b2 77, mid 56, e1 34, c1 34, b1 23
+lna_stage2   140.2 x 99.5      364          b4 89, e4 84, e2 56, b3 47, c2 41
 ===========  ================  ===========  ===================================
 
 The couplings that matter for feedback:
@@ -406,16 +437,18 @@ The couplings that matter for feedback:
 =================  ========  =================  ========
 Stage 1            fF        Stage 2            fF
 =================  ========  =================  ========
-c1 to e1           0.40      c2 to e2           0.22
+c1 to e1           0.32      c2 to e2           0.19
 c1 to mid          6.10      c2 to e4           6.72
 b1 to c1           0.06      b3 to c2           0.06
 b1 to mid          3.26      b3 to e4           6.50
 b1 to e1           5.31      b3 to e2           9.98
-c1 to b2           8.71      c2 to b4           10.0
-c1 to vss          14.7      c2 to vss          19.6
+c1 to b2           8.65      c2 to b4           10.0
+c1 to vss          18.1      c2 to vss          24.0
 =================  ========  =================  ========
 
-c1 carries 30.5 fF of wiring, and 8.7 fF of it goes to b2. The TopMetal2
+c1 carries 34 fF of wiring, and 8.7 fF of it goes to b2. The vss bar passes
+over the collector spine and adds about 3.4 fF to c1 and 4.4 fF to c2, which
+the coils are tuned with. The TopMetal2
 straps cross the collector band in every column, and the bar on the outer rail
 lies 3.2 um from the band. b2 is held at AC ground by the bypass, so this
 loads c1 just like its capacitance to vss. In a scratch copy of the script
@@ -429,9 +462,11 @@ at each end of this bar (0.3 fF for the old rppd), in the schematic and the
 extracted netlist alike. That figure is from an ngspice AC run of the bare device at 1 GHz with
 its far end grounded.
 
-Magic extracts no inductance, so the stability bench has to add the emitter,
-cascode node and bypass wiring. ``make layout`` writes their lengths, computed
-from the drawn coordinates, to ``build/gds/paths.txt``. The emitter path runs
+Magic extracts no inductance, so the signed netlists add the emitter,
+cascode node, bypass and ground wiring. ``make layout`` writes their lengths,
+computed from the drawn coordinates, to ``build/gds/paths.txt``, one line a
+path, and ``make paths`` (``scripts/path_inductance.py``) inserts them into
+the extracted netlists at 1 pH per um of a 2 um strap. The emitter path runs
 straight along the plate from the label to each emitter's via. The cascode
 node path runs along the collector rail to the nearest strap and along it to
 the nearest upper row. The bypass path of a cascode device rises straight
@@ -439,15 +474,19 @@ from its base to the MIM edge of its side's cap row, an inner row's on its
 TopMetal2 strap, and then runs along the bar to the nearest top plate. Each
 cap is given the mean path of the devices that it is nearest to, or of the
 devices of its nearest column if it is nearest to none, and ``paths.txt``
-lists the caps.
+lists the caps. The ground path of a bypass row runs along its Metal5 line to
+the first tap of the vss bar and then down the bar to the pin, and the bar's
+run counts as a 2 um strap narrowed by its 12 um width. The emitter plate's
+run from the pin at its centre to its nearest edge, where the coil's lead
+lands, counts the same way against the plate's width.
 
-==========================  ===========  ===========  ===========  ===========
-Path (um, max / mean)       Emitter      Reference    Cascode      Bypass
-                                         emitter      node
-==========================  ===========  ===========  ===========  ===========
-lna_stage1 (20 + 20 cells)  16.1 / 11.0  19.2 / 19.2  17.2 / 13.0  12.2 / 7.6
-lna_stage2 (38 + 19 cells)  23.0 / 15.2  22.3 / 22.3  24.0 / 16.7  11.3 / 8.5
-==========================  ===========  ===========  ===========  ===========
+==========================  ===========  ===========  ===========  ===========  =====  ===========
+Path (um, max / mean)       Emitter      Reference    Cascode      Bypass       Plate  Ground
+                                         emitter      node                             (per row)
+==========================  ===========  ===========  ===========  ===========  =====  ===========
+lna_stage1 (20 + 20 cells)  16.1 / 11.0  19.2 / 19.2  17.2 / 13.0  12.2 / 7.6   0.82   7.2 / 7.1
+lna_stage2 (38 + 19 cells)  23.0 / 15.2  22.3 / 22.3  24.0 / 16.7  11.3 / 8.5   0.94   15.3 / 12.7
+==========================  ===========  ===========  ===========  ===========  =====  ===========
 
 The bypass figures are over the eight caps of each stage. An outer row's base
 lies 1.8 um from the MIM edge and an inner row's 11.3 um. The longest path
@@ -464,17 +503,26 @@ brings every emitter within 10 um of one landing point. Multi-emitter npn13G2
 cells, which would shrink the block, were not tried. The item stays open in
 ``signoff/pending`` (emitter_paths).
 
-``make stability`` puts about 1 pH per um of these means in series with the
-emitter pin, with each cascode device's emitter and with every bypass cmim of
-the extracted cells (``doc/stability.rst``), and that is why the bypass is
-eight small caps. The earlier 0.25 pF caps resonated at 87 GHz with 13.5 pH of
+Each lower device's emitter has its own branch, so the 20 branches of stage 1
+act in parallel and, with the plate, add 1.27 pH to Le1 (stage 2: 38
+branches and the plate, 1.26 pH to Le2). Counted in series at the mean path,
+as an earlier stability bench did, they would have added 11 and 15 pH. The
+two ground rows in parallel put 3.6 pH (stage 1) and 6.1 pH (stage 2) between
+the frame and the vss pin, and the supply decoupling sits at the pin. Each
+lower device gets one line of ``paths.txt`` for its emitter and its collector
+together; the extraction lists the devices of an array in no drawn order, so
+the lines are given to them in order, which is exact because the devices are
+alike. The bypass is eight small caps because of these paths. The earlier 0.25 pF caps resonated at 87 GHz with 13.5 pH of
 path, and above that the common-base device saw an inductive base, so mu fell
 under 1 between 80 and 100 GHz. A 0.15 pF cap with 7.6 pH, or a 0.125 pF cap
 with 8.5 pH, resonates near 150 GHz.
 
-``signoff/euclna.toml`` gives both stage cells their layout, so every bench of
-the locked configuration runs on the extracted cells; the whole chain table
-above is that run.
+``signoff/euclna.toml`` gives both stage cells their layout and simulates the
+netlists of ``build/paths/`` through its ``netlist`` key, so every bench of the
+locked configuration runs on the extracted cells with their paths'
+inductance; the whole chain table above is that run. The build writes those
+netlists again on every ``make paths``, and the planted faults' builds call it
+too, so a patched layout script reaches the netlist that is simulated.
 
 Design failures
 ---------------
@@ -752,6 +800,55 @@ A +2 dBm level failing the transient
   A top level of +2 dBm for stage 1 stopped ngspice with "timestep too small"
   in a stage-2 HBT (model bench, tt, extracted). The top level is -3 dBm, which still
   takes stage 1 past 3 dB of compression at every corner.
+
+Stage 1 oscillating near 105 GHz on its ground path
+  The first path netlists hung each bypass row on its own Metal5 line to the
+  vss pin, 37 to 58 um of narrow line (about 40 pH a row), with the rest of
+  the cell's vss at the pin. The tran bench at tt then read 16.9 dB of tone
+  gain against 18.5 dB of S21 and 18.29 mW against 18.70 mW, and rfout carried
+  4 mV at 105 GHz in the idle window (tran bench at 1 and 0.25 ps, extracted,
+  scratch netlists with one stage's ground path at a time, not kept). Stage
+  1's cascode base saw the row's inductance behind its bypass. The model was
+  wrong in one point: the rows sit on the substrate frame, which is also the
+  HBTs' substrate and the local ground, so the long path lies between the
+  frame and the pin. With that model the oscillation went, but the frame still
+  reached the pin only through a 0.6 um line and the 2 um link, 17 pH (stage
+  1) and 25 pH (stage 2), and S21 rose to 20.5 dB at tt while S22 fell to
+  -6.4 dB at slow_hot (sparam bench, extracted). A 12 um TopMetal2 vss bar over
+  the link, tied to both rows' lines and the link, brought the frame-to-pin
+  path to 3.6 and 6.1 pH, and Lc2 went from 320 to 310 pH to centre S22 over
+  the corners. S21 at tt is 18.56 dB, 0.5 dB over the earlier 18.05 dB,
+  because stage 2's remaining ground path still lifts its gain.
+
+Two inductors in parallel
+  With the two rows' ground paths written as two inductors between the same
+  two nodes, the operating point had a loop of zero-volt branches. ngspice
+  fell back on gmin stepping, S21 read -62 dB at tt and the hot corners failed
+  (sparam bench, extracted). ``scripts/path_inductance.py`` now writes the rows
+  in parallel as one inductor.
+
+A mode between the two grounds near 100 GHz
+  With vss1 and vss2 joined only by the substrate (7.4 kohm) and each on a
+  20 pH bond, mu fell to 0.57 at 99.7 GHz with rfin on the bench's ground and
+  rfout on vss2, and to 0.86 the other way round, at fast HBTs with slow
+  passives, 1.4 V and 125 C (``make stability``, extracted). With both ports on
+  the bench's ground it held at 1.022 (97 GHz). A resistor between the pins
+  damps it: 1 kohm left 1.106, and 200 or 500 ohm brought every arrangement
+  with each pin on its own path to 1.18 or more at every corner up to 30 pH
+  (``signoff sim tb/stability.toml`` with ``--at rsub=...`` standing for the
+  resistor). Rgnd is 500 ohm of rppd.
+
+Model fit refused at tt and fast_cold
+  On the path netlists the model bench stopped at tt and fast_cold with "the
+  output compresses by only 0.85 dB" (``signoff run signoff/euclna.toml``,
+  extracted). Stage 2's output now saturates within 2 to 3 dB of drive, and
+  with levels 3 dB apart its output fell after the last level that had
+  compressed by under 1 dB, so the fit had too little compression to use. The
+  stage transients now step through nine levels, stage 2's 1 to 2 dB apart on
+  its knee (-40, -24, -22, -20, -19, -17.5, -16, -12 and -8 dBm). A seven-level
+  set that kept 3 dB steps below -20 dBm fitted, but with only two compressed
+  levels at fast_cold it read -24.0 dBm there against -21.92 dBm from ``make
+  p1db``; the nine levels read -22.40 dBm.
 
 Side bench tables
 -----------------

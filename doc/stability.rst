@@ -4,13 +4,14 @@ Stability against the ground inductance
 =======================================
 
 The macro has two ground pins, vss1 for stage 1 and vss2 for stage 2, which meet inside the macro
-only through the substrate estimate Rsub (7.4 kohm). An assembly can bond each pin on a path of its
-own or tie both to one ground mesh, which brings back one shared vss, and it can return the RF ports
-to its own ground or to the pins. The stability benches compute Edwards-Sinsky mu from 1 to 100 GHz
-and S21 at 24.125 GHz from two AC runs (2001 logarithmic points up to 100.16 GHz, so that 24.125 GHz
-is one of them) in each of the six arrangements below, with the inductance from each path to the
-bench's ground swept from 0 to 30 pH in steps of 5 pH. The supply and the PTAT references always
-return to the bench's ground. Where a port returns to a pin, its waves are taken against that pin.
+only through the substrate estimate Rsub (7.4 kohm) and the damping resistor Rgnd (500 ohm). An
+assembly can bond each pin on a path of its own or tie both to one ground mesh, which brings back
+one shared vss, and it can return the RF ports to its own ground or to the pins. The stability
+benches compute Edwards-Sinsky mu from 1 to 100 GHz and S21 at 24.125 GHz from two AC runs (2001
+logarithmic points up to 100.16 GHz, so that 24.125 GHz is one of them) in each of the six
+arrangements below, with the inductance from each path to the bench's ground swept from 0 to 30 pH
+in steps of 5 pH. The supply and the PTAT references always return to the bench's ground. Where a
+port returns to a pin, its waves are taken against that pin.
 
 ============================================================  ===============  ================  ===================
 Arrangement (bench)                                           rfin returns to  rfout returns to  vss1 and vss2 paths
@@ -68,23 +69,22 @@ one, and the lowest mu of the first inductance that fails, with its corner and f
 span of frequencies over which the sweep's misses lie. The separate and shared paths set the
 datasheet's assembly condition.
 
-=======================  ==================  ================================================================  ===================
-Arrangement              Largest inductance  First miss                                                        Misses lie at (GHz)
-=======================  ==================  ================================================================  ===================
-separate                 20 pH               0.779 at fast_hbt_slow_passives_hot_low and 25 pH, 89.7 GHz       77.9 to 89.7
-shared                   10 pH               0.635 at fast_hbt_slow_passives_hot_low and 15 pH, 23.6 GHz       22.1 to 24.2
-pads                     20 pH               -1.213 at fast_cold and 25 pH, 99.9 GHz                           90.1 to 99.9
-pads_shared              30 pH or more       none up to 30 pH (lowest 1.188 at fast_cold and 30 pH, 12.0 GHz)  none
-input_bench_output_vss2  15 pH               0.568 at fast_hbt_slow_passives_hot_low and 20 pH, 99.7 GHz       79.9 to 99.7
-input_vss1_output_bench  15 pH               0.857 at fast_hbt_slow_passives_hot_low and 20 pH, 99.9 GHz       90.1 to 99.9
-=======================  ==================  ================================================================  ===================
+=======================  ==================  =====================================================================================  ===================
+Arrangement              Largest inductance  First miss                                                                             Misses lie at (GHz)
+=======================  ==================  =====================================================================================  ===================
+separate                 30 pH or more       none up to 30 pH (lowest 1.183 at slow_hot_fast_passives and 30 pH, 12.0 GHz)          none
+shared                   10 pH               0.635 at fast_hbt_slow_passives_hot_low and 15 pH, 23.6 GHz                            22.1 to 24.2
+pads                     30 pH or more       none up to 30 pH (lowest 1.178 at fast_hbt_slow_passives_hot_low and 30 pH, 90.9 GHz)  none
+pads_shared              30 pH or more       none up to 30 pH (lowest 1.188 at fast_cold and 30 pH, 12.0 GHz)                       none
+input_bench_output_vss2  30 pH or more       none up to 30 pH (lowest 1.188 at fast_cold and 30 pH, 12.0 GHz)                       none
+input_vss1_output_bench  30 pH or more       none up to 30 pH (lowest 1.184 at slow_hot_fast_passives and 30 pH, 12.0 GHz)          none
+=======================  ==================  =====================================================================================  ===================
 
 With 20 pH on each pin's own path (separate and pads), mu stays above 1 at every corner. The lowest
-is 1.022 (separate, fast_hbt_slow_passives_hot_low and 20 pH, 97.4 GHz). The lowest mu of pads at
-slow_cold lies at the top of the sweep, so mu may be lower just above 100 GHz. With one port on a
-pin and the other on the bench's ground (input_bench_output_vss2 and input_vss1_output_bench), again
-each pin on its own path, mu does not stay above 1 at 20 pH. It falls to 0.568
-(input_bench_output_vss2, fast_hbt_slow_passives_hot_low and 20 pH, 99.7 GHz).
+is 1.185 (separate, fast_cold and 20 pH, 11.9 GHz). With one port on a pin and the other on the
+bench's ground (input_bench_output_vss2 and input_vss1_output_bench), again each pin on its own
+path, mu stays above 1 at 20 pH as well, with its lowest at 1.185 (input_vss1_output_bench,
+fast_cold and 20 pH, 11.9 GHz).
 
 Lowest mu by arrangement
 ------------------------
@@ -95,16 +95,16 @@ run that gave no value reads failed.
 Separate paths (separate)
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-==============================  =============  =============  =============  =============  =============  ==================  ==================
-Corner                          0 pH           5 pH           10 pH          15 pH          20 pH          25 pH               30 pH
-==============================  =============  =============  =============  =============  =============  ==================  ==================
-tt                              1.198 at 10.9  1.197 at 10.9  1.196 at 10.9  1.195 at 10.9  1.194 at 10.8  1.098 at 88.2       0.797 at 82.5 miss
-slow_hot                        1.205 at 9.9   1.204 at 9.9   1.203 at 9.9   1.202 at 9.9   1.201 at 9.9   1.200 at 9.9        0.894 at 77.9 miss
-slow_cold                       1.206 at 9.7   1.205 at 9.7   1.204 at 9.7   1.203 at 9.7   1.202 at 9.7   1.201 at 9.7        0.917 at 79.7 miss
-fast_cold                       1.188 at 12.0  1.188 at 12.0  1.187 at 12.0  1.186 at 11.9  1.185 at 11.9  1.184 at 11.9       1.183 at 11.9
-slow_hot_fast_passives          1.189 at 12.2  1.188 at 12.1  1.187 at 12.1  1.186 at 12.1  1.185 at 12.0  1.184 at 12.0       1.183 at 12.0
-fast_hbt_slow_passives_hot_low  1.205 at 10.0  1.204 at 9.9   1.203 at 9.9   1.202 at 9.9   1.022 at 97.4  0.779 at 89.7 miss  0.526 at 83.5 miss
-==============================  =============  =============  =============  =============  =============  ==================  ==================
+==============================  =============  =============  =============  =============  =============  =============  =============
+Corner                          0 pH           5 pH           10 pH          15 pH          20 pH          25 pH          30 pH
+==============================  =============  =============  =============  =============  =============  =============  =============
+tt                              1.198 at 10.9  1.197 at 10.9  1.196 at 10.9  1.195 at 10.9  1.194 at 10.8  1.193 at 10.8  1.192 at 10.8
+slow_hot                        1.205 at 9.9   1.204 at 9.9   1.203 at 9.9   1.202 at 9.9   1.201 at 9.9   1.200 at 9.9   1.199 at 9.9
+slow_cold                       1.206 at 9.7   1.205 at 9.7   1.204 at 9.7   1.203 at 9.7   1.202 at 9.7   1.201 at 9.7   1.200 at 9.7
+fast_cold                       1.188 at 12.0  1.188 at 12.0  1.187 at 12.0  1.186 at 11.9  1.185 at 11.9  1.184 at 11.9  1.183 at 11.9
+slow_hot_fast_passives          1.189 at 12.2  1.188 at 12.1  1.187 at 12.1  1.186 at 12.1  1.185 at 12.1  1.184 at 12.0  1.183 at 12.0
+fast_hbt_slow_passives_hot_low  1.205 at 10.0  1.204 at 9.9   1.203 at 9.9   1.202 at 9.9   1.201 at 9.9   1.200 at 9.9   1.199 at 9.9
+==============================  =============  =============  =============  =============  =============  =============  =============
 
 Shared path (shared)
 ~~~~~~~~~~~~~~~~~~~~
@@ -123,16 +123,16 @@ fast_hbt_slow_passives_hot_low  1.205 at 10.0  1.204 at 10.0  1.050 at 23.6  0.6
 Ports on the pins, separate paths (pads)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-==============================  =============  =============  =============  =============  =============  ===================  ===================
-Corner                          0 pH           5 pH           10 pH          15 pH          20 pH          25 pH                30 pH
-==============================  =============  =============  =============  =============  =============  ===================  ===================
-tt                              1.198 at 10.9  1.198 at 10.9  1.198 at 10.9  1.198 at 10.9  1.198 at 10.9  0.644 at 95.9 miss   0.671 at 90.1 miss
-slow_hot                        1.205 at 9.9   1.205 at 9.9   1.205 at 9.9   1.205 at 9.9   1.184 at 97.4  1.196 at 90.7        1.205 at 9.9
-slow_cold                       1.206 at 9.7   1.206 at 9.7   1.206 at 9.7   1.206 at 9.7   1.101 at 99.9  1.110 at 93.0        1.135 at 87.4
-fast_cold                       1.188 at 12.0  1.188 at 12.0  1.188 at 12.0  1.188 at 12.0  1.188 at 12.0  -1.213 at 99.9 miss  -1.240 at 94.3 miss
-slow_hot_fast_passives          1.189 at 12.2  1.189 at 12.1  1.189 at 12.1  1.189 at 12.1  1.189 at 12.1  1.189 at 12.1        1.189 at 12.1
-fast_hbt_slow_passives_hot_low  1.205 at 10.0  1.204 at 10.0  1.204 at 10.0  1.204 at 10.0  1.204 at 10.0  -1.170 at 97.0 miss  -1.190 at 91.1 miss
-==============================  =============  =============  =============  =============  =============  ===================  ===================
+==============================  =============  =============  =============  =============  =============  =============  =============
+Corner                          0 pH           5 pH           10 pH          15 pH          20 pH          25 pH          30 pH
+==============================  =============  =============  =============  =============  =============  =============  =============
+tt                              1.198 at 10.9  1.198 at 10.9  1.198 at 10.9  1.198 at 10.9  1.198 at 10.9  1.198 at 10.9  1.198 at 10.9
+slow_hot                        1.205 at 9.9   1.205 at 9.9   1.205 at 9.9   1.205 at 9.9   1.205 at 9.9   1.205 at 9.9   1.205 at 9.9
+slow_cold                       1.206 at 9.7   1.206 at 9.7   1.206 at 9.7   1.206 at 9.7   1.206 at 9.7   1.205 at 9.7   1.205 at 9.7
+fast_cold                       1.188 at 12.0  1.188 at 12.0  1.188 at 12.0  1.188 at 12.0  1.188 at 12.0  1.188 at 12.0  1.188 at 12.0
+slow_hot_fast_passives          1.189 at 12.2  1.189 at 12.1  1.189 at 12.1  1.189 at 12.1  1.189 at 12.1  1.189 at 12.1  1.189 at 12.1
+fast_hbt_slow_passives_hot_low  1.205 at 10.0  1.204 at 10.0  1.204 at 10.0  1.204 at 10.0  1.204 at 10.0  1.118 at 96.8  1.178 at 90.9
+==============================  =============  =============  =============  =============  =============  =============  =============
 
 Ports on the pins, shared path (pads_shared)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -151,34 +151,30 @@ fast_hbt_slow_passives_hot_low  1.205 at 10.0  1.204 at 10.0  1.204 at 10.0  1.2
 Input on the bench, output on vss2 (input_bench_output_vss2)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-==============================  =============  =============  =============  =============  ==================  ===================  ===================
-Corner                          0 pH           5 pH           10 pH          15 pH          20 pH               25 pH                30 pH
-==============================  =============  =============  =============  =============  ==================  ===================  ===================
-tt                              1.198 at 10.9  1.198 at 10.9  1.198 at 10.9  1.198 at 10.9  1.049 at 98.1       0.818 at 90.3 miss   -1.361 at 84.5 miss
-slow_hot                        1.205 at 9.9   1.205 at 9.9   1.205 at 9.9   1.191 at 99.9  1.167 at 92.4       1.088 at 85.2        0.687 at 79.9 miss
-slow_cold                       1.206 at 9.7   1.206 at 9.7   1.206 at 9.7   1.203 at 99.9  1.123 at 94.8       1.025 at 87.4        0.500 at 81.8 miss
-fast_cold                       1.188 at 12.0  1.188 at 12.0  1.188 at 12.0  1.188 at 12.0  1.188 at 12.0       1.143 at 96.1        1.118 at 89.7
-slow_hot_fast_passives          1.189 at 12.2  1.189 at 12.1  1.189 at 12.1  1.189 at 12.1  1.189 at 12.1       1.172 at 86.2        1.093 at 80.8
-fast_hbt_slow_passives_hot_low  1.205 at 10.0  1.204 at 10.0  1.204 at 10.0  1.204 at 10.0  0.568 at 99.7 miss  -1.360 at 91.3 miss  -1.377 at 86.0 miss
-==============================  =============  =============  =============  =============  ==================  ===================  ===================
+==============================  =============  =============  =============  =============  =============  =============  =============
+Corner                          0 pH           5 pH           10 pH          15 pH          20 pH          25 pH          30 pH
+==============================  =============  =============  =============  =============  =============  =============  =============
+tt                              1.198 at 10.9  1.198 at 10.9  1.198 at 10.9  1.198 at 10.9  1.198 at 10.9  1.198 at 10.9  1.198 at 10.9
+slow_hot                        1.205 at 9.9   1.205 at 9.9   1.205 at 9.9   1.205 at 9.9   1.205 at 9.9   1.205 at 9.9   1.205 at 9.9
+slow_cold                       1.206 at 9.7   1.206 at 9.7   1.206 at 9.7   1.206 at 9.7   1.206 at 9.7   1.205 at 9.7   1.205 at 9.7
+fast_cold                       1.188 at 12.0  1.188 at 12.0  1.188 at 12.0  1.188 at 12.0  1.188 at 12.0  1.188 at 12.0  1.188 at 12.0
+slow_hot_fast_passives          1.189 at 12.2  1.189 at 12.1  1.189 at 12.1  1.189 at 12.1  1.189 at 12.1  1.189 at 12.1  1.189 at 12.1
+fast_hbt_slow_passives_hot_low  1.205 at 10.0  1.204 at 10.0  1.204 at 10.0  1.204 at 10.0  1.204 at 10.0  1.204 at 10.0  1.204 at 10.0
+==============================  =============  =============  =============  =============  =============  =============  =============
 
 Input on vss1, output on the bench (input_vss1_output_bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-==============================  =============  =============  =============  =============  ==================  ==================  ==================
-Corner                          0 pH           5 pH           10 pH          15 pH          20 pH               25 pH               30 pH
-==============================  =============  =============  =============  =============  ==================  ==================  ==================
-tt                              1.198 at 10.9  1.197 at 10.9  1.196 at 10.9  1.195 at 10.9  1.094 at 99.9       1.080 at 94.3       1.101 at 89.3
-slow_hot                        1.205 at 9.9   1.204 at 9.9   1.203 at 9.9   1.202 at 9.9   1.201 at 9.9        1.200 at 9.9        1.199 at 9.9
-slow_cold                       1.206 at 9.7   1.205 at 9.7   1.204 at 9.7   1.203 at 9.7   1.202 at 9.7        1.201 at 9.7        1.200 at 9.7
-fast_cold                       1.188 at 12.0  1.188 at 12.0  1.187 at 12.0  1.186 at 11.9  1.185 at 11.9       0.860 at 99.0 miss  0.912 at 93.7 miss
-slow_hot_fast_passives          1.189 at 12.2  1.188 at 12.1  1.187 at 12.1  1.186 at 12.1  1.185 at 12.0       1.184 at 12.0       1.184 at 12.0
-fast_hbt_slow_passives_hot_low  1.205 at 10.0  1.204 at 9.9   1.203 at 9.9   1.202 at 9.9   0.857 at 99.9 miss  0.704 at 95.4 miss  0.735 at 90.1 miss
-==============================  =============  =============  =============  =============  ==================  ==================  ==================
-
-Note that some entries keep mu above 1 with its lowest value at 99 GHz or more, at the top of the
-sweep (input_bench_output_vss2 at 15 pH, input_vss1_output_bench at 20 pH, pads at 20 pH). mu can
-fall further just above 100 GHz, which these benches do not cover.
+==============================  =============  =============  =============  =============  =============  =============  =============
+Corner                          0 pH           5 pH           10 pH          15 pH          20 pH          25 pH          30 pH
+==============================  =============  =============  =============  =============  =============  =============  =============
+tt                              1.198 at 10.9  1.197 at 10.9  1.196 at 10.9  1.195 at 10.9  1.194 at 10.8  1.193 at 10.8  1.193 at 10.8
+slow_hot                        1.205 at 9.9   1.204 at 9.9   1.203 at 9.9   1.202 at 9.9   1.201 at 9.9   1.200 at 9.9   1.199 at 9.9
+slow_cold                       1.206 at 9.7   1.205 at 9.7   1.204 at 9.7   1.203 at 9.7   1.202 at 9.7   1.201 at 9.7   1.200 at 9.7
+fast_cold                       1.188 at 12.0  1.188 at 12.0  1.187 at 12.0  1.186 at 11.9  1.185 at 11.9  1.184 at 11.9  1.184 at 11.9
+slow_hot_fast_passives          1.189 at 12.2  1.188 at 12.1  1.187 at 12.1  1.186 at 12.1  1.185 at 12.0  1.184 at 12.0  1.184 at 12.0
+fast_hbt_slow_passives_hot_low  1.205 at 10.0  1.204 at 9.9   1.203 at 9.9   1.202 at 9.9   1.201 at 9.9   1.200 at 9.9   1.199 at 9.9
+==============================  =============  =============  =============  =============  =============  =============  =============
 
 S21 at 10 pH
 ------------
@@ -186,10 +182,10 @@ S21 at 10 pH
 ==============================  ===================  ================
 Corner                          Separate paths (dB)  Shared path (dB)
 ==============================  ===================  ================
-tt                              18.02                19.29
+tt                              18.01                19.29
 slow_hot                        17.24                17.94
 slow_cold                       17.11                17.91
-fast_cold                       17.34                18.43
+fast_cold                       17.33                18.43
 slow_hot_fast_passives          15.84                16.74
 fast_hbt_slow_passives_hot_low  20.02                21.65
 ==============================  ===================  ================
@@ -200,7 +196,7 @@ Substrate at 20 ohm
 -------------------
 
 The separate paths again, with Rsub at 20 ohm (the earlier estimate of the substrate between the
-cells) in place of 7.4 kohm.
+cells) in place of 7.4 kohm, and Rgnd still in parallel with it.
 
 ==============================  =============  =============  =============  =============  =============  =============  =============
 Corner                          0 pH           5 pH           10 pH          15 pH          20 pH          25 pH          30 pH
@@ -209,12 +205,12 @@ tt                              1.198 at 10.9  1.197 at 10.9  1.196 at 10.9  1.1
 slow_hot                        1.205 at 9.9   1.204 at 9.9   1.203 at 9.9   1.202 at 9.9   1.201 at 10.0  1.200 at 10.0  1.200 at 10.1
 slow_cold                       1.206 at 9.7   1.205 at 9.7   1.204 at 9.7   1.203 at 9.7   1.202 at 9.7   1.201 at 9.8   1.200 at 9.8
 fast_cold                       1.188 at 12.0  1.188 at 12.0  1.187 at 12.0  1.186 at 12.0  1.185 at 12.0  1.184 at 12.0  1.183 at 12.1
-slow_hot_fast_passives          1.189 at 12.2  1.188 at 12.1  1.187 at 12.1  1.186 at 12.1  1.185 at 12.1  1.184 at 12.1  1.183 at 12.2
-fast_hbt_slow_passives_hot_low  1.205 at 10.0  1.204 at 10.0  1.203 at 10.0  1.202 at 10.0  1.201 at 10.0  1.200 at 10.0  1.199 at 10.1
+slow_hot_fast_passives          1.189 at 12.2  1.188 at 12.1  1.187 at 12.1  1.186 at 12.1  1.185 at 12.1  1.184 at 12.2  1.183 at 12.2
+fast_hbt_slow_passives_hot_low  1.205 at 10.0  1.204 at 10.0  1.203 at 10.0  1.202 at 10.0  1.201 at 10.0  1.200 at 10.1  1.199 at 10.1
 ==============================  =============  =============  =============  =============  =============  =============  =============
 
 mu then stays above 1 at every corner up to 30 pH, the end of the sweep, with its lowest at 1.183
-(fast_cold and 30 pH, 12.1 GHz). With Rsub at 7.4 kohm the separate paths hold to 20 pH.
+(fast_cold and 30 pH, 12.1 GHz). With Rsub at 7.4 kohm the separate paths hold to 30 pH.
 
 Runs without a value
 --------------------
