@@ -12,11 +12,11 @@ and every other cell as extracted from its layout.
 ======================  ========  ==============  =======  =============  ========  ========  =====  ==========
 Corner                  S21 (dB)  S21 error (dB)  NF (dB)  NF error (dB)  S11 (dB)  S22 (dB)  mu     P1dB (dBm)
 ======================  ========  ==============  =======  =============  ========  ========  =====  ==========
-tt                      18.06     0.006           2.30     0.001          -16.6     -18.3     1.198  -18.76
-slow_hot                17.77     0.001           3.44     0.001          -12.6     -14.4     1.205  -16.12
-slow_cold               17.47     0.002           2.13     0.001          -14.4     -14.5     1.206  -20.59
-fast_cold               17.02     0.007           1.65     0.001          -17.1     -14.9     1.189  -21.56
-slow_hot_fast_passives  16.11     0.002           3.63     0.001          -13.6     -20.7     1.189  -15.43
+tt                      18.57     0.011           2.27     0.002          -17.2     -17.1     1.198  -19.26
+slow_hot                18.28     0.003           3.40     0.001          -13.3     -12.9     1.205  -16.97
+slow_cold               17.91     0.001           2.11     0.001          -15.1     -13.2     1.206  -20.64
+fast_cold               17.32     0.014           1.64     0.001          -16.8     -14.6     1.188  -22.40
+slow_hot_fast_passives  16.59     0.001           3.58     0.002          -14.1     -20.6     1.189  -15.91
 ======================  ========  ==============  =======  =============  ========  ========  =====  ==========
 
 P1dB of the model and of make p1db
@@ -29,11 +29,11 @@ stage over the last 16 periods of the levels that its fit used.
 ======================  ===========  ===============  ===============  ==================  ==================
 Corner                  Model (dBm)  make p1db (dBm)  Difference (dB)  Stage 1 drift (dB)  Stage 2 drift (dB)
 ======================  ===========  ===============  ===============  ==================  ==================
-tt                      -18.76       -18.48           -0.28 agree      0.032               0.075
-slow_hot                -16.12       -16.02           -0.10 agree      0.005               0.009
-slow_cold               -20.59       -19.81           -0.78 agree      0.030               0.061
-fast_cold               -21.56       -21.33           -0.23 agree      0.039               0.071
-slow_hot_fast_passives  -15.43       -15.26           -0.17 agree      0.003               0.005
+tt                      -19.26       -19.28           +0.02 agree      0.023               0.029
+slow_hot                -16.97       -16.84           -0.14 agree      0.004               0.007
+slow_cold               -20.64       -20.60           -0.03 agree      0.031               0.035
+fast_cold               -22.40       -21.92           -0.48 agree      0.038               0.025
+slow_hot_fast_passives  -15.91       -15.92           +0.01 agree      0.002               0.025
 ======================  ===========  ===============  ===============  ==================  ==================
 
 Stage curves
@@ -46,16 +46,16 @@ every level is a straight line, trusted up to the largest amplitude it saw.
 ======================  =====  =====  =====  ==============  ==========
 Corner                  Stage  Curve  Gain   Saturation (V)  Smoothness
 ======================  =====  =====  =====  ==============  ==========
-tt                      1      Rapp   4.279  1.395           0.66
-                        2      Rapp   0.935  0.326           4.34
-slow_hot                1      Rapp   3.961  1.231           0.85
-                        2      Rapp   0.974  0.475           2.58
-slow_cold               1      Rapp   3.913  1.501           0.59
-                        2      Rapp   0.951  0.285           2.72
-fast_cold               1      Rapp   4.178  2.146           0.49
-                        2      Rapp   0.851  0.193           7.20
-slow_hot_fast_passives  1      Rapp   3.370  1.394           0.74
-                        2      Rapp   0.948  0.439           2.61
+tt                      1      Rapp   4.658  0.860           0.92
+                        2      Rapp   0.910  0.343           3.08
+slow_hot                1      Rapp   4.296  1.261           0.84
+                        2      Rapp   0.951  0.462           2.47
+slow_cold               1      Rapp   4.223  0.922           0.76
+                        2      Rapp   0.927  0.275           2.99
+fast_cold               1      Rapp   4.439  1.051           0.66
+                        2      Rapp   0.829  0.207           3.26
+slow_hot_fast_passives  1      Rapp   3.657  1.317           0.79
+                        2      Rapp   0.922  0.412           2.84
 ======================  =====  =====  =====  ==============  ==========
 
 Noise budget
@@ -69,17 +69,17 @@ resistors are those inside the stage cell (bias, de-Q and snubber).
 Part                       tt     slow_hot  slow_cold  fast_cold  slow_hot_fast_passives
 =========================  =====  ========  =========  =========  ======================
 Cin                        0.001  0.002     0.001      0.001      0.002
-stage 1 HBTs               0.366  0.744     0.355      0.201      0.740
-stage 1 resistors          0.064  0.079     0.056      0.054      0.106
+stage 1 HBTs               0.366  0.743     0.355      0.201      0.739
+stage 1 resistors          0.064  0.080     0.056      0.055      0.107
 Lb1                        0.088  0.117     0.068      0.068      0.117
 Le1                        0.008  0.010     0.006      0.007      0.011
-Lc1                        0.026  0.047     0.022      0.015      0.048
-stage 2 HBTs               0.127  0.184     0.110      0.098      0.248
-stage 2 resistors          0.009  0.011     0.007      0.009      0.017
-Le2 and Lc2                0.009  0.009     0.007      0.009      0.014
+Lc1                        0.026  0.047     0.022      0.016      0.049
+stage 2 HBTs               0.115  0.166     0.101      0.092      0.228
+stage 2 resistors          0.008  0.011     0.007      0.008      0.016
+Le2 and Lc2                0.008  0.009     0.006      0.009      0.014
 output match               0.001  0.003     0.002      0.001      0.003
 references and bond wires  0.000  0.000     0.000      0.000      0.000
 other                      0.000  0.000     0.000      0.000      0.000
-F - 1 of the chain         0.698  1.206     0.635      0.464      1.306
-NF of the chain (dB)       2.30   3.44      2.13       1.66       3.63
+F - 1 of the chain         0.686  1.186     0.625      0.458      1.284
+NF of the chain (dB)       2.27   3.40      2.11       1.64       3.59
 =========================  =====  ========  =========  =========  ======================
