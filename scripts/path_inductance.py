@@ -6,8 +6,11 @@ import re
 import sys
 from pathlib import Path
 
-# about 1 pH per um of drawn path
+# A path counts as a 2 um strap: about 1 pH per um, and TopMetal2's 11 mohm per square, which is the least
+# that any of its metal gives. Without the resistance, the short loops of pH inductors made the matrix
+# factorisation ten times slower in the transients, and with Le2 shorted twenty times.
 HENRY_PER_UM = 1e-12
+OHM_PER_UM = 11e-3 / 2
 
 DEVICE = re.compile(r"(?i)^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(npn13g2\b.*)$")
 CMIM = re.compile(r"(?i)^(x\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$")
@@ -68,7 +71,8 @@ def add_paths(text, cell, records):
     added = []
 
     def wire(name, plus, minus, length):
-        added.append(f"Lpath_{name} {plus} {minus} {length * HENRY_PER_UM:.4g}")
+        added.append(f"Lpath_{name} {plus} {name}_l {length * HENRY_PER_UM:.4g}")
+        added.append(f"Rpath_{name} {name}_l {minus} {length * OHM_PER_UM:.4g}")
 
     # emitter plate: the pin moves out to the plate's edge, and the cell's own node e1 stays the plate
     words = lines[start].split()

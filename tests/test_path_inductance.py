@@ -48,21 +48,23 @@ def records(text=PATHS, tmp_path=None):
 def test_each_drawn_path_gets_its_own_wire(tmp_path):
     lines = path_inductance.add_paths(STAGE, "lna_stagex", records(tmp_path=tmp_path)["lna_stagex"]).splitlines()
     assert ".subckt lna_stagex b e1_pin c vcc vss_pin ib" in lines
-    assert "Lpath_plate e1_pin e1 8e-13" in lines
+    assert {"Lpath_plate e1_pin plate_l 8e-13", "Rpath_plate plate_l e1 0.0044"} <= set(lines)
 
     # lower devices in the order listed, each with its emitter and collector path
     assert "X8 x8_c b x8_e vss npn13g2 nx=1" in lines
-    assert {"Lpath_x8_e x8_e e1 4e-12", "Lpath_x8_c x8_c mid 9e-12",
-            "Lpath_x9_e x9_e e1 1.2e-11", "Lpath_x9_c x9_c mid 1.3e-11"} <= set(lines)
-    assert "Lpath_x10_e x10_e e1 2e-11" in lines
+    assert {"Lpath_x8_e x8_e x8_e_l 4e-12", "Rpath_x8_e x8_e_l e1 0.022",
+            "Lpath_x8_c x8_c x8_c_l 9e-12", "Rpath_x8_c x8_c_l mid 0.0495",
+            "Lpath_x9_e x9_e x9_e_l 1.2e-11", "Lpath_x9_c x9_c x9_c_l 1.3e-11"} <= set(lines)
+    assert {"Lpath_x10_e x10_e x10_e_l 2e-11", "Rpath_x10_e x10_e_l e1 0.11"} <= set(lines)
 
     # the cascodes stay on the node, each bypass gets its own wire to the frame
     assert "X6 c bc mid vss npn13g2 nx=1" in lines
     assert {"X0 bc x0_w cap_cmim l=10u w=10u", "X1 bc x1_w cap_cmim l=10u w=10u"} <= set(lines)
-    assert {"Lpath_x0_w x0_w vss 7e-12", "Lpath_x1_w x1_w vss 1.1e-11"} <= set(lines)
+    assert {"Lpath_x0_w x0_w x0_w_l 7e-12", "Rpath_x0_w x0_w_l vss 0.0385",
+            "Lpath_x1_w x1_w x1_w_l 1.1e-11", "Rpath_x1_w x1_w_l vss 0.0605"} <= set(lines)
 
     # 6 and 12 pH in parallel from the frame to the pin, the decoupling at the pin
-    assert "Lpath_ground vss vss_pin 4e-12" in lines
+    assert {"Lpath_ground vss ground_l 4e-12", "Rpath_ground ground_l vss_pin 0.022"} <= set(lines)
     assert {"X2 vcc vss_pin cap_cmim l=25u w=25u", "X3 snub vss_pin vss_pin rsil l=2.2u w=2u"} <= set(lines)
 
     # a resistor's body tie, the cap to another node and the wiring capacitance stay where they were
@@ -70,6 +72,7 @@ def test_each_drawn_path_gets_its_own_wire(tmp_path):
                  "X5 nb e1 cap_cmim l=8u w=8u", "Cw0 mid vss 3e-15", "Cw1 e1 vss 5e-15"):
         assert line in lines
     assert sum(line.startswith("Lpath_") for line in lines) == 1 + 4 + 1 + 2 + 1
+    assert sum(line.startswith("Rpath_") for line in lines) == 1 + 4 + 1 + 2 + 1
 
 
 @pytest.mark.parametrize("edit, complaint", [
