@@ -41,7 +41,7 @@ Le1 = 50 ohm / omega_T        70 pH
 Le1 ends up at 80 pH rather than 70 pH. The Miller capacitance of Cbc sits
 across the whole base-emitter branch, so the resistance that Le1 reflects into
 the base is lower than omega_T Le1 (36 ohm at 70 pH). We take 80 pH, which
-gives 41 ohm, and trade the rest for noise and gain. Lb1 (420 pH) and Cin
+gives 41 ohm, and trade the rest for noise and gain. Lb1 (390 pH) and Cin
 (0.39 pF, a 16 um cmim) cancel the reactance.
 
 The cascode Q2 has the same 20 cells as Q1, so both run at the same density.
@@ -466,7 +466,9 @@ Magic extracts no inductance, so the signed netlists add the emitter,
 cascode node, bypass and ground wiring. ``make layout`` writes their lengths,
 computed from the drawn coordinates, to ``build/gds/paths.txt``, one line a
 path, and ``make paths`` (``scripts/path_inductance.py``) inserts them into
-the extracted netlists at 1 pH per um of a 2 um strap. The emitter path runs
+the extracted netlists at 1 pH per um of a 2 um strap, each in series with
+the resistance of a 2 um TopMetal2 strap of its length (5.5 mohm per um), the
+least that any of its metal gives. The emitter path runs
 straight along the plate from the label to each emitter's via. The cascode
 node path runs along the collector rail to the nearest strap and along it to
 the nearest upper row. The bypass path of a cascode device rises straight
@@ -837,6 +839,21 @@ A mode between the two grounds near 100 GHz
   with each pin on its own path to 1.18 or more at every corner up to 30 pH
   (``signoff sim tb/stability.toml`` with ``--at rsub=...`` standing for the
   resistor). Rgnd is 500 ohm of rppd.
+
+Le2 fault's model bench past 30 minutes
+  With Le2 shorted in the top level (the planted fault), the model bench at
+  slow_hot had not finished after 30 minutes and the fault counted as no
+  catch (``signoff run signoff/euclna.toml``, faults step). One nanosecond of
+  its tone transient took 52 s against 4.8 s without the fault, with the same
+  step and about the same Newton iterations, and ``rusage`` put 34 of the
+  38 s in the matrix factorisation. Without the path inductors it took 1.9 s.
+  The paths were pure inductors of 1 to 60 pH, and the loops they close with
+  the extracted capacitances make the matrix hard to factor. Each path now
+  carries the resistance of a 2 um TopMetal2 strap of its length in series,
+  which a drawn path has at the least: the same nanosecond takes 2.5 s with
+  the fault and 2.5 s without it, the faulted model bench at slow_hot takes
+  115 s, and the signed figures move by 0.03 dB at most (sparam bench at the
+  five corners, extracted).
 
 Model fit refused at tt and fast_cold
   On the path netlists the model bench stopped at tt and fast_cold with "the

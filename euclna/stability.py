@@ -1,4 +1,4 @@
-"""Post script of the stability benches: lowest mu from 1 to 100 GHz and where it lies, S21 at 24.125 GHz, and
+"""Post script of the stability benches: lowest mu from 1 to 200 GHz and where it lies, S21 at 24.125 GHz, and
 reading their sweeps over the ground inductance."""
 
 import math
@@ -9,7 +9,7 @@ import numpy as np
 from . import post, rf, sparam
 from .corners import ValuesError
 
-SPAN = (1e9, 100e9)
+SPAN = (1e9, 200e9)
 CENTRE = 24.125e9
 
 # files and vectors that every tb/stability_*.sp writes

@@ -815,21 +815,21 @@ proc stage {cellname p} {
 
     # The bypass rows sit on the substrate frame, which is the cell's local
     # ground. The frame reaches the vss pin from each row's end along its
-    # Metal5 line to the first tap, then down the bar, which counts as a 2 um
-    # strap narrowed by its width. The rows' paths are in parallel.
+    # Metal5 line to the first tap, then down the bar. The supply decoupling
+    # meets the top row's line just past its tap.
     set ground_paths {}
     foreach row $bypass_rows tap $bar_taps {
         lassign $row x_start x_end y
-        lappend ground_paths [expr {abs($tap - $x_end) + abs($y - $yc) * 2.0 / ($x_bar2 - $x_bar1)}]
+        lappend ground_paths [list [expr {abs($tap - $x_end)}] [expr {abs($y - $yc)}] \
+            [expr {$x_bar2 - $x_bar1}] [expr {$y > $yc}]]
     }
 
-    # The plate is shared by every emitter. Its run from the pin out to its
-    # nearest edge, where the coil's lead lands, counts as a strap of 2 um
-    # narrowed by the plate's width.
+    # The plate is shared by every emitter: its run from the pin out to its
+    # nearest edge, where the coil's lead lands, and its width there.
     lassign $plate px1 py1 px2 py2
     set across [expr {min($px2 - $px1, $py2 - $py1)}]
     set along [expr {max($px2 - $px1, $py2 - $py1)}]
-    set plate_path [expr {$across / 2.0 * 2.0 / $along}]
+    set plate_path [list [expr {$across / 2.0}] $along]
 
     return [dict create emitter_paths $emitter_paths ref_paths $ref_paths mid_paths $mid_paths \
         bypass_paths $bypass_paths ground_paths $ground_paths plate_path $plate_path]
@@ -839,7 +839,7 @@ proc stage {cellname p} {
 # then one line a path for the netlists with path inductance
 proc report {path cellname paths} {
     set f [open $path a]
-    foreach key {emitter_paths ref_paths mid_paths bypass_paths ground_paths} {
+    foreach key {emitter_paths ref_paths mid_paths bypass_paths} {
         set values [dict get $paths $key]
         if {![llength $values]} { continue }
         puts $f [format "%s %s n=%d max=%.1f mean=%.1f min=%.1f" $cellname $key [llength $values] \
@@ -851,12 +851,12 @@ proc report {path cellname paths} {
     foreach emitter [dict get $paths ref_paths] {
         puts $f [format "%s reference emitter=%.2f" $cellname $emitter]
     }
-    puts $f [format "%s plate emitter=%.2f" $cellname [dict get $paths plate_path]]
+    puts $f [format "%s plate run=%.2f width=%.2f" $cellname {*}[dict get $paths plate_path]]
     foreach cap [dict get $paths bypass_paths] {
         puts $f [format "%s bypass cap=%.2f" $cellname $cap]
     }
     foreach ground [dict get $paths ground_paths] {
-        puts $f [format "%s ground frame=%.2f" $cellname $ground]
+        puts $f [format "%s ground line=%.2f bar=%.2f width=%.2f decoupling=%d" $cellname {*}$ground]
     }
     close $f
 }

@@ -1,6 +1,6 @@
 * euclna coil values, read by the top level and the stage benches
 * Lb1 cancels the input reactance left by Cin and Q1
-.param lb1 = 420p
+.param lb1 = 390p
 * Le1 brings the real part of the input impedance near 50 ohm
 .param le1 = 80p
 * Lc1 puts the c1 tank a little above the band, where its slope offsets fT over the corners

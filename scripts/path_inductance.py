@@ -2,6 +2,7 @@
 """Extracted stage netlists with the estimated inductance of their drawn paths inserted."""
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -12,6 +13,12 @@ from pathlib import Path
 HENRY_PER_UM = 1e-12
 OHM_PER_UM = 11e-3 / 2
 
+# A wide run (the emitter plate, the vss bar) counts as the 2 um strap of the same inductance by Grover's
+# formula for a flat strip, ln(2 l / (w + t)) + 1/2 + (w + t) / (3 l) times l, with TopMetal2's thickness.
+# The inductance falls only with the logarithm of the width.
+STRAP_UM = 2.0
+THICKNESS_UM = 3.0
+
 DEVICE = re.compile(r"(?i)^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(npn13g2\b.*)$")
 CMIM = re.compile(r"(?i)^(x\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$")
 EMITTER_PIN = re.compile(r"^e\d$")
@@ -20,9 +27,9 @@ RECORD = re.compile(r"^(\S+)\s+(lower|reference|plate|bypass|ground)((?:\s+\w+=[
 FIELDS = {
     "lower": ("emitter", "collector"),
     "reference": ("emitter",),
-    "plate": ("emitter",),
+    "plate": ("run", "width"),
     "bypass": ("cap",),
-    "ground": ("frame",),
+    "ground": ("line", "bar", "width", "decoupling"),
 }
 
 
@@ -43,6 +50,19 @@ def read_paths(path):
         cells.setdefault(found[1], {}).setdefault(found[2], []).append(
             {name: float(value) for name, value in fields.items()})
     return cells
+
+
+def strap_length(run, width):
+    """Length in um of the 2 um strap whose inductance equals that of a run of the given width (um)."""
+    if run <= 0:
+        return 0.0
+    if width <= 0:
+        raise ValueError(f"a run of {run:g} um has a width of {width:g} um")
+
+    def factor(wide):
+        return math.log(2 * run / (wide + THICKNESS_UM)) + 0.5 + (wide + THICKNESS_UM) / (3 * run)
+
+    return run * factor(width) / factor(STRAP_UM)
 
 
 def label(instance):
@@ -81,7 +101,8 @@ def add_paths(text, cell, records):
         raise ValueError(f".subckt {cell} has {len(emitters)} emitter pins, not one")
     plate = words[emitters[0]]
     words[emitters[0]] = f"{plate}_pin"
-    wire("plate", f"{plate}_pin", plate, take(records, "plate", 1, cell)[0]["emitter"])
+    plate_run = take(records, "plate", 1, cell)[0]
+    wire("plate", f"{plate}_pin", plate, strap_length(plate_run["run"], plate_run["width"]))
 
     devices = {index: DEVICE.match(line) for index, line in enumerate(body)}
     devices = {index: device for index, device in devices.items() if device}
@@ -118,7 +139,7 @@ def add_paths(text, cell, records):
         wire(f"{name}_w", f"{name}_w", "vss", path["cap"])
 
     # The ground paths run from the bypass rows, so a cell drawn without them has none.
-    grounds = [path["frame"] for path in take(records, "ground", len(records.get("ground", [])), cell)]
+    grounds = take(records, "ground", len(records.get("ground", [])), cell)
     if bypasses and not grounds:
         raise ValueError(f"the layout gives no ground path of {cell}, which has a bypass")
     if grounds:
@@ -129,25 +150,30 @@ def add_paths(text, cell, records):
 
 
 def add_ground(words, body, grounds, wire, cell):
-    """The cell's own vss is its substrate frame, which reaches the vss pin through the ground paths in parallel,
-    and the supply decoupling sits at the pin."""
+    """The cell's own vss is its substrate frame. Each bypass row's line runs from the frame to its tap on the
+    vss bar, and the bar runs down to the vss pin. The supply decoupling meets the line of the row that the
+    layout marks, at its tap."""
     if words.count("vss") != 1:
         raise ValueError(f".subckt {cell} has no vss pin")
     words[words.index("vss")] = "vss_pin"
+    marked = [number for number, path in enumerate(grounds) if path["decoupling"]]
+    if len(marked) != 1:
+        raise ValueError(f"the layout marks {len(marked)} ground paths of {cell} for the decoupling, not one")
+    tap = f"ground{marked[0]}_tap"
 
-    # supply decoupling and its snubber, drawn beside the vss link
+    # supply decoupling and its snubber
     decoupling = 0
     for index, line in enumerate(body):
         words_here = line.split()
         if len(words_here) > 3 and words_here[0][0] in "Xx" and sorted(words_here[1:3]) in (["vcc", "vss"], ["snub", "vss"]):
-            body[index] = " ".join("vss_pin" if word == "vss" else word for word in words_here)
+            body[index] = " ".join(tap if word == "vss" else word for word in words_here)
             decoupling += 1
     if not decoupling:
         raise ValueError(f".subckt {cell} has no supply decoupling to vss")
 
-    # frame to the vss pin, the rows' lines taken in parallel as one wire, because two inductors alone between
-    # two nodes make a loop that the operating point can't solve
-    wire("ground", "vss", "vss_pin", 1 / sum(1 / length for length in grounds))
+    for number, path in enumerate(grounds):
+        wire(f"ground{number}_line", "vss", f"ground{number}_tap", path["line"])
+        wire(f"ground{number}_bar", f"ground{number}_tap", "vss_pin", strap_length(path["bar"], path["width"]))
 
 
 def main():

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""make stability: mu from 1 to 100 GHz at every corner of tb/stability.toml, in six ways of grounding vss1, vss2
+"""make stability: mu from 1 to 200 GHz at every corner of tb/stability.toml, in six ways of grounding vss1, vss2
 and the ports, over the inductance from each ground to the bench's."""
 
 import argparse
@@ -30,7 +30,7 @@ CHECK_PH = 20
 S21_PH = 10
 
 # a lowest mu this close to the sweep's top may lie past it
-EDGE_GHZ = 99
+EDGE_GHZ = 199
 
 # the earlier substrate estimate between the cells, run once on separate paths
 SUBSTRATE = {"rsub": 20}
@@ -148,7 +148,7 @@ def own_paths_sentence(names, sweeps):
             if inductance == CHECK_PH and ghz >= EDGE_GHZ]
     if edge:
         text += (f" The lowest mu of {', '.join(edge)} lies at the top of the sweep, so mu may be lower just "
-                 "above 100 GHz.")
+                 "above 200 GHz.")
     mixed = [name for name, (_, rfin, rfout, paths) in ARRANGEMENTS.items()
              if name not in OWN_PATHS and paths == "each on its own"]
     mixed_text = (f"With one port on a pin and the other on the bench's ground ({' and '.join(mixed)}), again "
@@ -176,8 +176,8 @@ def write_document(path, names, conditions, sweeps, substrate, wiring, runs, com
         "The macro has two ground pins, vss1 for stage 1 and vss2 for stage 2, which meet inside the macro only "
         "through the substrate estimate Rsub (7.4 kohm) and the damping resistor Rgnd (500 ohm). An assembly can bond each pin on a path of its own or tie "
         "both to one ground mesh, which brings back one shared vss, and it can return the RF ports to its own "
-        "ground or to the pins. The stability benches compute Edwards-Sinsky mu from 1 to 100 GHz and S21 at "
-        "24.125 GHz from two AC runs (2001 logarithmic points up to 100.16 GHz, so that 24.125 GHz is one of "
+        "ground or to the pins. The stability benches compute Edwards-Sinsky mu from 1 to 200 GHz and S21 at "
+        "24.125 GHz from two AC runs (2303 logarithmic points up to 200.8 GHz, so that 24.125 GHz is one of "
         "them) in each of the six arrangements below, with the "
         "inductance from each path to the bench's ground swept from 0 to 30 pH in steps of 5 pH. The supply and "
         "the PTAT references always return to the bench's ground. Where a port returns to a pin, its waves are "
@@ -221,7 +221,7 @@ def write_document(path, names, conditions, sweeps, substrate, wiring, runs, com
     lines.append("")
 
     lines += [heading("Lowest mu by arrangement", "-"), ""]
-    lines.append(paragraph("Each entry is the lowest mu from 1 to 100 GHz and its frequency in GHz, marked miss at "
+    lines.append(paragraph("Each entry is the lowest mu from 1 to 200 GHz and its frequency in GHz, marked miss at "
                            "1 or below. A run that gave no value reads failed."))
     lines.append("")
     for bench, (title, *_) in ARRANGEMENTS.items():
@@ -233,7 +233,7 @@ def write_document(path, names, conditions, sweeps, substrate, wiring, runs, com
         lines.append(paragraph(
             f"Note that some entries keep mu above 1 with its lowest value at {EDGE_GHZ} GHz or more, at the top "
             "of the sweep (" + ", ".join(f"{bench} at {inductance:g} pH" for bench, inductance in edge)
-            + "). mu can fall further just above 100 GHz, which these benches do not cover."))
+            + "). mu can fall further just above 200 GHz, which these benches do not cover."))
         lines.append("")
 
     lines += [heading(f"S21 at {S21_PH} pH", "-"), ""]

@@ -16,13 +16,14 @@ Rport1 drive1 rfin 50
 Vport2 drive2 0 dc 0 ac 0
 Rport2 drive2 rfout 50
 
-* The sweep ends a little above 100 GHz so that 24.125 GHz is one of its points (1382 of 2000 steps).
+* The sweep reaches 200 GHz, because the ground bonds once left a mode near 113 GHz. It ends at 200.8 GHz so
+* that 24.125 GHz is one of its points (1382 of 2302 steps).
 .control
 set wr_singlescale
 set wr_vecnames
 
 alter vport1 acmag = 2
-ac dec 1000 1g 100.15584g
+ac dec 1000 1g 200.8068g
 let drive_1 = v(drive1) - v(vss1)
 let port_1 = v(rfin) - v(vss1)
 let port_2 = v(rfout)
@@ -31,7 +32,7 @@ wrdata stability_port1.txt drive_1 port_1 port_2 drive_2
 
 alter vport1 acmag = 0
 alter vport2 acmag = 2
-ac dec 1000 1g 100.15584g
+ac dec 1000 1g 200.8068g
 let drive_1 = v(drive1) - v(vss1)
 let port_1 = v(rfin) - v(vss1)
 let port_2 = v(rfout)

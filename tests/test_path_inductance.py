@@ -31,11 +31,11 @@ PATHS = """lna_stagex emitter_paths n=2 max=12.0 mean=8.0 min=4.0
 lna_stagex lower emitter=4.00 collector=9.00
 lna_stagex lower emitter=12.00 collector=13.00
 lna_stagex reference emitter=20.00
-lna_stagex plate emitter=0.80
+lna_stagex plate run=10.00 width=2.00
 lna_stagex bypass cap=7.00
 lna_stagex bypass cap=11.00
-lna_stagex ground frame=6.00
-lna_stagex ground frame=12.00
+lna_stagex ground line=2.00 bar=4.00 width=2.00 decoupling=1
+lna_stagex ground line=3.00 bar=0.00 width=12.00 decoupling=0
 """
 
 
@@ -48,7 +48,8 @@ def records(text=PATHS, tmp_path=None):
 def test_each_drawn_path_gets_its_own_wire(tmp_path):
     lines = path_inductance.add_paths(STAGE, "lna_stagex", records(tmp_path=tmp_path)["lna_stagex"]).splitlines()
     assert ".subckt lna_stagex b e1_pin c vcc vss_pin ib" in lines
-    assert {"Lpath_plate e1_pin plate_l 8e-13", "Rpath_plate plate_l e1 0.0044"} <= set(lines)
+    # a run as wide as the 2 um strap counts at its own length
+    assert {"Lpath_plate e1_pin plate_l 1e-11", "Rpath_plate plate_l e1 0.055"} <= set(lines)
 
     # lower devices in the order listed, each with its emitter and collector path
     assert "X8 x8_c b x8_e vss npn13g2 nx=1" in lines
@@ -63,16 +64,18 @@ def test_each_drawn_path_gets_its_own_wire(tmp_path):
     assert {"Lpath_x0_w x0_w x0_w_l 7e-12", "Rpath_x0_w x0_w_l vss 0.0385",
             "Lpath_x1_w x1_w x1_w_l 1.1e-11", "Rpath_x1_w x1_w_l vss 0.0605"} <= set(lines)
 
-    # 6 and 12 pH in parallel from the frame to the pin, the decoupling at the pin
-    assert {"Lpath_ground vss ground_l 4e-12", "Rpath_ground ground_l vss_pin 0.022"} <= set(lines)
-    assert {"X2 vcc vss_pin cap_cmim l=25u w=25u", "X3 snub vss_pin vss_pin rsil l=2.2u w=2u"} <= set(lines)
+    # each row's line from the frame to its tap, the bar from the tap to the pin, the decoupling at the marked tap
+    assert {"Lpath_ground0_line vss ground0_line_l 2e-12", "Rpath_ground0_line ground0_line_l ground0_tap 0.011",
+            "Lpath_ground0_bar ground0_tap ground0_bar_l 4e-12", "Rpath_ground0_bar ground0_bar_l vss_pin 0.022",
+            "Lpath_ground1_line vss ground1_line_l 3e-12", "Lpath_ground1_bar ground1_tap ground1_bar_l 0"} <= set(lines)
+    assert {"X2 vcc ground0_tap cap_cmim l=25u w=25u", "X3 snub ground0_tap ground0_tap rsil l=2.2u w=2u"} <= set(lines)
 
     # a resistor's body tie, the cap to another node and the wiring capacitance stay where they were
     for line in ("X11 vcc bc vss rppd l=1.2u w=0.5u", "X4 vcc snub cap_cmim l=52u w=52u",
                  "X5 nb e1 cap_cmim l=8u w=8u", "Cw0 mid vss 3e-15", "Cw1 e1 vss 5e-15"):
         assert line in lines
-    assert sum(line.startswith("Lpath_") for line in lines) == 1 + 4 + 1 + 2 + 1
-    assert sum(line.startswith("Rpath_") for line in lines) == 1 + 4 + 1 + 2 + 1
+    assert sum(line.startswith("Lpath_") for line in lines) == 1 + 4 + 1 + 2 + 4
+    assert sum(line.startswith("Rpath_") for line in lines) == 1 + 4 + 1 + 2 + 4
 
 
 @pytest.mark.parametrize("edit, complaint", [
@@ -92,7 +95,7 @@ def test_the_netlist_must_match_the_drawn_paths(edit, complaint, tmp_path):
 
 
 def test_a_missing_path_kind_fails(tmp_path):
-    found = records(PATHS.replace("lna_stagex plate emitter=0.80\n", ""), tmp_path)["lna_stagex"]
+    found = records(PATHS.replace("lna_stagex plate run=10.00 width=2.00\n", ""), tmp_path)["lna_stagex"]
     with pytest.raises(ValueError, match="0 plate paths"):
         path_inductance.add_paths(STAGE, "lna_stagex", found)
 
@@ -109,10 +112,28 @@ def test_a_cell_drawn_without_bypass_keeps_its_vss_pin(tmp_path):
         path_inductance.add_paths(STAGE, "lna_stagex", records(paths, tmp_path)["lna_stagex"])
 
 
+def test_decoupling_needs_exactly_one_marked_row(tmp_path):
+    for marks in ("decoupling=0", "decoupling=1"):
+        paths = PATHS.replace("decoupling=1", marks).replace("decoupling=0", marks)
+        with pytest.raises(ValueError, match="for the decoupling, not one"):
+            path_inductance.add_paths(STAGE, "lna_stagex", records(paths, tmp_path)["lna_stagex"])
+
+
+def test_wide_run_counts_as_a_shorter_strap():
+    # Grover's strip: at 28 um a 12 um bar has about two thirds of a 2 um strap's inductance, not a sixth
+    assert path_inductance.strap_length(28.0, 12.0) == pytest.approx(18.78, abs=0.01)
+    assert path_inductance.strap_length(28.0, 2.0) == pytest.approx(28.0)
+    assert path_inductance.strap_length(28.0, 30.0) < path_inductance.strap_length(28.0, 12.0)
+    assert path_inductance.strap_length(0.0, 12.0) == 0.0
+    with pytest.raises(ValueError, match="width"):
+        path_inductance.strap_length(5.0, 0.0)
+
+
 def test_path_records_are_read_and_checked(tmp_path):
     found = records(tmp_path=tmp_path)["lna_stagex"]
     assert found["lower"] == [{"emitter": 4.0, "collector": 9.0}, {"emitter": 12.0, "collector": 13.0}]
-    assert found["ground"] == [{"frame": 6.0}, {"frame": 12.0}]
+    assert found["ground"] == [{"line": 2.0, "bar": 4.0, "width": 2.0, "decoupling": 1.0},
+                               {"line": 3.0, "bar": 0.0, "width": 12.0, "decoupling": 0.0}]
     with pytest.raises(ValueError, match="line 2 is garbled"):
         records(PATHS.replace("emitter=4.00", "emitter=4x00"), tmp_path)
     with pytest.raises(ValueError, match="gives emitter for a lower path"):

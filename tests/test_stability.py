@@ -15,8 +15,8 @@ LVSS = 100e-12
 
 
 def test_lowest_mu_and_where():
-    frequency = np.linspace(1e9, 100e9, 100)
-    s = np.zeros((100, 2, 2), complex)
+    frequency = np.linspace(1e9, 200e9, 200)
+    s = np.zeros((200, 2, 2), complex)
     s[:, 0, 0] = 0.2
     s[:, 1, 1] = np.where(frequency == frequency[37], 0.9, 0.3)
     s[:, 1, 0] = 5
@@ -97,7 +97,7 @@ def test_l_pad_against_each_ports_return(tmp_path, arrangement):
     figures = simulate(arrangement, lines, tmp_path)
     assert figures.keys() == {"mu_min", "mu_min_ghz", "s21_db"}
 
-    frequency = np.logspace(9, np.log10(100.15584e9), 2001)
+    frequency = np.logspace(9, np.log10(200.8068e9), 2303)
     omega = 2 * np.pi * frequency
     in_series, in_shunt = LVSS_IN_ARMS[arrangement]
     s = series_then_shunt(frequency, 50 + 1j * omega * LVSS * in_series, 150 + 1j * omega * LVSS * in_shunt)

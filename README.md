@@ -73,7 +73,7 @@ while both pins tied to one ground mesh and then through one path hold only up t
 From `signoff run signoff/euclna.toml` on commit ab835f1, run on 2026-12-23.
 The two stage cells are extracted from their layout (Magic, capacitance) and
 then given the estimated inductance of their drawn paths (`make paths`, about
-1 pH per um of a 2 um strap):
+1 pH and 5.5 mohm per um of a 2 um TopMetal2 strap):
 
 * each lower HBT's emitter to the TopMetal2 plate and its collector to the
   cascode node, each on its own branch, and each reference emitter;
