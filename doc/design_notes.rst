@@ -118,7 +118,7 @@ at a crossing (finding 27 of the design review). Inside the macro the two
 grounds meet through the substrate and through a damping resistor:
 
 * The substrate between the cells' rings (39 by 54 um and 51 by 68 um, centres
-  133 um apart in the drawn core) is about 7.4 kohm. Each ring spreads into
+  164 um apart in the drawn core) is about 7.6 kohm. Each ring spreads into
   the 50 ohm cm substrate (SG13G2 Process Specification, section Resistances)
   like a disc of its own area, so R = rho / (4 a1) + rho / (4 a2) -
   rho / (pi D). The plan had assumed a figure of the order of 20 ohm, which
@@ -477,18 +477,25 @@ TopMetal2 strap, and then runs along the bar to the nearest top plate. Each
 cap is given the mean path of the devices that it is nearest to, or of the
 devices of its nearest column if it is nearest to none, and ``paths.txt``
 lists the caps. The ground path of a bypass row runs along its Metal5 line to
-the first tap of the vss bar and then down the bar to the pin, and the bar's
-run counts as a 2 um strap narrowed by its 12 um width. The emitter plate's
-run from the pin at its centre to its nearest edge, where the coil's lead
-lands, counts the same way against the plate's width.
+the first tap of the vss bar and then down the bar to the pin. The supply
+decoupling meets the top row's line just past its tap, so its return to the
+pin is the upper half of the bar. A wide run (the vss bar, and the emitter
+plate from the pin at its centre to its nearest edge, where the coil's lead
+lands) counts as the 2 um strap of the same inductance by Grover's formula
+for a flat strip, whose inductance falls only with the logarithm of the
+width: the 28 um run of the 12 um bar counts as 18.8 um. The plate's run
+carries the whole emitter current only at its edge, so its figure is an upper
+bound.
 
-==========================  ===========  ===========  ===========  ===========  =====  ===========
-Path (um, max / mean)       Emitter      Reference    Cascode      Bypass       Plate  Ground
-                                         emitter      node                             (per row)
-==========================  ===========  ===========  ===========  ===========  =====  ===========
-lna_stage1 (20 + 20 cells)  16.1 / 11.0  19.2 / 19.2  17.2 / 13.0  12.2 / 7.6   0.82   7.2 / 7.1
-lna_stage2 (38 + 19 cells)  23.0 / 15.2  22.3 / 22.3  24.0 / 16.7  11.3 / 8.5   0.94   15.3 / 12.7
-==========================  ===========  ===========  ===========  ===========  =====  ===========
+==========================  ===========  ===========  ===========  ===========  =====  ===============
+Path (um, max / mean)       Emitter      Reference    Cascode      Bypass       Plate  Ground, top and
+                                         emitter      node                             bottom row
+==========================  ===========  ===========  ===========  ===========  =====  ===============
+lna_stage1 (20 + 20 cells)  16.1 / 11.0  19.2 / 19.2  17.2 / 13.0  12.2 / 7.6   5.7    21.4, 21.0
+lna_stage2 (38 + 19 cells)  23.0 / 15.2  22.3 / 22.3  24.0 / 16.7  11.3 / 8.5   7.6    33.3, 28.0
+==========================  ===========  ===========  ===========  ===========  =====  ===============
+
+The plate and ground columns are in um of a 2 um strap, as counted.
 
 The bypass figures are over the eight caps of each stage. An outer row's base
 lies 1.8 um from the MIM edge and an inner row's 11.3 um. The longest path
@@ -506,11 +513,12 @@ cells, which would shrink the block, were not tried. The item stays open in
 ``signoff/pending`` (emitter_paths).
 
 Each lower device's emitter has its own branch, so the 20 branches of stage 1
-act in parallel and, with the plate, add 1.27 pH to Le1 (stage 2: 38
-branches and the plate, 1.26 pH to Le2). Counted in series at the mean path,
-as an earlier stability bench did, they would have added 11 and 15 pH. The
-two ground rows in parallel put 3.6 pH (stage 1) and 6.1 pH (stage 2) between
-the frame and the vss pin, and the supply decoupling sits at the pin. Each
+act in parallel (0.45 pH) and, with the plate, add 6.2 pH to Le1 (stage 2:
+0.32 pH for 38 branches and 7.9 pH with the plate, on Le2). Counted in series
+at the mean path, as an earlier stability bench did, the branches alone would
+have added 11 and 15 pH. The two ground rows in parallel put 10.6 pH (stage 1)
+and 15.2 pH (stage 2) between the frame and the vss pin. Every path also
+carries the resistance of a 2 um TopMetal2 strap of its counted length. Each
 lower device gets one line of ``paths.txt`` for its emitter and its collector
 together; the extraction lists the devices of an array in no drawn order, so
 the lines are given to them in order, which is exact because the devices are
@@ -817,20 +825,26 @@ Stage 1 oscillating near 105 GHz on its ground path
   reached the pin only through a 0.6 um line and the 2 um link, 17 pH (stage
   1) and 25 pH (stage 2), and S21 rose to 20.5 dB at tt while S22 fell to
   -6.4 dB at slow_hot (sparam bench, extracted). A 12 um TopMetal2 vss bar over
-  the link, tied to both rows' lines and the link, brought the frame-to-pin
-  path to 3.6 and 6.1 pH, and Lc2 went from 320 to 310 pH to centre S22 over
-  the corners. S21 at tt is 18.56 dB, 0.5 dB over the earlier 18.05 dB,
-  because stage 2's remaining ground path still lifts its gain.
+  the link, tied to both rows' lines and the link, shortened the narrow part
+  of the path, and Lc2 went from 320 to 310 pH to centre S22 over the
+  corners. The review of this change then counted the bar by Grover's formula
+  rather than narrowed in proportion to its width (10.6 and 15.2 pH from
+  frame to pin, not 3.6 and 6.1 pH) and put the supply decoupling at the top
+  row's tap, where it is drawn, rather than at the pin. With that count S21
+  at tt fell from 18.56 to 18.00 dB and S11 from -17.1 to -15.8 dB, and Lb1
+  went from 420 to 390 pH, which brings S21 at tt back to 18.05 dB (sparam
+  bench at the five corners, extracted).
 
 Two inductors in parallel
   With the two rows' ground paths written as two inductors between the same
   two nodes, the operating point had a loop of zero-volt branches. ngspice
   fell back on gmin stepping, S21 read -62 dB at tt and the hot corners failed
-  (sparam bench, extracted). ``scripts/path_inductance.py`` now writes the rows
-  in parallel as one inductor.
+  (sparam bench, extracted). Every path now carries the resistance of its
+  metal in series (see the next note), so each row keeps its own line and
+  bar, as drawn.
 
 A mode between the two grounds near 100 GHz
-  With vss1 and vss2 joined only by the substrate (7.4 kohm) and each on a
+  With vss1 and vss2 joined only by the substrate (then 7.4 kohm) and each on a
   20 pH bond, mu fell to 0.57 at 99.7 GHz with rfin on the bench's ground and
   rfout on vss2, and to 0.86 the other way round, at fast HBTs with slow
   passives, 1.4 V and 125 C (``make stability``, extracted). With both ports on

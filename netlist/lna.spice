@@ -3,10 +3,10 @@
 * exactly the two halves joined at c1.
 .include coils.spice
 
-* Substrate between the two stage cells' rings (39 by 54 um and 51 by 68 um, centres 133 um apart in
+* Substrate between the two stage cells' rings (39 by 54 um and 51 by 68 um, centres 164 um apart in
 * the drawn core). Each ring spreads into the 50 ohm cm substrate like a disc of its own area (radius 26
-* and 33 um), so R = rho / (4 a1) + rho / (4 a2) - rho / (pi D), about 7.4 kohm.
-.param rsub = 7.4k
+* and 33 um), so R = rho / (4 a1) + rho / (4 a2) - rho / (pi D), about 7.6 kohm.
+.param rsub = 7.6k
 
 * rfin to c1: input DC block, stage 1 and its coils, on vss1
 .subckt lna_front rfin c1 vcc1 vss1 ib1

@@ -174,7 +174,7 @@ def write_document(path, names, conditions, sweeps, substrate, wiring, runs, com
     lines += [heading("Stability against the ground inductance"), ""]
     lines.append(paragraph(
         "The macro has two ground pins, vss1 for stage 1 and vss2 for stage 2, which meet inside the macro only "
-        "through the substrate estimate Rsub (7.4 kohm) and the damping resistor Rgnd (500 ohm). An assembly can bond each pin on a path of its own or tie "
+        "through the substrate estimate Rsub (7.6 kohm) and the damping resistor Rgnd (500 ohm). An assembly can bond each pin on a path of its own or tie "
         "both to one ground mesh, which brings back one shared vss, and it can return the RF ports to its own "
         "ground or to the pins. The stability benches compute Edwards-Sinsky mu from 1 to 200 GHz and S21 at "
         "24.125 GHz from two AC runs (2303 logarithmic points up to 200.8 GHz, so that 24.125 GHz is one of "
@@ -252,7 +252,7 @@ def write_document(path, names, conditions, sweeps, substrate, wiring, runs, com
     lines += [heading(f"Substrate at {value} ohm", "-"), ""]
     lines.append(paragraph(
         f"The separate paths again, with Rsub at {value} ohm (the earlier estimate of the substrate between the "
-        f"cells) in place of 7.4 kohm, and Rgnd still in parallel with it."))
+        f"cells) in place of 7.6 kohm, and Rgnd still in parallel with it."))
     lines.append("")
     lines.append(sweep_table(names, substrate))
     safe, limit = stability.largest_stable_inductance(substrate[0], names, INDUCTANCES_PH)
@@ -268,7 +268,7 @@ def write_document(path, names, conditions, sweeps, substrate, wiring, runs, com
         text = (f"The largest inductance that keeps mu above 1 at every corner is then "
                 f"{'none' if safe is None else f'{safe:g} pH'}, and mu falls to {substrate[0][limit]:.3f} at "
                 f"{where(limit, substrate[1])}.")
-    lines.append(paragraph(f"{text} With Rsub at 7.4 kohm the separate paths hold to {usual}."))
+    lines.append(paragraph(f"{text} With Rsub at 7.6 kohm the separate paths hold to {usual}."))
     lines.append("")
 
     lines += [heading("Runs without a value", "-"), ""]

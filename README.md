@@ -42,7 +42,7 @@ both read.
 
 Stage 1 and its coils return to vss1, and stage 2, its coils and the output
 match to vss2. Inside the macro the two grounds meet only through the
-substrate between the cells (about 7.4 kohm) and a 500 ohm rppd placed between
+substrate between the cells (about 7.6 kohm) and a 500 ohm rppd placed between
 them. The resistor damps a mode of the two ground bonds near 100 GHz and is
 far above their reactance in band, so the output current does not return
 through stage 1's emitter.
