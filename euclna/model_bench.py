@@ -19,11 +19,11 @@ BENCHES = ROOT / "tb"
 # Drive levels in dBm of each stage's transient. The first is small-signal and sets the stage's gain. At
 # every corner the others take each stage past 3 dB of compression or, for stage 2, past the point where its
 # output stops rising. Stage 2 compresses first, so its levels are the lower ones. Its output saturates
-# within 2 to 4 dB of drive at tt and fast_cold, so its levels are 1 to 2 dB apart there, because the fit
-# needs levels on the knee whose output still rises.
+# within 2 to 4 dB of drive at tt and fast_cold, so its levels are 1 dB apart from -20 to -16 dBm, because
+# the fit needs levels on the knee whose output still rises.
 LEVELS = {
-    "tone1": [-40, -26, -23, -20, -17, -15, -11, -7, -3],
-    "tone2": [-40, -24, -22, -20, -19, -17.5, -16, -12, -8],
+    "tone1": [-40, -26, -23, -20, -17, -15, -13, -11, -9, -7, -3],
+    "tone2": [-40, -24, -22, -20, -19, -18, -17, -16, -14.5, -12, -8],
 }
 
 # Step limit and integration method of both transients, the tran bench's setting. make timestep finds the

@@ -1,5 +1,5 @@
-"""Post script of the stability benches: lowest mu from 1 to 200 GHz and where it lies, S21 at 24.125 GHz, and
-reading their sweeps over the ground inductance."""
+"""Post script of the stability benches: lowest mu from 1 to 100 GHz and from 1 to 200 GHz and where each lies,
+S21 at 24.125 GHz, and reading their sweeps over the ground inductance."""
 
 import math
 import re
@@ -9,7 +9,8 @@ import numpy as np
 from . import post, rf, sparam
 from .corners import ValuesError
 
-SPAN = (1e9, 200e9)
+SPAN = (1e9, 100e9)
+WIDE_SPAN = (1e9, 200e9)
 CENTRE = 24.125e9
 
 # files and vectors that every tb/stability_*.sp writes
@@ -113,8 +114,10 @@ def worst_mu(mu, corners, inductances):
 def measure(folder):
     network = read_network(folder)
     mu_min, where = lowest_mu(network.f, network.s)
+    mu_wide, where_wide = lowest_mu(network.f, network.s, *WIDE_SPAN)
     s21 = rf.decibels(rf.at(network.f, network.s[:, 1, 0], CENTRE))
-    return {"mu_min": mu_min, "mu_min_ghz": where / 1e9, "s21_db": float(s21)}
+    return {"mu_min": mu_min, "mu_min_ghz": where / 1e9, "mu_wide": mu_wide, "mu_wide_ghz": where_wide / 1e9,
+            "s21_db": float(s21)}
 
 
 if __name__ == "__main__":

@@ -9,7 +9,11 @@ from pathlib import Path
 
 # A path counts as a 2 um strap: about 1 pH per um, and TopMetal2's 11 mohm per square, which is the least
 # that any of its metal gives. Without the resistance, the short loops of pH inductors made the matrix
-# factorisation ten times slower in the transients, and with Le2 shorted twenty times.
+# factorisation ten times slower in the transients, and with Le2 shorted twenty times. A device's own
+# emitter path is the exception and carries its inductance alone: with mohm resistors on both the
+# emitter and the collector of each device, ngspice's .noise of stage 1 fitted no two-port by up to 0.15%
+# at every corner (1e-11 without the emitter ones). Their 18 to 127 mohm, in parallel over each stage's
+# devices, come to 2.3 and 1.7 mohm, a fourteenth and a twenty-fifth of the plate's own 32 and 42 mohm.
 HENRY_PER_UM = 1e-12
 OHM_PER_UM = 11e-3 / 2
 
@@ -90,7 +94,10 @@ def add_paths(text, cell, records):
     body = lines[start + 1:stop]
     added = []
 
-    def wire(name, plus, minus, length):
+    def wire(name, plus, minus, length, resistive=True):
+        if not resistive:
+            added.append(f"Lpath_{name} {plus} {minus} {length * HENRY_PER_UM:.4g}")
+            return
         added.append(f"Lpath_{name} {plus} {name}_l {length * HENRY_PER_UM:.4g}")
         added.append(f"Rpath_{name} {name}_l {minus} {length * OHM_PER_UM:.4g}")
 
@@ -118,7 +125,7 @@ def add_paths(text, cell, records):
     for (index, device), path in zip(lower.items(), take(records, "lower", len(lower), cell)):
         name = label(device[1])
         body[index] = f"{device[1]} {name}_c {device[3]} {name}_e {device[5]} {device[6]}"
-        wire(f"{name}_e", f"{name}_e", plate, path["emitter"])
+        wire(f"{name}_e", f"{name}_e", plate, path["emitter"], resistive=False)
         wire(f"{name}_c", f"{name}_c", node, path["collector"])
 
     # reference devices of the mirror, whose emitters land on the same plate
@@ -126,7 +133,7 @@ def add_paths(text, cell, records):
     for (index, device), path in zip(references.items(), take(records, "reference", len(references), cell)):
         name = label(device[1])
         body[index] = f"{device[1]} {device[2]} {device[3]} {name}_e {device[5]} {device[6]}"
-        wire(f"{name}_e", f"{name}_e", plate, path["emitter"])
+        wire(f"{name}_e", f"{name}_e", plate, path["emitter"], resistive=False)
 
     # cascode-base bypass: each cmim to the frame on its own wire
     bases = {device[3] for device in cascodes.values()}

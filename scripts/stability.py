@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""make stability: mu from 1 to 200 GHz at every corner of tb/stability.toml, in six ways of grounding vss1, vss2
+"""make stability: mu from 1 to 100 and to 200 GHz at every corner of tb/stability.toml, in six ways of grounding vss1, vss2
 and the ports, over the inductance from each ground to the bench's."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -30,19 +31,21 @@ CHECK_PH = 20
 S21_PH = 10
 
 # a lowest mu this close to the sweep's top may lie past it
-EDGE_GHZ = 199
+EDGE_GHZ = 99
 
 # the earlier substrate estimate between the cells, run once on separate paths
 SUBSTRATE = {"rsub": 20}
 
-WIRE_KINDS = ("plate", "lower emitter", "lower collector", "reference emitter", "bypass", "ground")
+WIRE_KINDS = ("plate", "lower emitter", "lower collector", "reference emitter", "bypass", "ground line",
+              "ground bar")
 WIRE_LABELS = {
     "plate": "Emitter plate to its pin",
     "lower emitter": "Each lower HBT's emitter",
     "lower collector": "Each lower HBT's collector",
     "reference emitter": "Each mirror reference emitter",
     "bypass": "Each cascode-base bypass cmim",
-    "ground": "Frame to the vss pin",
+    "ground line": "Each bypass row's line to its bar tap",
+    "ground bar": "The vss bar from each tap to the pin",
 }
 
 
@@ -62,8 +65,10 @@ def wires(folder):
                 elements[words[0][len("Lpath_"):].lower()] = stability.spice_number(words[3])
         kinds = {}
         for name, henry in elements.items():
-            if name in ("plate", "ground"):
+            if name == "plate":
                 kind = name
+            elif re.fullmatch(r"ground\d+_(line|bar)", name):
+                kind = "ground " + name.rsplit("_", 1)[1]
             elif name.endswith("_w"):
                 kind = "bypass"
             elif name.endswith("_c"):
@@ -147,8 +152,8 @@ def own_paths_sentence(names, sweeps):
     edge = [f"{name} at {corner}" for name in OWN_PATHS for (corner, inductance), ghz in sweeps[name][1].items()
             if inductance == CHECK_PH and ghz >= EDGE_GHZ]
     if edge:
-        text += (f" The lowest mu of {', '.join(edge)} lies at the top of the sweep, so mu may be lower just "
-                 "above 200 GHz.")
+        text += (f" The lowest mu of {', '.join(edge)} lies at 100 GHz, the top of the span, and the wide "
+                 "span below shows what lies above it.")
     mixed = [name for name, (_, rfin, rfout, paths) in ARRANGEMENTS.items()
              if name not in OWN_PATHS and paths == "each on its own"]
     mixed_text = (f"With one port on a pin and the other on the bench's ground ({' and '.join(mixed)}), again "
@@ -169,15 +174,16 @@ def miss_span(sweep):
     return f"{min(found):.1f} to {max(found):.1f}" if found else "none"
 
 
-def write_document(path, names, conditions, sweeps, substrate, wiring, runs, commands):
+def write_document(path, names, conditions, sweeps, wide, substrate, wiring, runs, commands):
     lines = [".. Written by make stability (scripts/stability.py) from signoff sim runs. Do not edit.", ""]
     lines += [heading("Stability against the ground inductance"), ""]
     lines.append(paragraph(
         "The macro has two ground pins, vss1 for stage 1 and vss2 for stage 2, which meet inside the macro only "
         "through the substrate estimate Rsub (7.6 kohm) and the damping resistor Rgnd (500 ohm). An assembly can bond each pin on a path of its own or tie "
         "both to one ground mesh, which brings back one shared vss, and it can return the RF ports to its own "
-        "ground or to the pins. The stability benches compute Edwards-Sinsky mu from 1 to 200 GHz and S21 at "
-        "24.125 GHz from two AC runs (2303 logarithmic points up to 200.8 GHz, so that 24.125 GHz is one of "
+        "ground or to the pins. The stability benches compute Edwards-Sinsky mu from 1 to 100 GHz, the span "
+        "that the assembly condition is set on, and from 1 to 200 GHz, and S21 at "
+        "24.125 GHz, from two AC runs (2303 logarithmic points up to 200.8 GHz, so that 24.125 GHz is one of "
         "them) in each of the six arrangements below, with the "
         "inductance from each path to the bench's ground swept from 0 to 30 pH in steps of 5 pH. The supply and "
         "the PTAT references always return to the bench's ground. Where a port returns to a pin, its waves are "
@@ -212,16 +218,19 @@ def write_document(path, names, conditions, sweeps, substrate, wiring, runs, com
     lines.append(paragraph(
         "The table gives the largest inductance that keeps mu above 1 at every corner, with every smaller one, "
         "and the lowest mu of the first inductance that fails, with its corner and frequency, and the span of "
-        "frequencies over which the sweep's misses lie. The separate and shared paths set the datasheet's "
-        "assembly condition."))
+        "frequencies over which the sweep's misses lie. The separate and shared paths from 1 to 100 GHz set the "
+        "datasheet's assembly condition."))
     lines.append("")
-    rows = [[bench, *safe_cells(names, sweeps[bench]), miss_span(sweeps[bench])] for bench in ARRANGEMENTS]
-    lines.append(table(["Arrangement", "Largest inductance", "First miss", "Misses lie at (GHz)"], rows))
+    for span, runs_of_span in (("1 to 100 GHz", sweeps), ("1 to 200 GHz", wide)):
+        lines.append(f"From {span}:")
+        lines.append("")
+        rows = [[bench, *safe_cells(names, runs_of_span[bench]), miss_span(runs_of_span[bench])] for bench in ARRANGEMENTS]
+        lines.append(table(["Arrangement", "Largest inductance", "First miss", "Misses lie at (GHz)"], rows))
     lines.append(paragraph(own_paths_sentence(names, sweeps)))
     lines.append("")
 
     lines += [heading("Lowest mu by arrangement", "-"), ""]
-    lines.append(paragraph("Each entry is the lowest mu from 1 to 200 GHz and its frequency in GHz, marked miss at "
+    lines.append(paragraph("Each entry is the lowest mu from 1 to 100 GHz and its frequency in GHz, marked miss at "
                            "1 or below. A run that gave no value reads failed."))
     lines.append("")
     for bench, (title, *_) in ARRANGEMENTS.items():
@@ -272,7 +281,8 @@ def write_document(path, names, conditions, sweeps, substrate, wiring, runs, com
     lines.append("")
 
     lines += [heading("Runs without a value", "-"), ""]
-    failed = [run for run, sweep in zip(runs, list(sweeps.values()) + [substrate]) if missing(names, sweep)]
+    failed = [run for run, sweep, wide_sweep in zip(runs, list(sweeps.values()) + [substrate], list(wide.values()) + [None])
+              if missing(names, sweep) or (wide_sweep and missing(names, wide_sweep))]
     if failed:
         lines.append(paragraph("These runs left values out, with what signoff said: " + "; ".join(
             f"{run.out.name} ({run.reason()})" for run in failed) + "."))
@@ -288,11 +298,11 @@ def missing(names, sweep):
     return [key for key in keys if key not in mu or key not in ghz or key not in s21]
 
 
-def read(run, bench, names, fixed=None):
-    """(mu, mu's frequency, S21) of one run, each {(corner, pH): value}."""
+def read(run, bench, names, fixed=None, mu="mu"):
+    """(mu, mu's frequency, S21) of one run, each {(corner, pH): value}; mu names the span's rows."""
     values = run.values()
     return tuple(stability.read_sweep(values, f"{prefix}_{bench}{suffix}", names, fixed=fixed)
-                 for prefix, suffix in (("mu", ""), ("mu", "_ghz"), ("s21", "")))
+                 for prefix, suffix in ((mu, ""), (mu, "_ghz"), ("s21", "")))
 
 
 def main():
@@ -316,13 +326,14 @@ def main():
         print(f"stability: {len(runs) * len(names) * len(INDUCTANCES_PH)} simulations in {seconds / 60:.1f} min")
 
     sweeps = {bench: read(run, bench, names) for run, bench in zip(runs, ARRANGEMENTS)}
+    wide = {bench: read(run, bench, names, mu="mu_wide") for run, bench in zip(runs, ARRANGEMENTS)}
     substrate_sweep = read(runs[-1], "separate", names, fixed=SUBSTRATE)
     commands = [" ".join(["signoff sim", CONFIGURATION, "BENCH", "--corner", ",".join(names), "--samples 0 -j 1",
                           *sweep])]
     commands.append(" ".join(["signoff sim", CONFIGURATION, "separate", "--corner", ",".join(names),
                               "--samples 0 -j 1", *sweep, *substrate]))
     wiring = wires(ROOT / "build" / "paths")
-    failed = write_document(arguments.doc, names, conditions, sweeps, substrate_sweep, wiring, runs, commands)
+    failed = write_document(arguments.doc, names, conditions, sweeps, wide, substrate_sweep, wiring, runs, commands)
     print(f"stability: wrote {arguments.doc}")
     if failed:
         sys.exit(f"stability: {len(failed)} of {len(runs)} runs left values out; see {arguments.doc}")

@@ -1,5 +1,5 @@
-* euclna cascade model: the whole chain with a 24.125 GHz tone stepped through nine levels
-* The levels, level1 to level9 in dBm, and the step limit tran_step come before this file. The first is small-signal and held for
+* euclna cascade model: the whole chain with a 24.125 GHz tone stepped through eleven levels
+* The levels, level1 to level11 in dBm, and the step limit tran_step come before this file. The first is small-signal and held for
 * first_periods, every other for hold_periods, and each steps at a whole period, where the sine is zero.
 * After a step near compression the gain takes about 200 periods to settle within 0.1 dB, so the last
 * measure_periods of a level are read, and the window before them shows what settling is left.
@@ -8,7 +8,7 @@
 .param first_periods = 48
 .param hold_periods = 160
 .param measure_periods = 16
-.param levels = 9
+.param levels = 11
 .param first = {first_periods / tone}
 .param hold = {hold_periods / tone}
 .param tstop = {(first_periods + (levels - 1) * hold_periods + 1) / tone}
@@ -20,7 +20,9 @@ Vlevel level 0 pwl(0 {level1}
 + {first + 4 * hold} {level5} {first + 4 * hold + 1f} {level6}
 + {first + 5 * hold} {level6} {first + 5 * hold + 1f} {level7}
 + {first + 6 * hold} {level7} {first + 6 * hold + 1f} {level8}
-+ {first + 7 * hold} {level8} {first + 7 * hold + 1f} {level9})
++ {first + 7 * hold} {level8} {first + 7 * hold + 1f} {level9}
++ {first + 8 * hold} {level9} {first + 8 * hold + 1f} {level10}
++ {first + 9 * hold} {level10} {first + 9 * hold + 1f} {level11})
 
 .csparam first_periods = {first_periods}
 .csparam hold_periods = {hold_periods}

@@ -51,12 +51,12 @@ def test_each_drawn_path_gets_its_own_wire(tmp_path):
     # a run as wide as the 2 um strap counts at its own length
     assert {"Lpath_plate e1_pin plate_l 1e-11", "Rpath_plate plate_l e1 0.055"} <= set(lines)
 
-    # lower devices in the order listed, each with its emitter and collector path
+    # lower devices in the order listed, each with its emitter path (inductance alone) and collector path
     assert "X8 x8_c b x8_e vss npn13g2 nx=1" in lines
-    assert {"Lpath_x8_e x8_e x8_e_l 4e-12", "Rpath_x8_e x8_e_l e1 0.022",
+    assert {"Lpath_x8_e x8_e e1 4e-12",
             "Lpath_x8_c x8_c x8_c_l 9e-12", "Rpath_x8_c x8_c_l mid 0.0495",
-            "Lpath_x9_e x9_e x9_e_l 1.2e-11", "Lpath_x9_c x9_c x9_c_l 1.3e-11"} <= set(lines)
-    assert {"Lpath_x10_e x10_e x10_e_l 2e-11", "Rpath_x10_e x10_e_l e1 0.11"} <= set(lines)
+            "Lpath_x9_e x9_e e1 1.2e-11", "Lpath_x9_c x9_c x9_c_l 1.3e-11"} <= set(lines)
+    assert {"Lpath_x10_e x10_e e1 2e-11"} <= set(lines)
 
     # the cascodes stay on the node, each bypass gets its own wire to the frame
     assert "X6 c bc mid vss npn13g2 nx=1" in lines
@@ -75,7 +75,8 @@ def test_each_drawn_path_gets_its_own_wire(tmp_path):
                  "X5 nb e1 cap_cmim l=8u w=8u", "Cw0 mid vss 3e-15", "Cw1 e1 vss 5e-15"):
         assert line in lines
     assert sum(line.startswith("Lpath_") for line in lines) == 1 + 4 + 1 + 2 + 4
-    assert sum(line.startswith("Rpath_") for line in lines) == 1 + 4 + 1 + 2 + 4
+    # a device's own emitter path carries no resistor
+    assert sum(line.startswith("Rpath_") for line in lines) == 1 + 2 + 0 + 2 + 4
 
 
 @pytest.mark.parametrize("edit, complaint", [

@@ -72,10 +72,12 @@ def test_stability_wiring_by_kind(tmp_path):
         "* path netlist", ".subckt lna_stage1 b1 e1_pin c1 vcc vss_pin ib", "Lpath_plate e1_pin e1 8.2e-13",
         "Lpath_x39_e x39_e e1 1.6e-11", "Lpath_x39_c x39_c mid 1e-11", "Lpath_x40_e x40_e e1 1.2e-11",
         "Lpath_x40_c x40_c mid 2e-11", "Lpath_x59_e x59_e e1 1.92e-11", "Lpath_x0_w x0_w vss 7.86e-12",
-        "Lpath_ground vss vss_pin 3.572e-12", "Lpathology is no inductor here", ".ends"]) + "\n")
+        "Lpath_ground0_line vss ground0_line_l 2.5e-12", "Lpath_ground0_bar ground0_tap ground0_bar_l 1.885e-11",
+        "Lpath_ground1_line vss ground1_line_l 3.5e-12", "Lpathology is no inductor here", ".ends"]) + "\n")
     found = stability.wires(tmp_path)["lna_stage1"]
     assert found == {"plate": [8.2e-13], "lower emitter": [1.6e-11, 1.2e-11], "lower collector": [1e-11, 2e-11],
-                     "reference emitter": [1.92e-11], "bypass": [7.86e-12], "ground": [3.572e-12]}
+                     "reference emitter": [1.92e-11], "bypass": [7.86e-12], "ground line": [2.5e-12, 3.5e-12],
+                     "ground bar": [1.885e-11]}
     assert stability.wire_cell(found["lower emitter"]) == "12.0 / 14.0 / 16.0 (2)"
     assert stability.wire_cell(found["plate"]) == "0.8"
     assert stability.wire_cell([]) == "none"

@@ -8,15 +8,15 @@ import pytest
 from conftest import BENCHES, post
 
 from euclna import rf
-from euclna.stability import CENTRE, lowest_mu
+from euclna.stability import CENTRE, WIDE_SPAN, lowest_mu
 
 ARRANGEMENTS = ("separate", "shared", "pads", "pads_shared", "input_bench_output_vss2", "input_vss1_output_bench")
 LVSS = 100e-12
 
 
 def test_lowest_mu_and_where():
-    frequency = np.linspace(1e9, 200e9, 200)
-    s = np.zeros((200, 2, 2), complex)
+    frequency = np.linspace(1e9, 100e9, 100)
+    s = np.zeros((100, 2, 2), complex)
     s[:, 0, 0] = 0.2
     s[:, 1, 1] = np.where(frequency == frequency[37], 0.9, 0.3)
     s[:, 1, 0] = 5
@@ -26,6 +26,8 @@ def test_lowest_mu_and_where():
     assert where == frequency[37]
     with pytest.raises(ValueError, match="does not cover"):
         lowest_mu(frequency[:-1], s[:-1])
+    with pytest.raises(ValueError, match="does not cover"):
+        lowest_mu(frequency, s, *WIDE_SPAN)
 
 
 def deck(arrangement, lines):
@@ -95,7 +97,8 @@ def test_l_pad_against_each_ports_return(tmp_path, arrangement):
              "Rvcc1 vcc1 0 1k", "Rvcc2 vcc2 0 1k", "Rib1 ib1 0 1k", "Rib2 ib2 0 1k",
              ".ends lna"]
     figures = simulate(arrangement, lines, tmp_path)
-    assert figures.keys() == {"mu_min", "mu_min_ghz", "s21_db"}
+    assert figures.keys() == {"mu_min", "mu_min_ghz", "mu_wide", "mu_wide_ghz", "s21_db"}
+    assert figures["mu_wide"] <= figures["mu_min"] + 1e-9
 
     frequency = np.logspace(9, np.log10(200.8068e9), 2303)
     omega = 2 * np.pi * frequency
