@@ -49,26 +49,26 @@ the idle supply power (limit at tt only).
 ==============================  ========  =======  ========  ========  =====  =========  =======  ==========  ========  ========
 Case                            S21 (dB)  NF (dB)  S11 (dB)  S22 (dB)  mu     Tone (dB)  Vce (V)  Power (mW)  Ic1 (mA)  Ic2 (mA)
 ==============================  ========  =======  ========  ========  =====  =========  =======  ==========  ========  ========
-tt                              18.56     2.27     -17.1     -16.8     1.198  18.55      1.222    18.7        3.98      7.48
-slow_hot                        18.29     3.40     -13.1     -12.4     1.205  18.23      1.157    22.2        5.14      9.48
-slow_cold                       17.91     2.11     -15.0     -12.8     1.206  17.86      1.225    13.5        3.08      5.79
-fast_cold                       17.30     1.64     -16.4     -13.6     1.188  17.32      1.228    15.9        3.13      5.91
-slow_hot_fast_passives          16.59     3.59     -14.0     -18.7     1.189  16.56      1.137    22.2        5.13      9.43
-fast_hbt_slow_passives          19.42     1.49     -17.5     -11.3     1.205  19.41      1.233    15.8        3.13      5.93
-fast_hot_low                    18.42     2.61     -17.3     -15.8     1.188  18.46      1.162    23.0        5.28      9.91
-slow_hot_high                   18.48     3.34     -13.9     -12.1     1.205  18.44      1.174    25.5        5.17      9.52
-typical_cold_low                18.07     1.84     -17.3     -17.0     1.198  18.05      1.228    13.6        3.08      5.81
-fast_cold_low                   17.36     1.65     -16.7     -14.1     1.188  17.38      1.219    13.7        3.08      5.82
-tt_coil_tc                      18.56     2.27     -17.1     -16.8     1.198  18.55      1.222    18.7        3.98      7.48
-slow_hot_coil_tc                17.88     3.45     -13.3     -12.0     1.221  17.82      1.140    22.2        5.14      9.47
-slow_cold_coil_tc               18.32     2.06     -14.7     -12.7     1.196  18.28      1.236    13.5        3.08      5.79
-fast_cold_coil_tc               17.44     1.60     -15.9     -12.0     1.183  17.47      1.234    15.9        3.13      5.91
-slow_hot_fast_passives_coil_tc  16.29     3.63     -14.2     -16.6     1.198  16.25      1.125    22.1        5.13      9.43
-tt_coil_r0                      18.58     2.27     -17.1     -16.8     1.296  18.58      1.209    18.7        3.98      7.47
-slow_hot_coil_r0                18.27     3.39     -13.2     -12.4     1.323  18.22      1.135    22.2        5.14      9.47
-slow_cold_coil_r0               17.92     2.11     -15.0     -12.8     1.330  17.87      1.219    13.5        3.08      5.79
-fast_cold_coil_r0               17.32     1.64     -16.4     -13.7     1.268  17.34      1.217    15.9        3.13      5.90
-slow_hot_fast_passives_coil_r0  16.61     3.58     -14.0     -18.5     1.268  16.59      1.117    22.1        5.13      9.42
+tt                              18.05     2.21     -16.1     -17.6     1.198  18.02      1.203    18.7        3.98      7.48
+slow_hot                        17.39     3.32     -13.8     -13.0     1.205  17.33      1.126    22.2        5.14      9.48
+slow_cold                       17.19     2.06     -15.2     -13.3     1.206  17.13      1.205    13.5        3.08      5.79
+fast_cold                       17.28     1.60     -14.7     -17.3     1.189  17.28      1.224    15.9        3.13      5.91
+slow_hot_fast_passives          15.97     3.50     -14.6     -16.4     1.189  15.93      1.116    22.2        5.13      9.43
+fast_hbt_slow_passives          19.11     1.45     -15.6     -12.9     1.205  19.08      1.227    15.8        3.13      5.93
+fast_hot_low                    18.22     2.54     -15.6     -22.0     1.188  18.22      1.147    23.0        5.28      9.91
+slow_hot_high                   17.65     3.26     -14.3     -12.7     1.205  17.60      1.145    25.5        5.17      9.52
+typical_cold_low                17.59     1.80     -16.2     -17.9     1.198  17.55      1.215    13.6        3.08      5.81
+fast_cold_low                   17.28     1.61     -15.0     -18.1     1.189  17.27      1.214    13.7        3.08      5.82
+tt_coil_tc                      18.05     2.21     -16.1     -17.6     1.198  18.02      1.203    18.7        3.98      7.48
+slow_hot_coil_tc                17.00     3.37     -14.1     -12.5     1.222  16.93      1.112    22.2        5.14      9.47
+slow_cold_coil_tc               17.60     2.02     -14.8     -13.4     1.196  17.54      1.217    13.5        3.08      5.79
+fast_cold_coil_tc               17.49     1.56     -14.2     -15.1     1.183  17.49      1.231    15.9        3.13      5.91
+slow_hot_fast_passives_coil_tc  15.66     3.55     -14.9     -15.0     1.199  15.62      1.104    22.1        5.13      9.43
+tt_coil_r0                      18.06     2.21     -16.1     -17.6     1.298  18.03      1.189    18.7        3.98      7.47
+slow_hot_coil_r0                17.36     3.31     -14.0     -13.1     1.326  17.30      1.105    22.2        5.14      9.47
+slow_cold_coil_r0               17.19     2.06     -15.2     -13.3     1.332  17.14      1.198    13.5        3.08      5.79
+fast_cold_coil_r0               17.29     1.59     -14.7     -17.4     1.270  17.29      1.213    15.9        3.13      5.90
+slow_hot_fast_passives_coil_r0  15.97     3.49     -14.7     -16.3     1.271  15.93      1.095    22.1        5.13      9.42
 ==============================  ========  =======  ========  ========  =====  =========  =======  ==========  ========  ========
 
 S21 spread
@@ -77,9 +77,9 @@ S21 spread
 ==================================================================  ===========  ======================================  ==============================  ====
 Cases                                                               Spread (dB)  Lowest                                  Highest                         Note
 ==================================================================  ===========  ======================================  ==============================  ====
-locked corners                                                      1.97         slow_hot_fast_passives (16.59)          tt (18.56)
-locked corners and crossings, coils nominal or with aluminium's tc  3.14         slow_hot_fast_passives_coil_tc (16.29)  fast_hbt_slow_passives (19.42)
-every case, coils at R0 too                                         3.14         slow_hot_fast_passives_coil_tc (16.29)  fast_hbt_slow_passives (19.42)
+locked corners                                                      2.08         slow_hot_fast_passives (15.97)          tt (18.05)
+locked corners and crossings, coils nominal or with aluminium's tc  3.45         slow_hot_fast_passives_coil_tc (15.66)  fast_hbt_slow_passives (19.11)
+every case, coils at R0 too                                         3.45         slow_hot_fast_passives_coil_tc (15.66)  fast_hbt_slow_passives (19.11)
 ==================================================================  ===========  ======================================  ==============================  ====
 
 The limit is 4 dB.
@@ -93,27 +93,27 @@ to the second. The process letter goes with the HBT corner, because the design h
 ============================  ========================================================  ===============  ============
 Cause                         Pair                                                      S21 change (dB)  Largest (dB)
 ============================  ========================================================  ===============  ============
-HBT                           slow_hot_fast_passives to fast_hot_low                    +1.83            1.83
-passives                      slow_hot to slow_hot_fast_passives                        -1.70            2.12
-                              fast_cold to fast_hbt_slow_passives                       +2.12
-                              slow_hot_coil_tc to slow_hot_fast_passives_coil_tc        -1.60
-                              slow_hot_coil_r0 to slow_hot_fast_passives_coil_r0        -1.66
-supply                        slow_hot to slow_hot_high                                 +0.19            0.19
-                              fast_cold to fast_cold_low                                +0.06
-temperature                   slow_hot to slow_cold                                     -0.37            1.06
-                              fast_hot_low to fast_cold_low                             -1.06
-                              slow_hot_coil_tc to slow_cold_coil_tc                     +0.44
-                              slow_hot_coil_r0 to slow_cold_coil_r0                     -0.35
-coil temperature coefficient  tt to tt_coil_tc                                          +0.00            0.41
-                              slow_hot to slow_hot_coil_tc                              -0.41
-                              slow_cold to slow_cold_coil_tc                            +0.41
-                              fast_cold to fast_cold_coil_tc                            +0.13
-                              slow_hot_fast_passives to slow_hot_fast_passives_coil_tc  -0.30
-coil DC resistance            tt to tt_coil_r0                                          +0.02            0.02
-                              slow_hot to slow_hot_coil_r0                              -0.01
-                              slow_cold to slow_cold_coil_r0                            +0.01
-                              fast_cold to fast_cold_coil_r0                            +0.02
-                              slow_hot_fast_passives to slow_hot_fast_passives_coil_r0  +0.02
+HBT                           slow_hot_fast_passives to fast_hot_low                    +2.24            2.24
+passives                      slow_hot to slow_hot_fast_passives                        -1.42            1.83
+                              fast_cold to fast_hbt_slow_passives                       +1.83
+                              slow_hot_coil_tc to slow_hot_fast_passives_coil_tc        -1.34
+                              slow_hot_coil_r0 to slow_hot_fast_passives_coil_r0        -1.39
+supply                        slow_hot to slow_hot_high                                 +0.27            0.27
+                              fast_cold to fast_cold_low                                -0.00
+temperature                   slow_hot to slow_cold                                     -0.19            0.94
+                              fast_hot_low to fast_cold_low                             -0.94
+                              slow_hot_coil_tc to slow_cold_coil_tc                     +0.60
+                              slow_hot_coil_r0 to slow_cold_coil_r0                     -0.16
+coil temperature coefficient  tt to tt_coil_tc                                          +0.00            0.40
+                              slow_hot to slow_hot_coil_tc                              -0.39
+                              slow_cold to slow_cold_coil_tc                            +0.40
+                              fast_cold to fast_cold_coil_tc                            +0.20
+                              slow_hot_fast_passives to slow_hot_fast_passives_coil_tc  -0.31
+coil DC resistance            tt to tt_coil_r0                                          +0.01            0.03
+                              slow_hot to slow_hot_coil_r0                              -0.03
+                              slow_cold to slow_cold_coil_r0                            -0.00
+                              fast_cold to fast_cold_coil_r0                            +0.01
+                              slow_hot_fast_passives to slow_hot_fast_passives_coil_r0  -0.00
 ============================  ========================================================  ===============  ============
 
 Mirror currents against the coils' DC resistance
@@ -126,14 +126,14 @@ Corner                  Current  0.3 R0 (mA)  R0 (mA)  Change (%)
 ======================  =======  ===========  =======  ==========
 tt                      Ic1      3.984        3.984    -0.01
 tt                      Ic2      7.478        7.468    -0.13
-slow_hot                Ic1      5.143        5.142    -0.01
-slow_hot                Ic2      9.476        9.468    -0.09
+slow_hot                Ic1      5.142        5.142    -0.01
+slow_hot                Ic2      9.476        9.467    -0.09
 slow_cold               Ic1      3.083        3.082    -0.01
 slow_cold               Ic2      5.792        5.786    -0.11
 fast_cold               Ic1      3.129        3.129    -0.02
 fast_cold               Ic2      5.912        5.902    -0.17
 slow_hot_fast_passives  Ic1      5.129        5.129    -0.01
-slow_hot_fast_passives  Ic2      9.427        9.419    -0.09
+slow_hot_fast_passives  Ic2      9.427        9.418    -0.09
 ======================  =======  ===========  =======  ==========
 
 Corner grid
@@ -157,42 +157,42 @@ earlier case with the same conditions, where there is one.
 ================================  ========  =======  ========  ========  =====  ======================
 Corner                            S21 (dB)  NF (dB)  S11 (dB)  S22 (dB)  mu     Same as
 ================================  ========  =======  ========  ========  =====  ======================
-hbt_wcs_res_wcs_cap_wcs_1v4_m40c  17.91     2.11     -15.0     -12.8     1.206  slow_cold
-hbt_wcs_res_wcs_cap_wcs_1v4_125c  18.29     3.40     -13.1     -12.4     1.205  slow_hot
-hbt_wcs_res_wcs_cap_wcs_1v6_m40c  18.02     2.08     -15.7     -12.7     1.206
-hbt_wcs_res_wcs_cap_wcs_1v6_125c  18.48     3.34     -13.9     -12.1     1.205  slow_hot_high
-hbt_wcs_res_wcs_cap_bcs_1v4_m40c  17.06     2.18     -15.6     -23.4     1.190
-hbt_wcs_res_wcs_cap_bcs_1v4_125c  17.51     3.48     -13.8     -19.1     1.189
-hbt_wcs_res_wcs_cap_bcs_1v6_m40c  17.14     2.15     -16.2     -24.0     1.190
-hbt_wcs_res_wcs_cap_bcs_1v6_125c  17.61     3.43     -14.6     -19.5     1.189
-hbt_wcs_res_bcs_cap_wcs_1v4_m40c  16.78     2.21     -15.2     -13.2     1.206
-hbt_wcs_res_bcs_cap_wcs_1v4_125c  17.38     3.50     -13.3     -12.6     1.205
-hbt_wcs_res_bcs_cap_wcs_1v6_m40c  16.88     2.18     -15.9     -13.2     1.206
-hbt_wcs_res_bcs_cap_wcs_1v6_125c  17.55     3.44     -14.0     -12.5     1.205
-hbt_wcs_res_bcs_cap_bcs_1v4_m40c  15.99     2.29     -15.8     -23.0     1.189
-hbt_wcs_res_bcs_cap_bcs_1v4_125c  16.59     3.59     -14.0     -18.7     1.189  slow_hot_fast_passives
-hbt_wcs_res_bcs_cap_bcs_1v6_m40c  16.08     2.26     -16.5     -24.0     1.189
-hbt_wcs_res_bcs_cap_bcs_1v6_125c  16.69     3.54     -14.8     -19.4     1.189
-hbt_bcs_res_wcs_cap_wcs_1v4_m40c  19.51     1.51     -17.5     -11.5     1.205
-hbt_bcs_res_wcs_cap_wcs_1v4_125c  20.56     2.44     -17.6     -11.8     1.205
-hbt_bcs_res_wcs_cap_wcs_1v6_m40c  19.42     1.49     -17.5     -11.3     1.205  fast_hbt_slow_passives
-hbt_bcs_res_wcs_cap_wcs_1v6_125c  20.35     2.43     -18.1     -11.4     1.204
-hbt_bcs_res_wcs_cap_bcs_1v4_m40c  18.30     1.57     -16.3     -13.3     1.190
-hbt_bcs_res_wcs_cap_bcs_1v4_125c  19.25     2.54     -16.9     -14.9     1.188
-hbt_bcs_res_wcs_cap_bcs_1v6_m40c  18.21     1.56     -16.1     -12.9     1.190
-hbt_bcs_res_wcs_cap_bcs_1v6_125c  19.03     2.52     -17.1     -14.0     1.188
-hbt_bcs_res_bcs_cap_wcs_1v4_m40c  18.46     1.58     -17.9     -12.5     1.205
-hbt_bcs_res_bcs_cap_wcs_1v4_125c  19.68     2.52     -17.9     -12.8     1.205
-hbt_bcs_res_bcs_cap_wcs_1v6_m40c  18.40     1.57     -17.8     -12.2     1.205
-hbt_bcs_res_bcs_cap_wcs_1v6_125c  19.51     2.50     -18.5     -12.4     1.205
-hbt_bcs_res_bcs_cap_bcs_1v4_m40c  17.36     1.65     -16.7     -14.1     1.188  fast_cold_low
-hbt_bcs_res_bcs_cap_bcs_1v4_125c  18.42     2.61     -17.3     -15.8     1.188  fast_hot_low
-hbt_bcs_res_bcs_cap_bcs_1v6_m40c  17.30     1.64     -16.4     -13.6     1.188  fast_cold
-hbt_bcs_res_bcs_cap_bcs_1v6_125c  18.24     2.60     -17.5     -14.9     1.188
-tt_1v4_m40c                       18.07     1.84     -17.3     -17.0     1.198  typical_cold_low
-tt_1v4_125c                       18.98     2.94     -15.7     -16.6     1.197
-tt_1v6_m40c                       18.07     1.82     -17.8     -16.7     1.198
-tt_1v6_125c                       18.93     2.91     -16.5     -16.2     1.197
+hbt_wcs_res_wcs_cap_wcs_1v4_m40c  17.19     2.06     -15.2     -13.3     1.206  slow_cold
+hbt_wcs_res_wcs_cap_wcs_1v4_125c  17.39     3.32     -13.8     -13.0     1.205  slow_hot
+hbt_wcs_res_wcs_cap_wcs_1v6_m40c  17.34     2.03     -15.7     -13.2     1.206
+hbt_wcs_res_wcs_cap_wcs_1v6_125c  17.65     3.26     -14.3     -12.7     1.205  slow_hot_high
+hbt_wcs_res_wcs_cap_bcs_1v4_m40c  16.53     2.14     -15.4     -19.8     1.190
+hbt_wcs_res_wcs_cap_bcs_1v4_125c  16.78     3.40     -14.4     -17.0     1.189
+hbt_wcs_res_wcs_cap_bcs_1v6_m40c  16.66     2.10     -15.7     -20.2     1.190
+hbt_wcs_res_wcs_cap_bcs_1v6_125c  16.99     3.35     -14.8     -17.1     1.189
+hbt_wcs_res_bcs_cap_wcs_1v4_m40c  16.19     2.17     -15.5     -13.4     1.206
+hbt_wcs_res_bcs_cap_wcs_1v4_125c  16.60     3.42     -14.0     -13.0     1.205
+hbt_wcs_res_bcs_cap_wcs_1v6_m40c  16.33     2.13     -16.0     -13.3     1.206
+hbt_wcs_res_bcs_cap_wcs_1v6_125c  16.85     3.36     -14.6     -12.8     1.205
+hbt_wcs_res_bcs_cap_bcs_1v4_m40c  15.56     2.24     -15.7     -19.1     1.190
+hbt_wcs_res_bcs_cap_bcs_1v4_125c  15.97     3.50     -14.6     -16.4     1.189  slow_hot_fast_passives
+hbt_wcs_res_bcs_cap_bcs_1v6_m40c  15.69     2.21     -16.0     -19.7     1.189
+hbt_wcs_res_bcs_cap_bcs_1v6_125c  16.16     3.45     -15.1     -16.7     1.189
+hbt_bcs_res_wcs_cap_wcs_1v4_m40c  19.12     1.47     -15.7     -13.2     1.205
+hbt_bcs_res_wcs_cap_wcs_1v4_125c  19.97     2.37     -15.8     -13.5     1.205
+hbt_bcs_res_wcs_cap_wcs_1v6_m40c  19.11     1.45     -15.6     -12.9     1.205  fast_hbt_slow_passives
+hbt_bcs_res_wcs_cap_wcs_1v6_125c  19.92     2.36     -15.9     -12.9     1.205
+hbt_bcs_res_wcs_cap_bcs_1v4_m40c  18.20     1.53     -14.7     -17.3     1.190
+hbt_bcs_res_wcs_cap_bcs_1v4_125c  19.02     2.46     -15.2     -20.8     1.189
+hbt_bcs_res_wcs_cap_bcs_1v6_m40c  18.19     1.52     -14.5     -16.5     1.190
+hbt_bcs_res_wcs_cap_bcs_1v6_125c  18.94     2.45     -15.1     -19.0     1.189
+hbt_bcs_res_bcs_cap_wcs_1v4_m40c  18.13     1.54     -16.1     -13.9     1.205
+hbt_bcs_res_bcs_cap_wcs_1v4_125c  19.16     2.45     -16.3     -14.2     1.205
+hbt_bcs_res_bcs_cap_wcs_1v6_m40c  18.14     1.53     -15.9     -13.6     1.205
+hbt_bcs_res_bcs_cap_wcs_1v6_125c  19.12     2.43     -16.4     -13.7     1.205
+hbt_bcs_res_bcs_cap_bcs_1v4_m40c  17.28     1.61     -15.0     -18.1     1.189  fast_cold_low
+hbt_bcs_res_bcs_cap_bcs_1v4_125c  18.22     2.54     -15.6     -22.0     1.188  fast_hot_low
+hbt_bcs_res_bcs_cap_bcs_1v6_m40c  17.28     1.60     -14.7     -17.3     1.189  fast_cold
+hbt_bcs_res_bcs_cap_bcs_1v6_125c  18.16     2.53     -15.5     -20.2     1.188
+tt_1v4_m40c                       17.59     1.80     -16.2     -17.9     1.198  typical_cold_low
+tt_1v4_125c                       18.28     2.87     -15.4     -17.1     1.197
+tt_1v6_m40c                       17.66     1.78     -16.3     -17.6     1.198
+tt_1v6_125c                       18.36     2.83     -15.8     -16.7     1.197
 ================================  ========  =======  ========  ========  =====  ======================
 
 Extremes over the grid and over every case
@@ -206,13 +206,13 @@ of 4 dB is marked miss too.
 ================  =========  ====================================================================  ==========  ====================================================================
 Figure            Grid       Grid corner                                                           Every case  Case
 ================  =========  ====================================================================  ==========  ====================================================================
-Lowest S21 (dB)   15.99      hbt_wcs_res_bcs_cap_bcs_1v4_m40c                                      15.99       hbt_wcs_res_bcs_cap_bcs_1v4_m40c
-Highest S21 (dB)  20.56      hbt_bcs_res_wcs_cap_wcs_1v4_125c                                      20.56       hbt_bcs_res_wcs_cap_wcs_1v4_125c
-Worst NF (dB)     3.59       hbt_wcs_res_bcs_cap_bcs_1v4_125c                                      3.63        slow_hot_fast_passives_coil_tc
-Worst S11 (dB)    -13.1      hbt_wcs_res_wcs_cap_wcs_1v4_125c                                      -13.1       slow_hot
-Worst S22 (dB)    -11.3      hbt_bcs_res_wcs_cap_wcs_1v6_m40c                                      -11.3       fast_hbt_slow_passives
+Lowest S21 (dB)   15.56      hbt_wcs_res_bcs_cap_bcs_1v4_m40c                                      15.56       hbt_wcs_res_bcs_cap_bcs_1v4_m40c
+Highest S21 (dB)  19.97      hbt_bcs_res_wcs_cap_wcs_1v4_125c                                      19.97       hbt_bcs_res_wcs_cap_wcs_1v4_125c
+Worst NF (dB)     3.50       hbt_wcs_res_bcs_cap_bcs_1v4_125c                                      3.55        slow_hot_fast_passives_coil_tc
+Worst S11 (dB)    -13.8      hbt_wcs_res_wcs_cap_wcs_1v4_125c                                      -13.8       slow_hot
+Worst S22 (dB)    -12.7      hbt_wcs_res_wcs_cap_wcs_1v6_125c                                      -12.5       slow_hot_coil_tc
 Lowest mu         1.188      hbt_bcs_res_bcs_cap_bcs_1v6_125c                                      1.183       fast_cold_coil_tc
-S21 spread (dB)   4.57 miss  hbt_wcs_res_bcs_cap_bcs_1v4_m40c to hbt_bcs_res_wcs_cap_wcs_1v4_125c  4.57 miss   hbt_wcs_res_bcs_cap_bcs_1v4_m40c to hbt_bcs_res_wcs_cap_wcs_1v4_125c
+S21 spread (dB)   4.41 miss  hbt_wcs_res_bcs_cap_bcs_1v4_m40c to hbt_bcs_res_wcs_cap_wcs_1v4_125c  4.41 miss   hbt_wcs_res_bcs_cap_bcs_1v4_m40c to hbt_bcs_res_wcs_cap_wcs_1v4_125c
 ================  =========  ====================================================================  ==========  ====================================================================
 
 Causes of the grid's spread
@@ -226,10 +226,10 @@ no MOS.
 =======================  ===================  ================================  ================================  =====
 Cause                    Largest change (dB)  From                              To                                Pairs
 =======================  ===================  ================================  ================================  =====
-rppd and rsil            -1.13                hbt_wcs_res_wcs_cap_wcs_1v4_m40c  hbt_wcs_res_bcs_cap_wcs_1v4_m40c  16
-cmim                     -1.32                hbt_bcs_res_wcs_cap_wcs_1v6_125c  hbt_bcs_res_wcs_cap_bcs_1v6_125c  16
-temperature at bcs HBTs  +1.22                hbt_bcs_res_bcs_cap_wcs_1v4_m40c  hbt_bcs_res_bcs_cap_wcs_1v4_125c  8
-temperature at wcs HBTs  +0.67                hbt_wcs_res_bcs_cap_wcs_1v6_m40c  hbt_wcs_res_bcs_cap_wcs_1v6_125c  8
-HBT with process         +2.30                hbt_wcs_res_bcs_cap_wcs_1v4_125c  hbt_bcs_res_bcs_cap_wcs_1v4_125c  16
-supply                   -0.22                hbt_bcs_res_wcs_cap_bcs_1v4_125c  hbt_bcs_res_wcs_cap_bcs_1v6_125c  18
+rppd and rsil            -1.01                hbt_wcs_res_wcs_cap_wcs_1v6_m40c  hbt_wcs_res_bcs_cap_wcs_1v6_m40c  16
+cmim                     -0.97                hbt_bcs_res_wcs_cap_wcs_1v6_125c  hbt_bcs_res_wcs_cap_bcs_1v6_125c  16
+temperature at bcs HBTs  +1.03                hbt_bcs_res_bcs_cap_wcs_1v4_m40c  hbt_bcs_res_bcs_cap_wcs_1v4_125c  8
+temperature at wcs HBTs  +0.51                hbt_wcs_res_bcs_cap_wcs_1v6_m40c  hbt_wcs_res_bcs_cap_wcs_1v6_125c  8
+HBT with process         +2.58                hbt_wcs_res_wcs_cap_wcs_1v4_125c  hbt_bcs_res_wcs_cap_wcs_1v4_125c  16
+supply                   +0.27                hbt_wcs_res_wcs_cap_wcs_1v4_125c  hbt_wcs_res_wcs_cap_wcs_1v6_125c  18
 =======================  ===================  ================================  ================================  =====

@@ -133,13 +133,15 @@ Against the budgets
 -------------------
 
 The budgets aimed at S21 near 21 dB and NF near 2.0 dB at tt. The extracted
-chain gives 18.56 dB and 2.27 dB (whole chain table below). Gain went to
+chain gives 18.05 dB and 2.21 dB (whole chain table below). Gain went to
 stability, compression and spread: Le2 went from 300 to 450 pH when 10 pH
 under vss took mu to 0.64, the de-Q at c1 holds c1 near 100 ohm for P1dB at
 fast_cold and for the spread, and the high-frequency load at rfout costs about
-0.3 dB. The 0.64 comes from a scratch stability deck on the schematic, not kept. The extraction adds 0.11 dB of NF at tt (2.27 against 2.16 dB on the
-schematic). S21 clears its 15 dB limit by 1.6 dB at the worst locked corner
-and by 1.0 dB over the crossing grid.
+0.3 dB. The 0.64 comes from a scratch stability deck on the schematic, not kept. The extraction adds 0.07 dB of NF at tt (2.21 against 2.14 dB on the
+schematic). S21 clears its 15 dB limit by 0.97 dB at the worst locked corner
+and by 0.56 dB over the crossing grid, where the budget asked for 17 dB at
+every corner and crossing; NF at the hot corners (3.32 and 3.50 dB) is past
+the budget's 3.0 dB, and every limit holds.
 
 Stage benches
 -------------
@@ -185,22 +187,22 @@ gives Ic1 exactly (20 times the 0.199 mA of one Q1 cell at tt).
 The figures below come from ``signoff sim signoff/euclna.toml stage1 --corner
 tt,slow_hot,slow_cold,fast_cold,slow_hot_fast_passives --samples 0 -j 2`` and
 the same for stage2, on the extracted stage cells with their paths'
-inductance (2026-12-23, circuit of commit ab835f1). The last row is the tt
+inductance (2026-12-24, circuit of commit f45db84). The last row is the tt
 runs with ``--schematic``.
 
 ======================  ========  ========  ========  ==========  =========  =============  ==========  ========  ========  ==========  ===========
 Corner                  Ic1 (mA)  Vce1 (V)  S11 (dB)  Gain1 (dB)  rc1 (ohm)  Re Zopt (ohm)  NFmin (dB)  Ic2 (mA)  Vce3 (V)  Gain2 (dB)  rload (ohm)
 ======================  ========  ========  ========  ==========  =========  =============  ==========  ========  ========  ==========  ===========
-tt                      3.98      0.61      -17.1     20.64       112        58.1           1.99        7.48      0.57      -0.81       140
-slow_hot                5.14      0.57      -13.1     19.85       118        52.5           3.17        9.48      0.51      -0.41       128
-slow_cold               3.08      0.45      -15.0     19.86       106        55.4           1.88        5.79      0.42      -0.63       130
-fast_cold               3.13      0.66      -16.4     19.72       99         63.3           1.31        5.91      0.63      -1.65       151
-slow_hot_fast_passives  5.13      0.57      -14.0     18.62       101        52.2           3.23        9.43      0.52      -0.70       140
-tt, schematic           3.98      0.61      -25.9     16.12       96         71.6           1.75        7.48      0.57      -0.20       138
+tt                      3.98      0.61      -16.1     20.06       102        57.2           1.95        7.48      0.57      -0.55       136
+slow_hot                5.14      0.57      -13.8     18.93       107        52.0           3.11        9.48      0.51      -0.33       122
+slow_cold               3.08      0.45      -15.2     19.11       97         54.7           1.85        5.79      0.42      -0.50       125
+fast_cold               3.13      0.66      -14.7     19.52       92         61.9           1.28        5.91      0.63      -1.22       149
+slow_hot_fast_passives  5.13      0.57      -14.6     17.93       92         51.7           3.18        9.43      0.52      -0.50       135
+tt, schematic           3.98      0.61      -20.7     16.08       97         70.7           1.73        7.48      0.57      -0.20       138
 ======================  ========  ========  ========  ==========  =========  =============  ==========  ========  ========  ==========  ===========
 
-The resistance at c1 stays at 99 ohm or more. Re[Zopt] at rfin lies from 52
-to 64 ohm on the extracted cells, so the 50 ohm port is slightly off the noise
+The resistance at c1 stays at 92 ohm or more. Re[Zopt] at rfin lies from 52
+to 62 ohm on the extracted cells, so the 50 ohm port is slightly off the noise
 optimum. Vce1 is 0.45 V at slow_cold, above the 0.40 V that finding 18 of the
 design review asks for. Stage 2's voltage gain from c1 to rfout is near 0 dB,
 because c1 is near 100 ohm and rfout is 50 ohm; its power gain is the rest of
@@ -217,22 +219,22 @@ with an ngspice error, so the bench fails rather than passing unseen.
 Whole chain
 -----------
 
-``signoff run signoff/euclna.toml`` (2026-12-23, commit ab835f1) on the
+``signoff run signoff/euclna.toml`` (2026-12-24, commit f45db84) on the
 extracted stage cells with their paths' inductance gives:
 
 ======================  ========  =======  ========  ========  =====  =========  ===========
 Corner                  S21 (dB)  NF (dB)  S11 (dB)  S22 (dB)  mu     Tone (dB)  Vce max (V)
 ======================  ========  =======  ========  ========  =====  =========  ===========
-tt                      18.56     2.27     -17.1     -16.8     1.198  18.55      1.22
-slow_hot                18.29     3.40     -13.1     -12.4     1.205  18.23      1.16
-slow_cold               17.91     2.11     -15.0     -12.8     1.206  17.86      1.23
-fast_cold               17.31     1.64     -16.4     -13.6     1.188  17.32      1.23
-slow_hot_fast_passives  16.59     3.59     -14.0     -18.7     1.189  16.56      1.14
-tt, schematic           15.62     2.16     -25.9     -5.1      1.197
+tt                      18.05     2.21     -16.1     -17.6     1.198  18.02      1.20
+slow_hot                17.39     3.32     -13.8     -13.0     1.205  17.33      1.13
+slow_cold               17.19     2.06     -15.2     -13.3     1.206  17.13      1.21
+fast_cold               17.28     1.60     -14.7     -17.3     1.189  17.28      1.22
+slow_hot_fast_passives  15.97     3.50     -14.6     -16.4     1.189  15.93      1.12
+tt, schematic           15.62     2.14     -20.7     -5.1      1.197
 ======================  ========  =======  ========  ========  =====  =========  ===========
 
-The S21 spread is 1.97 dB and the supply power at tt is 18.7 mW. Over ten
-mismatch samples at tt S21 lies from 18.33 to 18.68 dB. The last row is
+The S21 spread is 2.08 dB and the supply power at tt is 18.7 mW. Over ten
+mismatch samples at tt S21 lies from 17.88 to 18.14 dB. The last row is
 ``signoff sim signoff/euclna.toml sparam --corner tt --samples 0
 --schematic`` and the same for noise. The coils are tuned on the extracted
 cells, so the schematic is the one that misses S22: the extracted wiring at c2
@@ -243,11 +245,12 @@ second window from 24 to 28 ns; the run fails unless the two agree within
 0.5%, and every corner passed. The tones start at 32 ns, after the bias and
 the self-heating of power-up have settled.
 
-``make p1db`` reads the transistor chain's input P1dB at -19.28 (tt), -16.84
-(slow_hot), -20.60 (slow_cold), -21.92 (fast_cold) and -15.92 dBm
+``make p1db`` reads the transistor chain's input P1dB at -18.40 (tt), -15.69
+(slow_hot), -19.55 (slow_cold), -21.60 (fast_cold) and -15.09 dBm
 (slow_hot_fast_passives), so every corner meets the -25 dBm limit and
-fast_cold meets the plan's -22 dBm goal, by 0.08 dB. That run uses 1 ps, and the P1dB still moves with the step
-(see the time-step table).
+fast_cold meets the plan's -22 dBm goal, by 0.40 dB. That run uses 1 ps, and
+the P1dB still moves with the step: at 0.25 ps fast_cold reads -22.49 dBm,
+under the goal (see the time-step table).
 
 The amplifier is close to unilateral in band, so mu is about 1 / abs(S22)
 there. Below 15 GHz the damped return of the output coil sets abs(S22), and
@@ -275,10 +278,10 @@ sign-off hands it (the extracted stage cells):
   S-parameters, its noise figure, and every device's share of its output
   noise at 24.125 GHz (the noise budget).
 * ``tb/model_tone.spice`` runs twice, once for each stage, with a 24.125 GHz
-  tone stepped through nine levels from the operating point (1 ps, trap).
+  tone stepped through eleven levels from the operating point (1 ps, trap).
   Stage 1 is read from the source EMF to c1 in its run (-40 to -3 dBm) and
-  stage 2 from c1 to rfout in its own (-40 to -8 dBm, 1 to 2 dB apart on its
-  knee), both with the whole chain around them.
+  stage 2 from c1 to rfout in its own (-40 to -8 dBm, 1 dB apart from -20 to
+  -16 dBm on its knee), both with the whole chain around them.
 
 S-parameters cascade exactly, NF follows Friis with stage 2's noise factor at
 stage 1's output impedance and stage 1's available gain, and mu comes from the
@@ -288,19 +291,19 @@ of compression plus the first level past it, and the input P1dB is that of the
 two curves in cascade. A stage that never compresses by 1 dB is a straight
 line, trusted only up to the drive it saw. ``make model`` runs the bench at
 every corner and writes the table and curves at the end of these notes and
-the datasheet's plots; each corner takes 132 to 154 s with two corners at a
+the datasheet's plots; each corner takes 112 to 310 s with two corners at a
 time.
 
 On the model's own figures (``make model``, extracted), S21 agrees with the
-whole chain's .ac within 0.007 dB and NF with its .noise within 0.001 dB at
-every corner, and the input P1dB reads -18.76 (tt), -16.12 (slow_hot), -20.59
-(slow_cold), -21.56 (fast_cold) and -15.43 dBm (slow_hot_fast_passives),
-0.10 to 0.78 dB under ``make p1db``. The model reads lower because each of its
+whole chain's .ac within 0.009 dB and NF with its .noise within 0.001 dB at
+every corner, and the input P1dB reads -18.36 (tt), -15.74 (slow_hot), -19.43
+(slow_cold), -22.23 (fast_cold) and -15.18 dBm (slow_hot_fast_passives),
+from 0.13 dB over to 0.64 dB under ``make p1db``. The model mostly reads lower because each of its
 levels is held for 160 periods after a step of 3 to 16 dB, where ``make p1db``
 climbs in 1 dB steps, and the bias still moves within a level (the drift
 columns). Both transients move with the time step at fast_cold, as ``make
 p1db`` does (see the time-step table and the design failures): the model's
-P1dB reads -21.56 at 1 ps, -21.84 at 0.5 ps and -23.11 dBm at 0.125 ps.
+P1dB reads -22.23 at 1 ps, -22.44 at 0.5 ps and -22.99 dBm at 0.25 ps.
 
 Layout
 ------
@@ -468,7 +471,11 @@ computed from the drawn coordinates, to ``build/gds/paths.txt``, one line a
 path, and ``make paths`` (``scripts/path_inductance.py``) inserts them into
 the extracted netlists at 1 pH per um of a 2 um strap, each in series with
 the resistance of a 2 um TopMetal2 strap of its length (5.5 mohm per um), the
-least that any of its metal gives. The emitter path runs
+least that any of its metal gives. A device's own emitter path is the one
+exception and carries its inductance alone (see the design failure "Stage 1's
+noise fit missed"); its 18 to 127 mohm, in parallel over a stage's
+devices, would come to 2.3 mohm in stage 1 and 1.7 mohm in stage 2, against
+the plate's own 32 and 42 mohm. The emitter path runs
 straight along the plate from the label to each emitter's via. The cascode
 node path runs along the collector rail to the nearest strap and along it to
 the nearest upper row. The bypass path of a cascode device rises straight
@@ -867,7 +874,31 @@ Le2 fault's model bench past 30 minutes
   which a drawn path has at the least: the same nanosecond takes 2.5 s with
   the fault and 2.5 s without it, the faulted model bench at slow_hot takes
   115 s, and the signed figures move by 0.03 dB at most (sparam bench at the
-  five corners, extracted).
+  five corners, extracted). A device's own emitter path has since lost its
+  resistor again (next note), and the faulted model bench at slow_hot now
+  takes 230 s (faults step of ``signoff run signoff/euclna.toml`` on commit
+  f45db84), against 115 s with every resistor.
+
+Stage 1's noise fit missed
+  With the resistors on every path, the model bench stopped at
+  slow_hot_fast_passives with "stage 1 noise at 25.625 GHz: the fit misses a
+  noise factor by 0.0033" (``signoff run signoff/euclna.toml``, in CI). The
+  noise factors of a linear two-port fit Fmin, Rn and Yopt exactly, and the
+  fit allows a miss of 0.1% of F before it calls the input garbled. With a
+  resistor of 18 to 127 mohm on both the emitter and the collector of each
+  device, ngspice's .noise of stage 1 missed by 0.035% to 0.12% of F at the
+  five corners even with the resistors made noiseless, and stage 2's by under
+  1e-9. A pivot of a tenth of its column (0.082% at slow_hot_fast_passives,
+  five times slower) or the resistors as current-controlled sources (0.038% to
+  0.155%) did not cure it. Without the resistors on the emitter paths the miss
+  is 5e-12 to 2e-9 at every corner, and without those on the collector paths
+  6e-7, but then the model bench's tones at slow_hot_fast_passives ran past 16
+  minutes against 5. So a device's emitter path carries its inductance alone,
+  the model bench at slow_hot_fast_passives takes 5 minutes, and its figures
+  are those of the netlist with every resistor (S21 15.97 dB, P1dB -15.18
+  dBm). The resistors that stay are noisy: their noise adds 0.008 dB to
+  stage 1's noise figure from 50 ohm at 24.125 GHz and tt. Each miss was read from the stage deck of the
+  model bench, run on copies of the path netlists.
 
 Model fit refused at tt and fast_cold
   On the path netlists the model bench stopped at tt and fast_cold with "the
@@ -875,11 +906,16 @@ Model fit refused at tt and fast_cold
   extracted). Stage 2's output now saturates within 2 to 3 dB of drive, and
   with levels 3 dB apart its output fell after the last level that had
   compressed by under 1 dB, so the fit had too little compression to use. The
-  stage transients now step through nine levels, stage 2's 1 to 2 dB apart on
-  its knee (-40, -24, -22, -20, -19, -17.5, -16, -12 and -8 dBm). A seven-level
-  set that kept 3 dB steps below -20 dBm fitted, but with only two compressed
-  levels at fast_cold it read -24.0 dBm there against -21.92 dBm from ``make
-  p1db``; the nine levels read -22.40 dBm.
+  stage transients then stepped through nine levels, stage 2's 1 to 2 dB apart
+  on its knee (-40, -24, -22, -20, -19, -17.5, -16, -12 and -8 dBm). A
+  seven-level set that kept 3 dB steps below -20 dBm fitted, but with only two
+  compressed levels at fast_cold it read -24.0 dBm there against -21.92 dBm
+  from ``make p1db``; the nine levels read -22.40 dBm. With Lb1 at 390 pH the
+  nine levels stopped at tt again, with "the output compresses by only 0.81
+  dB" (``signoff sim signoff/euclna.toml model --corner tt``, extracted). The
+  transients now step through eleven levels: stage 2's 1 dB apart from -20 to
+  -16 dBm (-40, -24, -22, -20, -19, -18, -17, -16, -14.5, -12 and -8 dBm), and
+  stage 1's with -13 and -9 dBm added.
 
 Side bench tables
 -----------------

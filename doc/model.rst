@@ -12,11 +12,11 @@ and every other cell as extracted from its layout.
 ======================  ========  ==============  =======  =============  ========  ========  =====  ==========
 Corner                  S21 (dB)  S21 error (dB)  NF (dB)  NF error (dB)  S11 (dB)  S22 (dB)  mu     P1dB (dBm)
 ======================  ========  ==============  =======  =============  ========  ========  =====  ==========
-tt                      18.57     0.011           2.27     0.002          -17.2     -17.1     1.198  -19.26
-slow_hot                18.28     0.003           3.40     0.001          -13.3     -12.9     1.205  -16.97
-slow_cold               17.91     0.001           2.11     0.001          -15.1     -13.2     1.206  -20.64
-fast_cold               17.32     0.014           1.64     0.001          -16.8     -14.6     1.188  -22.40
-slow_hot_fast_passives  16.59     0.001           3.58     0.002          -14.1     -20.6     1.189  -15.91
+tt                      18.05     0.005           2.21     0.001          -16.2     -18.4     1.198  -18.36
+slow_hot                17.38     0.006           3.32     0.001          -13.9     -13.6     1.205  -15.74
+slow_cold               17.19     0.002           2.06     0.001          -15.3     -13.8     1.206  -19.43
+fast_cold               17.29     0.009           1.59     0.001          -15.0     -18.7     1.189  -22.23
+slow_hot_fast_passives  15.97     0.002           3.50     0.001          -14.6     -17.6     1.189  -15.18
 ======================  ========  ==============  =======  =============  ========  ========  =====  ==========
 
 P1dB of the model and of make p1db
@@ -29,11 +29,11 @@ stage over the last 16 periods of the levels that its fit used.
 ======================  ===========  ===============  ===============  ==================  ==================
 Corner                  Model (dBm)  make p1db (dBm)  Difference (dB)  Stage 1 drift (dB)  Stage 2 drift (dB)
 ======================  ===========  ===============  ===============  ==================  ==================
-tt                      -19.26       -19.28           +0.02 agree      0.023               0.029
-slow_hot                -16.97       -16.84           -0.14 agree      0.004               0.007
-slow_cold               -20.64       -20.60           -0.03 agree      0.031               0.035
-fast_cold               -22.40       -21.92           -0.48 agree      0.038               0.025
-slow_hot_fast_passives  -15.91       -15.92           +0.01 agree      0.002               0.025
+tt                      -18.36       -18.40           +0.04 agree      0.018               0.046
+slow_hot                -15.74       -15.69           -0.04 agree      0.009               0.004
+slow_cold               -19.43       -19.55           +0.13 agree      0.033               0.045
+fast_cold               -22.23       -21.60           -0.64 agree      0.029               0.021
+slow_hot_fast_passives  -15.18       -15.09           -0.10 agree      0.003               0.021
 ======================  ===========  ===============  ===============  ==================  ==================
 
 Stage curves
@@ -46,16 +46,16 @@ every level is a straight line, trusted up to the largest amplitude it saw.
 ======================  =====  =====  =====  ==============  ==========
 Corner                  Stage  Curve  Gain   Saturation (V)  Smoothness
 ======================  =====  =====  =====  ==============  ==========
-tt                      1      Rapp   4.658  0.860           0.92
-                        2      Rapp   0.910  0.343           3.08
-slow_hot                1      Rapp   4.296  1.261           0.84
-                        2      Rapp   0.951  0.462           2.47
-slow_cold               1      Rapp   4.223  0.922           0.76
-                        2      Rapp   0.927  0.275           2.99
-fast_cold               1      Rapp   4.439  1.051           0.66
-                        2      Rapp   0.829  0.207           3.26
-slow_hot_fast_passives  1      Rapp   3.657  1.317           0.79
-                        2      Rapp   0.922  0.412           2.84
+tt                      1      Rapp   4.259  1.453           0.69
+                        2      Rapp   0.936  0.331           3.90
+slow_hot                1      Rapp   3.839  1.382           0.87
+                        2      Rapp   0.959  0.481           2.24
+slow_cold               1      Rapp   3.830  1.657           0.62
+                        2      Rapp   0.940  0.266           3.57
+fast_cold               1      Rapp   4.207  1.523           0.57
+                        2      Rapp   0.870  0.225           2.77
+slow_hot_fast_passives  1      Rapp   3.328  1.446           0.79
+                        2      Rapp   0.942  0.420           2.51
 ======================  =====  =====  =====  ==============  ==========
 
 Noise budget
@@ -69,17 +69,17 @@ resistors are those inside the stage cell (bias, de-Q and snubber).
 Part                       tt     slow_hot  slow_cold  fast_cold  slow_hot_fast_passives
 =========================  =====  ========  =========  =========  ======================
 Cin                        0.001  0.002     0.001      0.001      0.002
-stage 1 HBTs               0.366  0.743     0.355      0.201      0.739
-stage 1 resistors          0.064  0.080     0.056      0.055      0.107
-Lb1                        0.088  0.117     0.068      0.068      0.117
-Le1                        0.008  0.010     0.006      0.007      0.011
-Lc1                        0.026  0.047     0.022      0.016      0.049
-stage 2 HBTs               0.115  0.166     0.101      0.092      0.228
-stage 2 resistors          0.008  0.011     0.007      0.008      0.016
-Le2 and Lc2                0.008  0.009     0.006      0.009      0.014
-output match               0.001  0.003     0.002      0.001      0.003
+stage 1 HBTs               0.358  0.715     0.346      0.200      0.715
+stage 1 resistors          0.062  0.076     0.054      0.053      0.102
+Lb1                        0.082  0.108     0.063      0.063      0.108
+Le1                        0.009  0.011     0.007      0.008      0.011
+Lc1                        0.025  0.045     0.022      0.015      0.046
+stage 2 HBTs               0.109  0.165     0.099      0.085      0.220
+stage 2 resistors          0.009  0.012     0.007      0.008      0.017
+Le2 and Lc2                0.008  0.010     0.007      0.008      0.014
+output match               0.002  0.004     0.002      0.001      0.004
 references and bond wires  0.000  0.000     0.000      0.000      0.000
 other                      0.000  0.000     0.000      0.000      0.000
-F - 1 of the chain         0.686  1.186     0.625      0.458      1.284
-NF of the chain (dB)       2.27   3.40      2.11       1.64       3.59
+F - 1 of the chain         0.664  1.147     0.608      0.444      1.240
+NF of the chain (dB)       2.21   3.32      2.06       1.60       3.50
 =========================  =====  ========  =========  =========  ======================

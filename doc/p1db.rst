@@ -16,11 +16,11 @@ lna_outmatch as schematics and every other cell as extracted from its layout.
 ======================  ================  ====================  ====================  ==================  =============
 Corner                  Input P1dB (dBm)  Gain at -40 dBm (dB)  Gain at -25 dBm (dB)  Vce at -25 dBm (V)  Settling (dB)
 ======================  ================  ====================  ====================  ==================  =============
-tt                      -19.28            18.57                 18.35                 1.231               0.485
-slow_hot                -16.84            18.25                 18.13                 1.160               0.149
-slow_cold               -20.60            17.88                 17.59                 1.234               0.603
-fast_cold               -21.92            17.34                 16.94                 1.242               0.398
-slow_hot_fast_passives  -15.92            16.58                 16.49                 1.139               0.098
+tt                      -18.40            18.03                 17.87                 1.209               0.590
+slow_hot                -15.69            17.34                 17.26                 1.128               0.171
+slow_cold               -19.55            17.15                 16.94                 1.213               0.661
+fast_cold               -21.60            17.30                 16.92                 1.236               0.483
+slow_hot_fast_passives  -15.09            15.95                 15.88                 1.117               0.104
 ======================  ================  ====================  ====================  ==================  =============
 
 The limit is -25 dBm at every corner, and the goal at fast_cold is -22 dBm or better.
@@ -34,26 +34,26 @@ Gain in dB at each input level. The level is the available power that the DFT of
 ===========  =====  ========  =========  =========  ======================
 Input (dBm)  tt     slow_hot  slow_cold  fast_cold  slow_hot_fast_passives
 ===========  =====  ========  =========  =========  ======================
--40.0        18.57  18.25     17.88      17.34      16.58
--30.0        18.48  18.21     17.76      17.19      16.55
--29.0        18.49  18.21     17.77      17.19      16.55
--28.0        18.47  18.19     17.74      17.15      16.54
--27.0        18.44  18.18     17.70      17.10      16.53
--26.0        18.40  18.16     17.65      17.03      16.51
--25.0        18.35  18.13     17.59      16.94      16.49
--24.0        18.29  18.10     17.50      16.81      16.47
--23.0        18.21  18.05     17.38      16.63      16.43
--22.0        18.10  17.99     17.22      16.38      16.39
--21.0        17.96  17.92     17.00      15.98      16.33
--20.0        17.77  17.82     16.69      15.38      16.25
--19.0        17.49  17.70     16.24      14.49      16.16
--18.0        17.10  17.54     15.59      13.30      16.03
--17.0        16.53  17.31     14.69      11.87      15.86
--16.0        15.73  16.99     13.51      10.28      15.61
--15.0        14.68  16.57     12.07      8.68       15.27
--14.0        13.41  16.04     10.42      7.22       14.86
--13.0        11.94  15.35     8.67       5.95       14.35
--12.0        10.34  14.52     6.95       4.88       13.73
--11.0        8.72   13.59     5.38       3.96       12.96
--10.0        7.19   12.55     3.98       3.16       12.08
+-40.0        18.03  17.34     17.15      17.30      15.95
+-30.0        17.97  17.31     17.06      17.16      15.93
+-29.0        17.97  17.31     17.07      17.16      15.92
+-28.0        17.96  17.30     17.05      17.12      15.92
+-27.0        17.93  17.29     17.02      17.07      15.91
+-26.0        17.90  17.28     16.99      17.01      15.90
+-25.0        17.87  17.26     16.94      16.92      15.88
+-24.0        17.82  17.24     16.88      16.81      15.86
+-23.0        17.76  17.20     16.79      16.65      15.83
+-22.0        17.68  17.16     16.68      16.43      15.80
+-21.0        17.57  17.10     16.52      16.10      15.75
+-20.0        17.42  17.03     16.30      15.60      15.69
+-19.0        17.22  16.94     15.98      14.82      15.61
+-18.0        16.92  16.83     15.48      13.73      15.51
+-17.0        16.48  16.67     14.73      12.33      15.38
+-16.0        15.83  16.45     13.63      10.71      15.20
+-15.0        14.90  16.13     12.16      9.03       14.93
+-14.0        13.66  15.71     10.35      7.43       14.58
+-13.0        12.16  15.17     8.39       6.03       14.15
+-12.0        10.44  14.45     6.50       4.82       13.61
+-11.0        8.67   13.56     4.78       3.77       12.93
+-10.0        7.00   12.56     3.25       2.84       12.10
 ===========  =====  ========  =========  =========  ======================

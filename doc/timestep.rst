@@ -16,18 +16,18 @@ without the idle-power check, which judges the bias and not the step.
 =================================  =======  =========  ==========
 Figure                             1p trap  0.5p trap  0.25p trap
 =================================  =======  =========  ==========
-tran: gain at -40 dBm (dB)         17.03    17.00      17.00
-tran: gain at -25 dBm (dB)         16.37    16.32      16.31
-tran: Vce at -25 dBm (V)           1.232    1.229      1.224
-p1db: gain at -40 dBm (dB)         17.04    17.01      17.00
-p1db: gain at -25 dBm (dB)         16.69    16.63      16.61
-p1db: Vce at -25 dBm (V)           1.232    1.229      1.224
-p1db: input P1dB (dBm)             -21.33   -21.53     -21.87
-model: chain gain at -40 dBm (dB)  17.04    17.00      failed
-model: chain gain at -20 dBm (dB)  15.49    15.39      failed
-model: stage 1 input P1dB (dBm)    -20.75   -20.87     failed
-model: input P1dB (dBm)            -21.56   -21.84     failed
-Wall time of the runs (min)        10.3     19.3       34.5
+tran: gain at -40 dBm (dB)         17.28    17.27      17.27
+tran: gain at -25 dBm (dB)         16.56    16.52      16.48
+tran: Vce at -25 dBm (V)           1.236    1.233      1.226
+p1db: gain at -40 dBm (dB)         17.30    17.27      17.27
+p1db: gain at -25 dBm (dB)         16.92    16.87      16.80
+p1db: Vce at -25 dBm (V)           1.236    1.233      1.226
+p1db: input P1dB (dBm)             -21.60   -21.85     -22.49
+model: chain gain at -40 dBm (dB)  17.29    17.27      17.26
+model: chain gain at -20 dBm (dB)  15.68    15.65      14.96
+model: stage 1 input P1dB (dBm)    -19.91   -19.98     -20.34
+model: input P1dB (dBm)            -22.23   -22.44     -22.99
+Wall time of the runs (min)        6.8      11.7       22.7
 =================================  =======  =========  ==========
 
 Differences
@@ -38,27 +38,18 @@ Each column is the coarser setting's figure less the finer one's, in dB or mV.
 ============================  ===============  ==================
 Figure                        1p against 0.5p  0.5p against 0.25p
 ============================  ===============  ==================
-tran: gain at -40 dBm         +0.021           +0.005
-tran: gain at -25 dBm         +0.041           +0.012
-tran: Vce at -25 dBm          +3.260           +4.200
-p1db: gain at -40 dBm         +0.034           +0.008
-p1db: gain at -25 dBm         +0.063           +0.023
-p1db: Vce at -25 dBm          +3.260           +4.200
-p1db: input P1dB              +0.198 miss      +0.341 miss
-model: chain gain at -40 dBm  +0.033           failed
-model: chain gain at -20 dBm  +0.106 miss      failed
-model: stage 1 input P1dB     +0.125 miss      failed
-model: input P1dB             +0.280 miss      failed
+tran: gain at -40 dBm         +0.009           +0.001
+tran: gain at -25 dBm         +0.034           +0.038
+tran: Vce at -25 dBm          +3.120           +7.540
+p1db: gain at -40 dBm         +0.022           +0.004
+p1db: gain at -25 dBm         +0.056           +0.067
+p1db: Vce at -25 dBm          +3.120           +7.540
+p1db: input P1dB              +0.248 miss      +0.643 miss
+model: chain gain at -40 dBm  +0.021           +0.005
+model: chain gain at -20 dBm  +0.027           +0.690 miss
+model: stage 1 input P1dB     +0.077           +0.361 miss
+model: input P1dB             +0.203 miss      +0.554 miss
 ============================  ===============  ==================
-
-Runs that failed their own checks
----------------------------------
-
-================  ===============================================================================================================================================================================
-Run               Reason
-================  ===============================================================================================================================================================================
-model_0p25p_trap  the command of bench model_0p25p_trap exited with 1: euclna.model_bench failed: the output compresses by only 0.95 dB, at least 1 dB is needed to fit saturation and smoothness
-================  ===============================================================================================================================================================================
 
 For tb/tran.sp the chosen setting is a step of 1p with trap.
 

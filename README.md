@@ -70,13 +70,14 @@ while both pins tied to one ground mesh and then through one path hold only up t
 
 ## Results
 
-From `signoff run signoff/euclna.toml` on commit ab835f1, run on 2026-12-23.
+From `signoff run signoff/euclna.toml` on commit f45db84, run on 2026-12-24.
 The two stage cells are extracted from their layout (Magic, capacitance) and
 then given the estimated inductance of their drawn paths (`make paths`, about
 1 pH and 5.5 mohm per um of a 2 um TopMetal2 strap):
 
-* each lower HBT's emitter to the TopMetal2 plate and its collector to the
-  cascode node, each on its own branch, and each reference emitter;
+* each lower HBT's emitter to the TopMetal2 plate (inductance alone) and its
+  collector to the cascode node, each on its own branch, and each reference
+  emitter (inductance alone);
 * the plate from its centre, where the emitter pin is, to its nearest edge;
 * each cascode-base bypass cmim to the cell's substrate frame;
 * the frame to the cell's vss pin, over the TopMetal2 vss bar.
@@ -92,35 +93,35 @@ input P1dB and the model's S21 error from the cascade model bench.
 
 | Figure (extracted stage cells with path inductance) | tt | slow_hot | slow_cold | fast_cold | slow_hot_fast_passives | Limit |
 |---|---|---|---|---|---|---|
-| S21 at 24.125 GHz (dB) | 18.56 | 18.29 | 17.91 | 17.31 | 16.59 | at least 15 |
-| NF at 24.125 GHz (dB) | 2.27 | 3.40 | 2.11 | 1.64 | 3.59 | at most 5.0 |
-| S11, worst in band (dB) | -17.1 | -13.1 | -15.0 | -16.4 | -14.0 | at most -8 |
-| S22, worst in band (dB) | -16.8 | -12.4 | -12.8 | -13.6 | -18.7 | at most -8 |
-| mu, lowest from 1 to 60 GHz | 1.198 | 1.205 | 1.206 | 1.188 | 1.189 | above 1 |
-| Gain of a -40 dBm tone (dB) | 18.55 | 18.23 | 17.86 | 17.32 | 16.56 | at least 15 |
-| Highest Vce at a -25 dBm tone (V) | 1.22 | 1.16 | 1.23 | 1.23 | 1.14 | at most 1.6 |
-| Input P1dB, cascade model (dBm) | -19.26 | -16.97 | -20.64 | -22.40 | -15.91 | at least -25 |
-| Model S21 against the whole chain (dB) | 0.011 | 0.003 | 0.001 | 0.014 | 0.001 | at most 0.5 |
+| S21 at 24.125 GHz (dB) | 18.05 | 17.39 | 17.19 | 17.28 | 15.97 | at least 15 |
+| NF at 24.125 GHz (dB) | 2.21 | 3.32 | 2.06 | 1.60 | 3.50 | at most 5.0 |
+| S11, worst in band (dB) | -16.1 | -13.8 | -15.2 | -14.7 | -14.6 | at most -8 |
+| S22, worst in band (dB) | -17.6 | -13.0 | -13.3 | -17.3 | -16.4 | at most -8 |
+| mu, lowest from 1 to 60 GHz | 1.198 | 1.205 | 1.206 | 1.189 | 1.189 | above 1 |
+| Gain of a -40 dBm tone (dB) | 18.02 | 17.33 | 17.13 | 17.28 | 15.93 | at least 15 |
+| Highest Vce at a -25 dBm tone (V) | 1.20 | 1.13 | 1.21 | 1.22 | 1.12 | at most 1.6 |
+| Input P1dB, cascade model (dBm) | -18.36 | -15.74 | -19.43 | -22.23 | -15.18 | at least -25 |
+| Model S21 against the whole chain (dB) | 0.005 | 0.006 | 0.002 | 0.009 | 0.002 | at most 0.5 |
 | Supply power (mW) | 18.7 | | | | | at most 24 at tt |
 
-The S21 spread over the five corners is 1.97 dB (goal 4 dB), and S21 over ten
-mismatch samples at tt lies from 18.33 to 18.68 dB. The corners are tt (1.5 V,
+The S21 spread over the five corners is 2.08 dB (goal 4 dB), and S21 over ten
+mismatch samples at tt lies from 17.88 to 18.14 dB. The corners are tt (1.5 V,
 27 C), slow_hot (ss, 1.4 V, 125 C), slow_cold (ss, 1.4 V, -40 C), fast_cold
 (ff, 1.6 V, -40 C) and slow_hot_fast_passives (ss HBTs, 1.4 V, 125 C, rppd and
 cmim at their fast corner). The vss1 and vss2 pins sit on the bench's ground
 in these runs, so the 500 ohm between them carries nothing.
 
-The side benches below ran on the same netlists on 2026-12-23, each as its
+The side benches below ran on the same netlists on 2026-12-24, each as its
 table in `doc/` says:
 
 | Figure | Value | Run |
 |---|---|---|
-| S21 over the crossing grid of HBT, resistor and capacitor corners with both supply and temperature ends (dB) | 15.99 to 20.56, a spread of 4.57 (goal 4, missed) | `make crossings` |
-| S21 spread over the five corners, the earlier crossings and both coil cases (dB) | 3.14 | `make crossings` |
+| S21 over the crossing grid of HBT, resistor and capacitor corners with both supply and temperature ends (dB) | 15.56 to 19.97, a spread of 4.41 (goal 4, missed) | `make crossings` |
+| S21 spread over the five corners, the earlier crossings and both coil cases (dB) | 3.45 | `make crossings` |
 | Largest inductance from each of vss1 and vss2 to ground, each on its own path, that keeps mu above 1 from 1 to 100 GHz at every corner (pH) | 30 or more, the sweep's end (20 or more asked) | `make stability` |
 | The same with vss1 and vss2 joined on one path (pH) | 10 | `make stability` |
-| S21 at tt with 10 pH on each pin, separate (dB) | 18.01 | `make stability` |
-| Input P1dB of the transistor chain at fast_cold, the lowest corner (dBm) | -21.92 (goal -22, limit -25) | `make p1db` |
+| S21 at tt with 10 pH on each pin, separate (dB) | 17.42 | `make stability` |
+| Input P1dB of the transistor chain at fast_cold, the lowest corner (dBm) | -21.60 (goal -22, limit -25) | `make p1db` |
 | Change of Ic1 and Ic2 between the coils' DC resistance at 0.3 R0 and R0 (%) | 0.17 at most (rule 10) | `make crossings` |
 
 The grid's spread is past the 4 dB goal and stays on `signoff/pending` until
@@ -130,10 +131,11 @@ slow passives, 1.4 V and 125 C (`doc/crossings.rst` splits it by cause).
 
 The cascade model (`euclna/model.py`) cuts the chain at c1, simulates each
 half on its own for S-parameters, noise parameters and a stepped-tone
-transient, and cascades them. Its input P1dB lies MODEL_P1DB_RANGE dB from the
+transient, and cascades them. Its input P1dB lies within 0.64 dB of the
 transistor sweep of `make p1db` at every corner (`make model`), within the
 1 dB it is held to. Both run at 1 ps, and `make timestep` shows how the
-large-signal figures at fast_cold still move with the step (TIMESTEP_SENTENCE).
+large-signal figures at fast_cold still move with the step (`make p1db` reads -21.60,
+-21.85 and -22.49 dBm at 1, 0.5 and 0.25 ps, the model -22.23, -22.44 and -22.99 dBm).
 `signoff/pending` lists all that is open.
 
 ![S-parameters and mu at tt](doc/sparam_tt.png)
