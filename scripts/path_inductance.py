@@ -11,8 +11,9 @@ from pathlib import Path
 # that any of its metal gives. Without the resistance, the short loops of pH inductors made the matrix
 # factorisation ten times slower in the transients, and with Le2 shorted twenty times. A device's own
 # emitter path is the exception and carries its inductance alone: with mohm resistors on both the
-# emitter and the collector of each device, ngspice's .noise of stage 1 fitted no two-port by up to 0.15%
-# at every corner (1e-11 without the emitter ones). Their 18 to 127 mohm, in parallel over each stage's
+# emitter and the collector of each device, ngspice's .noise of stage 1 missed the two-port form by 0.035%
+# to 0.12% of F at the five corners, against the 0.1% that the fit allows (under 2e-9 without the emitter
+# ones). Their 18 to 127 mohm, in parallel over each stage's
 # devices, come to 2.3 and 1.7 mohm, a fourteenth and a twenty-fifth of the plate's own 32 and 42 mohm.
 HENRY_PER_UM = 1e-12
 OHM_PER_UM = 11e-3 / 2
