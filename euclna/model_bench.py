@@ -225,6 +225,15 @@ class Levels:
         return model.load_dbm(self.out) - self.input_dbm
 
 
+def check_levels(runs):
+    """tb/model_tone.spice counts its own levels, so each run must have stepped through as many as LEVELS
+    gives it, or the figures read by a level's place in LEVELS would come from another level."""
+    for name, run in runs.items():
+        if len(run.emf) != len(LEVELS[name]):
+            raise ValueError(f"{name}: the deck stepped through {len(run.emf)} levels, but LEVELS gives "
+                             f"{len(LEVELS[name])}")
+
+
 def stage_curves(first_run, second_run):
     """Stage 1 from the source EMF to c1 in its own run, stage 2 from c1 to rfout in its own.
 
@@ -308,6 +317,7 @@ def evaluate(folder):
 
     # compression
     runs = {name: Levels(folder / name) for name in LEVELS}
+    check_levels(runs)
     curves = stage_curves(runs["tone1"], runs["tone2"])
     lines = ["stage,curve,gain,saturation_v,smoothness,reach_v"]
     for number, curve in enumerate(curves, start=1):
