@@ -248,9 +248,11 @@ the self-heating of power-up have settled.
 ``make p1db`` reads the transistor chain's input P1dB at -18.40 (tt), -15.69
 (slow_hot), -19.55 (slow_cold), -21.60 (fast_cold) and -15.09 dBm
 (slow_hot_fast_passives), so every corner meets the -25 dBm limit and
-fast_cold meets the plan's -22 dBm goal, by 0.40 dB. That run uses 1 ps, and
-the P1dB still moves with the step: at 0.25 ps fast_cold reads -22.49 dBm,
-under the goal (see the time-step table).
+fast_cold meets the plan's -22 dBm goal, by 0.40 dB. That run uses 1 ps at
+ngspice's default Newton tolerance, under which the P1dB moves as the step is
+halved: at 0.25 ps fast_cold reads -22.49 dBm, under the goal (see the
+time-step table and the design failure "P1dB open item blamed the time
+step").
 
 The amplifier is close to unilateral in band, so mu is about 1 / abs(S22)
 there. Below 15 GHz the damped return of the output coil sets abs(S22), and
@@ -301,9 +303,10 @@ every corner, and the input P1dB reads -18.36 (tt), -15.74 (slow_hot), -19.43
 from 0.13 dB over to 0.64 dB under ``make p1db``. The model mostly reads lower because each of its
 levels is held for 160 periods after a step of 3 to 16 dB, where ``make p1db``
 climbs in 1 dB steps, and the bias still moves within a level (the drift
-columns). Both transients move with the time step at fast_cold, as ``make
-p1db`` does (see the time-step table and the design failures): the model's
-P1dB reads -22.23 at 1 ps, -22.44 at 0.5 ps and -22.99 dBm at 0.25 ps.
+columns). At ngspice's default Newton tolerance both transients move as the
+step is halved at fast_cold, as ``make p1db`` does (see the time-step table
+and the design failures): the model's P1dB reads -22.23 at 1 ps, -22.44 at
+0.5 ps and -22.99 dBm at 0.25 ps.
 
 Layout
 ------
@@ -916,6 +919,48 @@ Model fit refused at tt and fast_cold
   transients now step through eleven levels: stage 2's 1 dB apart from -20 to
   -16 dBm (-40, -24, -22, -20, -19, -18, -17, -16, -14.5, -12 and -8 dBm), and
   stage 1's with -13 and -9 dBm added.
+
+Ground condition wider than S21 and S22 allow
+  The datasheet and README allowed 30 pH from each ground pin to the
+  assembly's ground on its own path and 10 pH with both pins on one path, the
+  limits of mu alone. ``make stability`` prints S21 at 10 pH only and reads no
+  S11 or S22, so no run had shown the rest. With the RF ports on the bench's
+  ground, S21 at 24.125 GHz read 14.55 and 13.90 dB at
+  slow_hot_fast_passives with 20 and 30 pH on each pin, and 14.85 dB at
+  slow_hot and 15.00 dB (14.998) at slow_cold with 30 pH (``signoff sim
+  tb/stability.toml separate --corner CORNERS --samples 0 -j 1 --at
+  lvss=10p,20p,30p`` at the five locked corners and fast HBTs with slow
+  passives, 1.4 V, 125 C, extracted). The ground path sits in series with Le1
+  and Le2 and degenerates both stages further. With both pins on one 10 pH
+  path, S22 over 24.0 to 24.25 GHz reached -7.42 to -7.84 dB at fast HBTs
+  with slow passives at the four ends of supply and temperature (the shared
+  bench at that crossing with ``--at vdd=1.4,1.6 --at temp=-40,125 --at
+  lvss=5p,10p``, S11 and S22 read from the run folders' port waves with
+  ``euclna.stability.read_network``): the shared path's mode that goes
+  unstable at 15 pH already pulls the output match. The specification sets
+  no ground inductance, so the documents now give 10 pH a pin and 5 pH
+  shared. At those, the same benches at the five locked corners and at fast
+  HBTs with slow passives, 1.4 V, 125 C read S21 at 24.125 GHz of 15.25 dB or
+  more, S11 of -12.3 dB or less, S22 of -9.8 dB or less and mu of 1.187 or
+  more, with separate paths of 10 pH, a shared path of 5 pH (also at the
+  crossing's four ends), both mixed port returns at 10 pH, and the ports on
+  the pins with 30 pH a pin or 10 pH shared. At slow HBTs with fast
+  passives, 1.4 V and -40 C, the grid's lowest S21, 10 pH a pin leaves S21 at
+  15.02 dB. With one port on a pin and the other on the bench's ground, 30 pH
+  a pin read 14.35 dB at slow_hot_fast_passives (rfout on vss2). The noise
+  bench was not run with the pins lifted.
+
+P1dB open item blamed the time step
+  The datasheet, the README and the pending row p1db_timestep said that the
+  P1dB figures at fast_cold moved with the time step and might be high by
+  0.9 dB or more. Every large-signal deck runs at ngspice's default Newton
+  tolerance (reltol 1e-3; neither the decks nor signoff's header set it), and
+  a review of the open item traced the movement to that tolerance rather
+  than to the step. Halving the step at a loose tolerance shows that the
+  figures are not converged, and it does not bound their error, so the
+  documents now name the tolerance and no longer give a bound. No run of the
+  project at a tighter tolerance has been made yet, and p1db_timestep stays
+  open with its figures.
 
 Side bench tables
 -----------------

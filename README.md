@@ -63,10 +63,14 @@ through stage 1's emitter.
 | ib2 | bias input | PTAT reference of stage 2, the same |
 
 The benches feed vcc1 and vcc2 each through its own 0.5 nH bond and put vss1
-and vss2 on the bench's ground. `make stability` lifts the ground pins off it
-(see Results): each pin may have 30 pH of its own to the assembly's ground (the sweep's end)
-while both pins tied to one ground mesh and then through one path hold only up to
-10 pH, so vss1 and vss2 want their own short down-bonds.
+and vss2 on the bench's ground. Each pin may have 10 pH of its own to the
+assembly's ground, or both pins 5 pH on one shared path, so vss1 and vss2 want
+their own short down-bonds. `make stability` lifts the ground pins off the
+bench's ground (see Results): mu holds to 30 pH a pin (the sweep's end) and to
+10 pH shared, but S21 and S22 do not. With the RF ports on the assembly's
+ground, 20 pH a pin takes S21 under 15 dB at slow_hot_fast_passives, and
+10 pH shared takes S22 over -8 dB at fast HBTs with slow passives (the
+datasheet's operating conditions).
 
 ## Results
 
@@ -118,8 +122,8 @@ table in `doc/` says:
 |---|---|---|
 | S21 over the crossing grid of HBT, resistor and capacitor corners with both supply and temperature ends (dB) | 15.56 to 19.97, a spread of 4.41 (goal 4, missed) | `make crossings` |
 | S21 spread over the five corners, the earlier crossings and both coil cases (dB) | 3.45 | `make crossings` |
-| Largest inductance from each of vss1 and vss2 to ground, each on its own path, that keeps mu above 1 from 1 to 100 GHz at every corner (pH) | 30 or more, the sweep's end (20 or more asked) | `make stability` |
-| The same with vss1 and vss2 joined on one path (pH) | 10 | `make stability` |
+| Largest inductance from each of vss1 and vss2 to ground, each on its own path, that keeps mu above 1 from 1 to 100 GHz at every corner (pH) | 30 or more, the sweep's end (20 or more asked); this is mu alone, and S21 and S22 set the ground condition under Ports | `make stability` |
+| The same with vss1 and vss2 joined on one path (pH) | 10 (mu alone, as above) | `make stability` |
 | S21 at tt with 10 pH on each pin, separate (dB) | 17.42 | `make stability` |
 | Input P1dB of the transistor chain at fast_cold, the lowest corner (dBm) | -21.60 (goal -22, limit -25) | `make p1db` |
 | Change of Ic1 and Ic2 between the coils' DC resistance at 0.3 R0 and R0 (%) | 0.17 at most (rule 10) | `make crossings` |
@@ -133,10 +137,11 @@ The cascade model (`euclna/model.py`) cuts the chain at c1, simulates each
 half on its own for S-parameters, noise parameters and a stepped-tone
 transient, and cascades them. Its input P1dB lies within 0.64 dB of the
 transistor sweep of `make p1db` at every corner (`make model`), within the
-1 dB it is held to. Both run at 1 ps, and `make timestep` shows how the
-large-signal figures at fast_cold still move with the step (`make p1db` reads -21.60,
--21.85 and -22.49 dBm at 1, 0.5 and 0.25 ps, the model -22.23, -22.44 and -22.99 dBm).
-`signoff/pending` lists all that is open.
+1 dB it is held to. Both run at 1 ps with ngspice's default Newton tolerance
+(reltol 1e-3), under which the large-signal figures at fast_cold move as the
+step is halved, so they are not converged (`make timestep`: `make p1db` reads
+-21.60, -21.85 and -22.49 dBm at 1, 0.5 and 0.25 ps, the model -22.23, -22.44
+and -22.99 dBm). `signoff/pending` lists all that is open.
 
 ![S-parameters and mu at tt](doc/sparam_tt.png)
 ![Noise figure at tt](doc/nf_tt.png)
