@@ -2,9 +2,9 @@
 
 euclna is a low-noise amplifier hard macro for the 24.0 to 24.25 GHz band on
 IHP SG13G2, meant for the front of a radar or radio receiver. Two npn13G2
-cascode stages give about 18.5 dB of gain at 24.125 GHz with a noise figure of
-2.3 dB at the typical corner (extracted stage cells with their drawn paths'
-inductance, see Results), from a 1.4 to 1.6 V supply over -40 to 125 C.
+cascode stages give 18.05 dB of gain at 24.125 GHz with a noise figure of
+2.21 dB at the typical corner (extracted stage cells with their drawn paths'
+inductance, the signoff run of Results), from a 1.4 to 1.6 V supply over -40 to 125 C.
 
 Stage 1 is matched for noise and power at once. Its emitter count and current
 density put the real part of its optimum source impedance at 50 ohm, its
@@ -66,7 +66,7 @@ The benches feed vcc1 and vcc2 each through its own 0.5 nH bond and put vss1
 and vss2 on the bench's ground. Each pin may have 10 pH of its own to the
 assembly's ground, or both pins 5 pH on one shared path, so vss1 and vss2 want
 their own short down-bonds. `make stability` lifts the ground pins off the
-bench's ground (see Results): mu holds to 30 pH a pin (the sweep's end) and to
+bench's ground (see Results, extracted stage cells): mu holds to 30 pH a pin (the sweep's end) and to
 10 pH shared, but S21 and S22 do not. With the RF ports on the assembly's
 ground, 20 pH a pin takes S21 under 15 dB at slow_hot_fast_passives, and
 10 pH shared takes S22 over -8 dB at fast HBTs with slow passives (the
